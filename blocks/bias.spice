@@ -1,0 +1,51 @@
+* Switched bias mirror
+.subckt bias IREF EN_BIAS SBB TAILP TAILN VG IB_ED IB_CMP IB_TMR VDD VSS
+
+* Reference diode and gate bias
+* IREF sits one diode plus 10 uA x 50 kOhm above ground. That leaves the pair's sources
+* near 0.47 V at every corner, room for the tail and its switch at 1.7 V.
+XRH IREF NREF VSS sky130_fd_pr__res_high_po_0p35 L=45
+XM0 NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRG IREF VG VSS sky130_fd_pr__res_high_po_0p35 L=4
+
+* Reference decoupling
+* The pair's gate charge at an sBB edge would otherwise pull VG down by about 160 mV for
+* tens of ns. VG itself stays undecoupled behind the 5 kOhm of XRG, so the gates still
+* follow the common-mode ring.
+XCR IREF VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCR2 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+CwVG VG VSS 5f
+CwNREF NREF VSS 5f
+
+* Tail sinks
+* W=130 against the reference's 2 gives about 74 x (740 uA at tt), because the narrow
+* reference has the higher threshold.
+XM1 TDP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=130 L=0.5 nf=20 ad=18.85 as=18.85 pd=135.8 ps=135.8
+XM2 TDN NREF VSS VSS sky130_fd_pr__nfet_01v8 W=130 L=0.5 nf=20 ad=18.85 as=18.85 pd=135.8 ps=135.8
+
+* Tail switches in the drains
+* About 70 mV at full current
+XM3 TAILP ENS TDP VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 TAILN ENS TDN VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* EN_BIAS AND SBB
+XM5 ENB EN_BIAS X1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 X1 SBB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7 ENB EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 ENB SBB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 EN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10 EN ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CwEN EN VSS 5f
+
+* Switch gate ramp
+* About 100 kOhm against the switch gates gives a 6 ns time constant. The tail current then
+* rises over a few ns rather than in 0.1 ns, which keeps the tank's common-mode dip at the
+* sBB edge to millivolts.
+XRS EN ENS VSS sky130_fd_pr__res_high_po_0p35 L=90
+CwENS ENS VSS 5f
+
+* Always-on sinks
+XM11 IB_ED NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM12 IB_CMP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13 IB_TMR NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends

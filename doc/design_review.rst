@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed twice by reviewers who had no part in it, working from the requirements and the plan alone. The table keeps each failing case they showed, its severity, the fix, and the test or run that now covers it with the figure it gave. Figures are schematic simulations in ngspice (no layout is extracted yet). Where a figure names three corners, they are tt, ss_cold and ff_hot in that order, from the ``signoff run signoff/oneqt.toml`` of the CI run unless stated otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and figure
+   * - 1
+     - With tank loss only between TANKP and TANKN, the common mode rings up at 1.6 to 2 GHz after the tail's step at an sBB edge and fires the detector.
+     - serious
+     - 500 Ohm across each 11 nH half. VG is fed through a res_high_po with no decoupling capacitor. The tail switch gates are slowed by 100 kOhm, which cut the common-mode step at the sBB edge from 244 mV to under 9 mV.
+     - osc_modes bench, ``cm_growth_per_us`` of FIG_CM per us (negative is stable), common-mode step FIG_CMSTEP mV.
+   * - 2
+     - The start-up rule gm Rp >= 4 ignores the source loading, so C1 = C2 = 2 pF starts slowly at ss_cold and below 1.58 pF never starts.
+     - serious
+     - The full expression for the negative conductance is used. C1 is 5.1 pF per side and C2 4.9 pF per side equivalent.
+     - osc_modes bench, ``dm_growth_per_us`` of FIG_DM per us. Latency at ss_cold FIG_LAT_SS ns.
+   * - 3
+     - At ss_cold the real margin is about 1.09, so the oscillation settles below a 150 mV detect amplitude and DET never rises.
+     - serious
+     - Negative conductance over loss of 1.48, 1.62 and 1.40 in a schematic .ac near 403.5 MHz. The detect amplitude is about 100 mV per side (GUARD of 5 LSB).
+     - latency bench, ``amplitude_at_detect_mv`` of FIG_AMP mV per side. The 1.4 margin on the extracted tank is open until the core is drawn.
+   * - 4
+     - Two consecutive ones at ss_cold leave 26 ns between TQ low at the controller and the next BND, and less at the rows' limits, so QUENCH goes to ERROR.
+     - serious
+     - Every controller output is loaded from the next state. The timer cycle is 0.53 us at tt.
+     - chain bench, ``tq_margin_ns`` of FIG_MARGIN ns and ``error_entries`` of FIG_ERR.
+   * - 5
+     - Fine bits made of unit MIMs in series keep a full unit's switch parasitic, so every carry to a multiple of four is 1.4 to 1.6 LSB.
+     - serious
+     - 10-bit bank with an LSB of about 2.45 fF per side. Each fine bit is one unit with a MIM shunting its switch (see case 3 of the second review).
+     - trim_steps bench, ``carry_step_max_khz`` of FIG_CARRY kHz, ``step_max_khz`` of FIG_STEP kHz.
+   * - 6
+     - CI on a 2-core machine takes about 155 minutes against a 120-minute limit.
+     - serious
+     - The pattern is sent once after 1 us of quiet. Quiet runs carry no noise and last 0.13 us. The noise current runs only for 150 ns after each sBB edge, so the simulator is not forced to a small step elsewhere, and the bank's coarse bits share one switch each in simulation.
+     - The measured CPU table in the README. The whole run still exceeds the plan's goal on 2 cores, which stands in signoff/pending.
+   * - 7
+     - The lowest non-firing reference code sits 0 to 1 LSB above the quiet level, so drift fires a quiet tank in about 3 of 30 parts, and a DET from the tail's step would pass as a fast detection.
+     - serious
+     - GUARD adds 5 LSB during the reference trim. Quiet runs at the four supply and temperature points, a 40 ns sBB pulse that must not fire, and a DET counts only above half the detect amplitude.
+     - detect bench (30 mismatch samples), ``false_fires`` FIG_FALSE and ``missed`` FIG_MISSED in every sample. latency bench quiet check.
+   * - 8
+     - SAMPLE can be entered with no timer cycle to end it (re-arming timer, a narrow DET, TRIM).
+     - serious
+     - The timer runs one cycle per arming and rests until CLR. SAMPLE is entered only on a rising edge of DETs, ERROR at BND in SAMPLE, TRIM holds LISTEN. The comparator has 2 LSB of hysteresis.
+     - timer bench, ``second_cycle_us`` equal to the first (0.530 us at tt), TQ stays low at rest. controller bench, ``failures`` of 0.
+   * - 9
+     - Trapezoidal integration lowers the simulated tank frequency by 0.19% at a 30 ps step, so the trim aims low.
+     - serious
+     - Every transient that measures a frequency (carrier, feedthrough) uses a fixed 10 ps maximum step.
+     - carrier bench settings. The zero-crossing frequency measurement is tested on a sine of known frequency (tests/test_measure.py).
+   * - 10
+     - A missed detection keeps LISTEN with the tail on and never counts as an error.
+     - minor
+     - LISTEN goes to ERROR 16 clocks after sBBr rises with no detection.
+     - controller bench, missed-detection sequence.
+   * - 11
+     - Reset released during a one makes the phase counter see a false rising edge, so BND falls mid-bit.
+     - minor
+     - Reset enters ERROR, which waits for a low sBB or a valid BND. sBBr and its edge copy reset to 1 (second review, case 4).
+     - controller bench, reset released in mid-bit. Planted fault ``sbb_reset_low``.
+   * - 12
+     - The drift budget left out the pair's drain junctions (about 100 fF/V).
+     - minor
+     - The pair shares each drain between two fingers to keep the junction small.
+     - carrier bench at 1.7 and 1.9 V, ``carrier_min_mhz`` FIG_CMIN and ``carrier_max_mhz`` FIG_CMAX MHz.
+   * - 13
+     - The chain as a plain deck cannot trim the reference at ss_cold and ff_hot.
+     - minor
+     - The chain is a command bench that trims the frequency (small-signal) and the reference first.
+     - chain bench at every corner, ``bit_errors`` FIG_BITS.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and figure
+   * - 1
+     - If the guard covers only the quiet-level drift and not the hysteresis, DET stays high after the first quench and every later one times out into ERROR.
+     - serious
+     - The guard is 5 LSB against 2 LSB of hysteresis and a measured drift within 0.21 LSB over 1.7 to 1.9 V and 20 to 50 C at tt (schematic), which leaves about 2 LSB for mismatch.
+     - detect bench, in each of 30 mismatch samples, starts the oscillator at all four supply and temperature points with the trimmed code, quenches it 250 ns after the sBB edge and counts a miss if DET has not fallen 350 ns later. ``missed`` FIG_MISSED.
+   * - 2
+     - The reference trim cannot be run on a chip, because no pin shows DET on a quiet tank.
+     - serious
+     - DET is an output pin of the macro. The trim procedure reads only that pin.
+     - Every detection bench reads the macro's DET pin.
+   * - 3
+     - Series-MIM fine bits lose weight to plate capacitance after extraction, so carries exceed 300 kHz.
+     - serious
+     - Each fine bit is one unit MIM per side with a shunt MIM across its switch, sized from the tank susceptance for 1/8, 1/4 and 1/2 of a unit.
+     - trim_steps bench (schematic, above). The extracted check waits for the drawn bank and stands in signoff/pending.
+   * - 4
+     - With sBBr reset to 0, a reset released in mid-bit with sBB high arms the controller at once with a false bit phase.
+     - serious
+     - sBBr and its edge-detect copy reset to 1.
+     - controller bench, reset released in mid-bit with sBB high stays in ERROR until sBB falls. Planted fault ``sbb_reset_low`` turns the bench's failures from 0 to 3.

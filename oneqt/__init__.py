@@ -1,0 +1,1 @@
+"""ONEQT trim procedure, benches and measurements."""

@@ -1,0 +1,1 @@
+"""Command benches that signoff runs once for each corner and sample."""

@@ -1,0 +1,216 @@
+"""Measurements on waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from oneqt import measure
+from oneqt.measure import MeasureError
+
+
+def sine(frequency, amplitude=1.0, offset=0.0, stop=100e-9, step=10e-12, phase=0.3):
+    t = np.arange(0, stop, step)
+    return t, offset + amplitude * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def test_frequency_of_a_sine():
+    t, v = sine(807e6, 0.3, 1.8)
+    assert measure.frequency(t, v) == pytest.approx(807e6, rel=1e-5)
+
+
+def test_frequency_window_and_level():
+    t, v = sine(403.5e6)
+    assert measure.frequency(t, v, level=0.0, start=20e-9, stop=80e-9) == pytest.approx(403.5e6, rel=1e-5)
+
+
+def test_frequency_needs_crossings():
+    t = np.linspace(0, 10e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, np.ones_like(t))
+
+
+def test_rise_and_fall_are_not_swapped():
+    t = np.linspace(0, 10e-9, 10001)
+    square = ((t % 2e-9) < 0.6e-9).astype(float)
+    rises = measure.crossings(t, square, 0.5, "rise")
+    falls = measure.crossings(t, square, 0.5, "fall")
+    assert rises[0] == pytest.approx(2e-9, abs=2e-12)
+    assert falls[0] == pytest.approx(0.6e-9, abs=2e-12)
+
+
+def test_latency_known_answer():
+    t = np.linspace(0, 400e-9, 40001)
+    trigger = np.where(t > 10e-9, 1.8, 0.0)
+    response = np.where(t > 130e-9, 1.8, 0.0)
+    assert measure.latency(t, trigger, response, 0.9, 0.9) == pytest.approx(120e-9, abs=0.1e-9)
+
+
+def test_latency_ignores_a_response_before_the_trigger():
+    t = np.linspace(0, 400e-9, 40001)
+    trigger = np.where(t > 200e-9, 1.8, 0.0)
+    response = np.where((t > 50e-9) & (t < 60e-9) | (t > 260e-9), 1.8, 0.0)
+    assert measure.latency(t, trigger, response, 0.9, 0.9) == pytest.approx(60e-9, abs=0.1e-9)
+
+
+def test_latency_without_response_fails():
+    t = np.linspace(0, 400e-9, 401)
+    trigger = np.where(t > 200e-9, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        measure.latency(t, trigger, np.zeros_like(t), 0.9, 0.9)
+
+
+@pytest.mark.parametrize("conductance", [1e-3, -0.4e-3])
+def test_resonance_of_a_parallel_tank(conductance):
+    inductance, capacitance = 11e-9, 3.536e-12
+    f = np.linspace(700e6, 900e6, 801)
+    w = 2 * np.pi * f
+    admittance = conductance + 1j * w * capacitance + 1 / (1j * w * inductance)
+    expected = 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+    assert measure.resonance(f, admittance) == pytest.approx(expected, rel=1e-6)
+
+
+def test_resonance_outside_the_band_fails():
+    f = np.linspace(700e6, 750e6, 101)
+    w = 2 * np.pi * f
+    with pytest.raises(MeasureError):
+        measure.resonance(f, 1j * w * 3.5e-12 + 1 / (1j * w * 11e-9))
+
+
+@pytest.mark.parametrize("level, expected", [(0.1, -20.0), (0.01, -40.0), (0.5, -6.02)])
+def test_spur_known_level(level, expected):
+    t = np.arange(0, 200e-9, 5e-12)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 403.5e6 * t) + 0.9 * level * np.sin(2 * np.pi * 807e6 * t + 1.0)
+    assert measure.spur_dbc(t, v, 403.5e6, 807e6, 20e-9, 64) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_and_carrier_are_not_swapped():
+    t = np.arange(0, 200e-9, 5e-12)
+    v = 0.1 * np.sin(2 * np.pi * 403.5e6 * t) + np.sin(2 * np.pi * 807e6 * t)
+    assert measure.spur_dbc(t, v, 403.5e6, 807e6, 20e-9, 64) == pytest.approx(20.0, abs=0.05)
+
+
+def test_spur_of_a_square_wave_with_duty_error():
+    t = np.arange(0, 300e-9, 2e-12)
+    period = 1 / 403.5e6
+    for duty, expected in ((0.5, None), (0.53, -20.2)):
+        v = ((t % period) < duty * period).astype(float) * 1.8
+        spur = measure.spur_dbc(t, v, 403.5e6, 807e6, 10e-9, 100)
+        if expected is None:
+            assert spur < -45
+        else:
+            # Second harmonic over fundamental of a pulse train: |sin(2 pi d)| / (2 |sin(pi d)|)
+            assert spur == pytest.approx(20 * np.log10(abs(np.sin(2 * np.pi * duty)) / (2 * abs(np.sin(np.pi * duty)))), abs=0.3)
+
+
+def test_spur_window_outside_fails():
+    t, v = sine(403.5e6, stop=50e-9)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(t, v, 403.5e6, 807e6, 20e-9, 64)
+
+
+def running_charge(t, current):
+    return np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+
+
+def test_average_power_known_answer():
+    t = np.linspace(0, 8e-6, 80001)
+    current = np.where((t % 1e-6) < 0.5e-6, 1e-3, 0.0)
+    charge = running_charge(t, current)
+    assert measure.average_power(t, charge, 1.8, 0.0, 8e-6) == pytest.approx(0.9e-3, rel=1e-3)
+    assert measure.average_power(t, running_charge(t, np.full_like(t, 2e-3)), 1.8, 1e-6, 3e-6) == pytest.approx(3.6e-3, rel=1e-9)
+
+
+def test_average_power_window_outside_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, t, 1.8, 0.5e-6, 2e-6)
+
+
+def bursts(bits, cycles_per_one=300, bit_time=1e-6, start=1e-6, step=0.1e-9, vdd=1.8):
+    t = np.arange(0, start + len(bits) * bit_time + 0.2e-6, step)
+    v = np.zeros_like(t)
+    for index, bit in enumerate(bits):
+        if bit:
+            begin = start + index * bit_time + 0.1e-6
+            window = (t >= begin) & (t < begin + cycles_per_one / 403.5e6)
+            v[window] = vdd * ((t[window] - begin) * 403.5e6 % 1 < 0.5)
+    return t, v
+
+
+PATTERN = [1, 1, 0, 1, 0, 0, 1, 0]
+
+
+def test_bit_errors_clean_pattern():
+    t, v = bursts(PATTERN)
+    assert measure.bit_errors(t, v, PATTERN, 1e-6, 1e-6, 0.18, 1.62) == []
+
+
+def test_bit_errors_finds_missing_and_extra_bursts():
+    t, v = bursts([1, 0, 0, 1, 0, 1, 1, 0])
+    assert measure.bit_errors(t, v, PATTERN, 1e-6, 1e-6, 0.18, 1.62) == [1, 5]
+
+
+def test_bit_errors_short_burst_counts():
+    t, v = bursts(PATTERN, cycles_per_one=40)
+    assert measure.bit_errors(t, v, PATTERN, 1e-6, 1e-6, 0.18, 1.62) == [0, 1, 3, 6]
+
+
+def test_bit_errors_half_swing_is_no_cycle():
+    t, v = bursts(PATTERN)
+    assert measure.bit_errors(t, 0.5 * v + 0.45, PATTERN, 1e-6, 1e-6, 0.18, 1.62) == [0, 1, 3, 6]
+
+
+def test_bit_errors_short_record_fails():
+    t, v = bursts(PATTERN[:4])
+    with pytest.raises(MeasureError):
+        measure.bit_errors(t, v, PATTERN, 1e-6, 1e-6, 0.18, 1.62)
+
+
+def test_state_entries():
+    t = np.arange(10.0)
+    state = measure.state_code([0, 1, 1, 0, 0, 1, 1, 1, 0, 1], [0, 1, 1, 0, 1, 1, 0, 1, 1, 1], 1.8)
+    assert list(state) == [0, 3, 3, 0, 2, 3, 1, 3, 2, 3]
+    assert list(measure.entries(t, state, 3)) == [1, 5, 7, 9]
+
+
+@pytest.mark.parametrize("values", [[403.1, 402.5, 404.0], [404.0, 402.5, 403.1]])
+def test_span_either_order(values):
+    assert measure.span(values) == (402.5, 404.0)
+
+
+@pytest.mark.parametrize("bad", [[], [403.0, float("nan")], [None]])
+def test_span_missing_fails(bad):
+    with pytest.raises((MeasureError, TypeError)):
+        measure.span(bad)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0, 1, 2, 3], [0, 1, 2]),
+    ([0, 2, 1, 3], [0, 1, 0, 1]),
+    ([0, 1, 2, 3], [0, float("nan"), 0, 1]),
+])
+def test_garbled_waveforms_fail(t, v):
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v)
+
+
+def test_amplitude_before_an_instant():
+    t, v = sine(807e6, 0.1, 0.0)
+    grown = v * np.where(t > 50e-9, 3.0, 1.0)
+    assert measure.amplitude_before(t, grown, 45e-9, 2e-9) == pytest.approx(0.1, rel=0.02)
+    assert measure.amplitude_before(t, grown, 90e-9, 2e-9) == pytest.approx(0.3, rel=0.02)
+    with pytest.raises(MeasureError):
+        measure.amplitude_before(t, grown, 90e-9, 5e-12)
+
+
+def test_sampled_state_ignores_a_glitch_between_bits():
+    t = np.array([0.0, 10.0, 10.0005, 10.001, 20.0, 30.0])
+    bit0 = np.array([1.8, 1.8, 1.8, 0.0, 0.0, 0.0])
+    bit1 = np.array([0.0, 0.0, 1.8, 1.8, 1.8, 1.8])
+    assert 3 in measure.state_code(bit0, bit1, 1.8)
+    clocks = np.array([5.0, 15.0, 25.0])
+    sampled = measure.state_code(measure.sample(t, bit0, clocks), measure.sample(t, bit1, clocks), 1.8)
+    assert list(sampled) == [1, 2, 2]
+    assert measure.entries(clocks, sampled, 3).size == 0
+    with pytest.raises(MeasureError):
+        measure.sample(t, bit0, [35.0])

@@ -1,0 +1,100 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and its fix. Figures are from schematic simulations unless an entry says otherwise.
+
+## Oscillator and bias
+
+### Common-mode dip at the sBB edge
+The tail switches turned on in 0.1 ns and pulled the pair's sources and the tank's common mode down by 244 mV. A 100 kOhm poly resistor on the switch gates slows the turn-on, and the dip is now 5 to 9 mV at the three corners.
+
+### VG sags after the sBB edge
+The pair's gate charge had to come through about 50 kOhm, so VG fell by 160 mV for tens of ns and start-up took 87 ns at tt. A 4.1 pF MIM on the IREF node now sits behind the 5 kOhm VG resistor, which leaves the gates free to follow the common mode. Start-up to 100 mV per side is 62 ns at tt and the common mode still decays at about -3100 per us.
+
+### Bank starts 30 MHz high
+The first oscillator ran at 836 MHz at code 340. C1, C2 and the unit MIM were enlarged.
+
+### Common-mode figure measured the wrong decay
+The first osc_modes bench took the peak of the common mode over a window and so caught the tank's slow L/R settling (-33 per us) instead of the 2.2 GHz ring. It now takes the peak-to-peak over windows one ring period long.
+
+### Large-signal frequency below the small-signal resonance
+The running oscillator is 0.6 to 1% below the small-signal resonance at the same code (399.3 against 403.5 MHz of carrier at code 324, tt), so a trim from .ac alone lands low. The carrier bench corrects the small-signal search with up to three transients.
+
+## Trim bank
+
+### Fine bits weighed low
+Bits 0 to 2 weighed 11%, 8% and 4% less than 1/8, 1/4 and 1/2 of a unit, because the hand estimate of the off-state plate load was wrong. The shunts were resized from the tank susceptance at 807 MHz and now land within 2%. The 7 to 8 carry is 1.0 LSB at tt.
+
+### Transients too slow with one switch per unit
+With 127 unit cells each carrying its own switch and two pulls, the bank alone held 413 transistors, and a 300 ns transient at a 10 ps step took over 10 minutes. The units of each coarse bit now share their plate nodes, one switch and one pair of pulls of 2^(k-3) fingers. trim_steps gives the same steps (194.2 against 194.0 kHz at tt) in a quarter of the time.
+
+### trim_steps deck pitfalls
+`meas when vp()=0` never fires, because with net negative conductance the phase sits near 180 degrees, so the zero of the imaginary part of 1/Z is used. `{vdd}` inside `.control` becomes a vector name, so the supply is read from an operating point. `.options klu` made the 1024 operating points three to four times slower at ff_hot, with half of them falling back to gmin stepping, so the default solver is used.
+
+## Detector and comparator
+
+### Ports joined inside a subcircuit
+IB_ED was tied straight to VENV, and two ports cannot be one net inside a subcircuit. A short res_high_po link joins them.
+
+### No headroom for an NMOS differential pair
+VENV sits near 0.85 V at ss_cold and an NMOS pair needs about 0.7 V, which leaves 0.1 V for its tail. The comparator now senses VENV with a PMOS against VDD and compares it with a replica of the quiet detector.
+
+### Reference currents spread fourfold
+A PMOS sensing VENV directly varied by about four times over the corners. Every reference current is now a ratio of the replica current.
+
+### Slow decision node
+The small net current could not swing the decision node fast enough (37 to 58 ns). Cascodes, a first inverter skewed to trip near 1.1 V and a smaller guard brought the delay to 13 to 25 ns.
+
+### Cascode starved the DAC
+A cascode gate at 0.66 V starved the wide PMOS at high codes, so GUARD weighed about 12 LSB instead of 8. The gate is now biased from a weak-inversion diode near 0.4 V.
+
+### DAC ratio off by the narrow-width effect
+Units with narrower fingers than the replica made the LSB ratio wrong. Every PMOS of the DAC and replica has a 3 um finger.
+
+### Detection too late
+A guard of 12 LSB and then 8 LSB detected at about 190 and 146 mV per side. The guard is 5 LSB with 2 LSB of hysteresis.
+
+### Comparator comes up fired
+The operating point starts the comparator in its fired state, and within the 2 LSB hysteresis band it stays there, so a trim that sets each code from power-up lands up to 2 LSB high. Every quiet run now starts at code 31, which releases DET, and steps to the candidate code 20 ns later, as the trim procedure does on a chip.
+
+## Timer
+
+### First arming lost
+The timer's latches came up in the half-done state. The controller holds CLR high out of reset, and the timer bench does the same for its first 40 ns.
+
+### Quench fraction of 0.29
+With twice the charge current on discharge the fraction was 0.29, because the Schmitt trigger falls near 0.15 V and not at ground. The discharge current is 1.65 times the charge current.
+
+## Benches
+
+### Noise source forced small steps
+A trrandom source across the tank put a breakpoint every 10 to 50 ps for the whole run, so the quiet parts of a start took as long as the oscillating ones. The seeded noise is now a PWL current that runs for 150 ns after each sBB edge only.
+
+### Timestep too small in the chain
+With no maximum step, the chain stopped at 0.97 us, at a clock edge, with "timestep too small" on the digital supply's branch. A 200 ps maximum step clears it.
+
+## Divider
+
+### Divider idles in a crowbar state
+With CKB held high, the TSPC divider settled with Y at 0.88 V and Q at 0.37 V and drew 20 uA at tt. Y and X have no driver in that state, and the X to Y to Q loop is negative feedback, so the mid-rail point is stable. A keeper was added from Y through a Q-gated NMOS and a 16 um long NMOS to the clocked foot. The idle current is now a few nA.
+
+### Keeper too strong
+The first keeper (W 0.42 um, L 1 um, straight to VSS) won the race against Q's discharge, so Q stuck high and RFOUT's duty read 100%. The keeper now has a long device in series and returns through the clocked foot, so it never fights the precharge.
+
+### No operating point at ss_cold with a 20 um keeper
+Gmin and source stepping both failed with the keeper's long device at L = 20 um, while 8, 10 and 15 um converged, which points at a model bin edge. The length is 16 um.
+
+### RFOUT duty of 44.8% at tt
+Q rises about 90 ps later than it falls, because Y must discharge first, and a balanced output buffer added 37 ps. The evaluate stack and P4 were widened (Q's rise went from 133 to 93 ps) and the output buffer was skewed. The duty is now 50.3 to 50.6% at the three corners.
+
+## NAND buffer
+
+### Slow clock start after EN_DIV
+The buffer's input rests at VDD while disabled and settled through 46 kOhm and 98 fF, so CKB started 18 ns (tt) and 32 ns (ss_cold) after EN_DIV. The coupling capacitor is now 50 fF with about 20 kOhm of bias resistance, and CKB runs from 6.7, 11.8 and 5.3 ns after EN_DIV at tt, ss_cold and ff_hot.
+
+### Half-size replica bias
+A half-size replica inverter saved 10 uA at tt, but its trip-point offset slowed the ss_cold start to 17 ns. The full-size replica was kept.
+
+## Controller testbench
+
+### Icarus crash on an assignment pattern
+Icarus 13 crashed with a segmentation fault when an assignment-pattern literal was passed to a queue argument of a task, and `$isunknown` on a concatenation flagged known values. The testbench compares a string of the state trace instead and checks for unknowns with a reduction XOR.
