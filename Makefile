@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 SIGNOFF ?= signoff
 
-.PHONY: all rtl python test controller-bench signoff chain clean
+.PHONY: all rtl python test controller-bench signoff chain plot clean
 
 all: rtl python
 
@@ -41,6 +41,11 @@ signoff: all
 # Send the bit pattern through the whole chain at typical
 chain: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim signoff/oneqt.toml chain --corner tt
+
+# Plot the chain at tt from the last sign-off run into doc/chain_tt.png
+plot: python
+	$(VENV)/bin/pip install --quiet -e ".[plot]"
+	$(VENV)/bin/python scripts/plot_chain.py build/signoff/oneqt/spec/chain/tt doc/chain_tt.png
 
 clean:
 	rm -rf build

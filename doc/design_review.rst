@@ -18,28 +18,28 @@ First review
    * - 1
      - With tank loss only between TANKP and TANKN, the common mode rings up at 1.6 to 2 GHz after the tail's step at an sBB edge and fires the detector.
      - serious
-     - 500 Ohm across each 11 nH half. VG is fed through a res_high_po with no decoupling capacitor. The tail switch gates are slowed by 100 kOhm, which cut the common-mode step at the sBB edge from 244 mV to under 9 mV.
-     - osc_modes bench, ``cm_growth_per_us`` of FIG_CM per us (negative is stable), common-mode step FIG_CMSTEP mV.
+     - 500 Ohm across each 11 nH half. VG is fed through a res_high_po with no decoupling capacitor. The tail switch gates are slowed by 100 kOhm, which cut the common-mode step at the sBB edge from 244 mV (a design-time run) to under 9 mV.
+     - osc_modes bench, ``cm_growth_per_us`` of -3129, -2945 and -3217 per us (negative is stable), common-mode step 6.6, 5.1 and 8.9 mV.
    * - 2
      - The start-up rule gm Rp >= 4 ignores the source loading, so C1 = C2 = 2 pF starts slowly at ss_cold and below 1.58 pF never starts.
      - serious
      - The full expression for the negative conductance is used. C1 is 5.1 pF per side and C2 4.9 pF per side equivalent.
-     - osc_modes bench, ``dm_growth_per_us`` of FIG_DM per us. Latency at ss_cold FIG_LAT_SS ns.
+     - osc_modes bench, ``dm_growth_per_us`` of 112, 119 and 114 per us. Latency at ss_cold 85.4 ns.
    * - 3
      - At ss_cold the real margin is about 1.09, so the oscillation settles below a 150 mV detect amplitude and DET never rises.
      - serious
-     - Negative conductance over loss of 1.48, 1.62 and 1.40 in a schematic .ac near 403.5 MHz. The detect amplitude is about 100 mV per side (GUARD of 5 LSB).
-     - latency bench, ``amplitude_at_detect_mv`` of FIG_AMP mV per side. The 1.4 margin on the extracted tank is open until the core is drawn.
+     - Negative conductance over loss of 1.48, 1.62 and 1.40 in a schematic .ac near 403.5 MHz made while designing (no bench keeps this figure yet). The detect amplitude is about 100 mV per side (GUARD of 5 LSB).
+     - latency bench, ``amplitude_at_detect_mv`` of 224, 261 and 186 mV per side. The 1.4 margin on the extracted tank is open until the core is drawn.
    * - 4
      - Two consecutive ones at ss_cold leave 26 ns between TQ low at the controller and the next BND, and less at the rows' limits, so QUENCH goes to ERROR.
      - serious
      - Every controller output is loaded from the next state. The timer cycle is 0.53 us at tt.
-     - chain bench, ``tq_margin_ns`` of FIG_MARGIN ns and ``error_entries`` of FIG_ERR.
+     - chain bench, ``tq_margin_ns`` of 273, 225 and 322 ns and ``error_entries`` of 0 at every corner.
    * - 5
      - Fine bits made of unit MIMs in series keep a full unit's switch parasitic, so every carry to a multiple of four is 1.4 to 1.6 LSB.
      - serious
      - 10-bit bank with an LSB of about 2.45 fF per side. Each fine bit is one unit with a MIM shunting its switch (see case 3 of the second review).
-     - trim_steps bench, ``carry_step_max_khz`` of FIG_CARRY kHz, ``step_max_khz`` of FIG_STEP kHz.
+     - trim_steps bench, ``carry_step_max_khz`` of 189, 218 and 160 kHz, ``step_max_khz`` of 194, 218 and 207 kHz.
    * - 6
      - CI on a 2-core machine takes about 155 minutes against a 120-minute limit.
      - serious
@@ -49,7 +49,7 @@ First review
      - The lowest non-firing reference code sits 0 to 1 LSB above the quiet level, so drift fires a quiet tank in about 3 of 30 parts, and a DET from the tail's step would pass as a fast detection.
      - serious
      - GUARD adds 5 LSB during the reference trim. Quiet runs at the four supply and temperature points, a 40 ns sBB pulse that must not fire, and a DET counts only above half the detect amplitude.
-     - detect bench (30 mismatch samples), ``false_fires`` FIG_FALSE and ``missed`` FIG_MISSED in every sample. latency bench quiet check.
+     - detect bench (30 mismatch samples), ``false_fires`` 0 and ``missed`` 0 in every sample (reference codes 12 to 17). latency bench quiet check.
    * - 8
      - SAMPLE can be entered with no timer cycle to end it (re-arming timer, a narrow DET, TRIM).
      - serious
@@ -74,12 +74,12 @@ First review
      - The drift budget left out the pair's drain junctions (about 100 fF/V).
      - minor
      - The pair shares each drain between two fingers to keep the junction small.
-     - carrier bench at 1.7 and 1.9 V, ``carrier_min_mhz`` FIG_CMIN and ``carrier_max_mhz`` FIG_CMAX MHz.
+     - carrier bench at 1.7 and 1.9 V, ``carrier_min_mhz`` -3129, -2945 and -3217IN and ``carrier_max_mhz`` -3129, -2945 and -3217AX MHz.
    * - 13
      - The chain as a plain deck cannot trim the reference at ss_cold and ff_hot.
      - minor
      - The chain is a command bench that trims the frequency (small-signal) and the reference first.
-     - chain bench at every corner, ``bit_errors`` FIG_BITS.
+     - chain bench at every corner, ``bit_errors`` 0 at every corner.
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - If the guard covers only the quiet-level drift and not the hysteresis, DET stays high after the first quench and every later one times out into ERROR.
      - serious
      - The guard is 5 LSB against 2 LSB of hysteresis and a measured drift within 0.21 LSB over 1.7 to 1.9 V and 20 to 50 C at tt (schematic), which leaves about 2 LSB for mismatch.
-     - detect bench, in each of 30 mismatch samples, starts the oscillator at all four supply and temperature points with the trimmed code, quenches it 250 ns after the sBB edge and counts a miss if DET has not fallen 350 ns later. ``missed`` FIG_MISSED.
+     - detect bench, in each of 30 mismatch samples, starts the oscillator at all four supply and temperature points with the trimmed code, quenches it 250 ns after the sBB edge and counts a miss if DET has not fallen 350 ns later. ``missed`` 0 in all 30 samples.
    * - 2
      - The reference trim cannot be run on a chip, because no pin shows DET on a quiet tank.
      - serious

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and its fix. Figures are from schematic simulations unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and its fix. Figures are from the schematic, in the design-time runs of each block or bench at the corner named, unless an entry says otherwise.
 
 ## Oscillator and bias
 
