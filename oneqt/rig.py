@@ -77,7 +77,7 @@ def macro(supply, temp, ftrim, rtrim, controls, noise=None, load="100f", driven=
         f".temp {temp}",
         f".param supply={supply}",
         "Vsupply VDD 0 {supply}",
-                "Iref VDD IREF 10u",
+        "Iref VDD IREF 10u",
         "Xtank TANKP TANKN VDD tank",
         f"Cload RFOUT 0 {load}",
     ]
