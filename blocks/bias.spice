@@ -14,8 +14,6 @@ XRG IREF VG VSS sky130_fd_pr__res_high_po_0p35 L=4
 * follow the common-mode ring.
 XCR IREF VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 XCR2 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-CwVG VG VSS 5f
-CwNREF NREF VSS 5f
 
 * Tail sinks
 * W=130 against the reference's 2 gives about 74 x (740 uA at tt), because the narrow
@@ -35,14 +33,12 @@ XM7 ENB EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 
 XM8 ENB SBB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9 EN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM10 EN ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CwEN EN VSS 5f
 
 * Switch gate ramp
 * About 100 kOhm against the switch gates gives a 6 ns time constant. The tail current then
 * rises over a few ns rather than in 0.1 ns, which keeps the tank's common-mode dip at the
 * sBB edge to millivolts.
 XRS EN ENS VSS sky130_fd_pr__res_high_po_0p35 L=90
-CwENS ENS VSS 5f
 
 * Always-on sinks
 XM11 IB_ED NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,5 +1,5 @@
 * TSPC divide-by-two
-.subckt divider CKB RFOUT VDD VSS
+.subckt divider CKB EN_DIV RFOUT VDD VSS
 
 * Input p-latch
 XMP1 X1 Q VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,6 +29,15 @@ XMN5 Q1 Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 XMK1 Y Q YK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMK2 YK VDD Y1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* Rest state while EN_DIV is low
+* CKB is then held high, which leaves X and Y dynamic. Y is held high and X low, so
+* the output latch drives Q low and RFOUT rests low for any length of rest, with no
+* node left to leak. The burst then always starts from the same state.
+XMEI ENB EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMEP ENB EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRY Y EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRX X ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * Output buffer for the 100 fF load
 * Q rises about 45 ps later after a clock edge than it falls, so both
 * inverters are skewed toward a fast RFOUT rise to hold the duty near 50%.
@@ -36,7 +45,4 @@ XMAP QB Q VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd
 XMAN QB Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMBP RFOUT QB VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16
 XMBN RFOUT QB VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76
-Cwck CKB VSS 2f
-Cwq Q VSS 1f
-Cwo RFOUT VSS 3f
 .ends

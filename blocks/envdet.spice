@@ -15,6 +15,4 @@ XCF VENV VDD sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 * the long bias line off the filter node
 XRT VENV IB_ED VSS sky130_fd_pr__res_high_po_0p35 L=2
 
-Cw1 VENV VSS 5f
-Cw2 IB_ED VSS 5f
 .ends

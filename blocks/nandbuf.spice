@@ -1,12 +1,10 @@
 * NAND clock buffer
 .subckt nandbuf TANKP TANKN EN_DIV CKB VDD VSS
 
-* Coupling MIMs and tank wiring
+* Coupling MIMs
 * 50 fF against about 6 fF of gate passes nearly 90% of the tank swing.
 XCCP TANKP INP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCCN TANKN INN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Cwp TANKP VSS 2f
-Cwn TANKN VSS 2f
 
 * Trip-point replica
 * The replica copies the input gate with its input tied to its output, and
@@ -49,5 +47,4 @@ XMAN A NOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 
 * Clock driver, twice the first inverter for the divider's four clock gates
 XMBP CKB A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN CKB A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cwck CKB VSS 3f
 .ends

@@ -20,9 +20,4 @@ XC1N3 TANKN TAILN sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 XC2A TAILP TAILN sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5
 XC2B TAILN TAILP sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5
 
-* Wiring
-CwTP TANKP VSS 10f
-CwTN TANKN VSS 10f
-CwSP TAILP VSS 5f
-CwSN TAILN VSS 5f
 .ends

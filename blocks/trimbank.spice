@@ -348,7 +348,4 @@ XS9 A9 FTRIM9 B9 VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=64 ad=37.12 as=37.1
 XL9A A9 VDD FB9 VSS sky130_fd_pr__nfet_01v8 W=26.88 L=0.15 nf=64 ad=7.795 as=7.795 pd=90.88 ps=90.88
 XL9B B9 VDD FB9 VSS sky130_fd_pr__nfet_01v8 W=26.88 L=0.15 nf=64 ad=7.795 as=7.795 pd=90.88 ps=90.88
 
-* Wiring
-CwP TANKP VSS 10f
-CwN TANKN VSS 10f
 .ends
