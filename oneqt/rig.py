@@ -47,7 +47,7 @@ def thermal_density(ohms, kelvin):
     return math.sqrt(4 * BOLTZMANN * kelvin / ohms)
 
 
-def noise_source(sigma, starts, seed, step=NOISE_STEP, window=NOISE_WINDOW):
+def noise_source(sigma, starts, seed, step=NOISE_STEP, window=NOISE_WINDOW, element="Inoise TANKP TANKN"):
     """A seeded PWL current across the tank, white over `window` after each start and zero elsewhere.
 
     ngspice's trnoise can't be seeded, and a source that runs all the time puts a breakpoint every step."""
@@ -63,7 +63,7 @@ def noise_source(sigma, starts, seed, step=NOISE_STEP, window=NOISE_WINDOW):
             points.append((0.0, 0.0))
         points += list(zip(times, values))
     text = " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
-    return f"Inoise TANKP TANKN PWL({text})"
+    return f"{element} PWL({text})"
 
 
 def macro(supply, temp, ftrim, rtrim, controls, noise=None, load="100f", driven=()):
@@ -85,7 +85,7 @@ def macro(supply, temp, ftrim, rtrim, controls, noise=None, load="100f", driven=
         lines.append(noise)
     # Hold the frequency code through the same source resistance
     for index, bit in enumerate(bits(ftrim, FREQUENCY_BITS)):
-        lines += [f"Vftrim{index} ftrim{index}_in 0 DC {bit * supply:g}", f"Rftrim{index} ftrim{index}_in FTRIM{index} {SOURCE_OHMS}"]
+        lines += [f"Vftrim{index} ftrim{index}_in 0 DC {{supply*{bit}}}", f"Rftrim{index} ftrim{index}_in FTRIM{index} {SOURCE_OHMS}"]
     # Drive the reference code and controls through 500 Ohm with 100 ps edges, as a register output would
     pins = {f"RTRIM{index}": pwl([(0, 1), (RELEASE_TIME, bit)], supply)
             for index, bit in enumerate(bits(rtrim, REFERENCE_BITS))}
