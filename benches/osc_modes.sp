@@ -1,4 +1,5 @@
 * Oscillator common- and differential-mode growth
+.include ../blocks/core.spice
 .include tank.spice
 
 * Supply and reference
@@ -36,15 +37,11 @@ XI7 FI7 0 0 VDD VDD FTRIM7 sky130_fd_sc_hd__inv_1
 XI8 FI8 0 0 VDD VDD FTRIM8 sky130_fd_sc_hd__inv_1
 XI9 FI9 0 0 VDD VDD FTRIM9 sky130_fd_sc_hd__inv_1
 
-* Oscillator with its real loads
-Xbias IREF EN_BIAS SBB TAILP TAILN VG IB_ED IB_CMP IB_TMR VDD 0 bias
-Xosc TANKP TANKN TAILP TAILN VG VDD 0 osc
-Xbank TANKP TANKN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 FTRIM6 FTRIM7 FTRIM8 FTRIM9 VDD 0 trimbank
+* Core with its real loads
+Xcore IREF EN_BIAS SBB EN_DIV FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 FTRIM6 FTRIM7 FTRIM8 FTRIM9
++ TANKP TANKN RFOUT VENV IB_CMP IB_TMR VDD 0 oneqt_core
 Xtank TANKP TANKN VDD tank
-Xnand TANKP TANKN EN_DIV CKB VDD 0 nandbuf
-Xdiv CKB RFOUT VDD 0 divider
 CPA RFOUT 0 100f
-Xenv TANKP TANKN IB_ED VENV VDD 0 envdet
 
 * Comparator and timer bias sinks
 VCMP VDD IB_CMP 0

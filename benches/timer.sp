@@ -1,10 +1,18 @@
 * Quench timer cycle
 Vdd VDD 0 {vdd}
 
-* Bias sink standing in for the bias block
-Iref VDD NR 10u
-XMR NR NR 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMB IB_TMR NR 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Core with its tails off, as between bursts
+* The timer's charge current is a mirror of the core's IB_TMR sink, so its spread is the bias block's too.
+.include ../blocks/core.spice
+.include tank.spice
+Iref VDD IREF 10u
+Vcmp VDD IB_CMP 0
+Xtank TANKP TANKN VDD tank
+Cpa RFOUT 0 100f
+XBEN 0 0 0 VDD VDD EN_BIAS sky130_fd_sc_hd__buf_2
+XBSBB 0 0 0 VDD VDD SBB sky130_fd_sc_hd__buf_2
+XBDIV 0 0 0 VDD VDD EN_DIV sky130_fd_sc_hd__buf_2
+Xcore IREF EN_BIAS SBB EN_DIV 0 0 0 0 0 0 0 0 0 0 TANKP TANKN RFOUT VENV IB_CMP IB_TMR VDD 0 oneqt_core
 
 * DET rises at 0.1 us and stays high through the rest, then a second arming after CLR
 VDS DSRC 0 PWL(0 0 100n 0 100.1n {vdd} 1100n {vdd} 1100.1n 0 1200n 0 1200.1n {vdd})

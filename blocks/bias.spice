@@ -12,8 +12,11 @@ XRG IREF VG VSS sky130_fd_pr__res_high_po_0p35 L=4
 * The pair's gate charge at an sBB edge would otherwise pull VG down by about 160 mV for
 * tens of ns. VG itself stays undecoupled behind the 5 kOhm of XRG, so the gates still
 * follow the common-mode ring.
-XCR IREF VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-XCR2 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+* Each 32 x 32 MIM is drawn as two 25.6 x 20 halves, because the generator stops at 30 um.
+XCR1 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=20
+XCR2 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=20
+XCR3 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=20
+XCR4 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=20
 
 * Tail sinks
 * W=130 against the reference's 2 gives about 74 x (740 uA at tt), because the narrow

@@ -74,7 +74,7 @@ First review
      - The drift budget left out the pair's drain junctions (about 100 fF/V).
      - minor
      - The pair shares each drain between two fingers to keep the junction small.
-     - carrier bench at 1.7 and 1.9 V, ``carrier_min_mhz`` -3129, -2945 and -3217IN and ``carrier_max_mhz`` -3129, -2945 and -3217AX MHz.
+     - carrier bench at 1.7 and 1.9 V, ``carrier_min_mhz`` 403.37, 403.27 and 403.30 and ``carrier_max_mhz`` 403.73, 403.63 and 403.76 MHz.
    * - 13
      - The chain as a plain deck cannot trim the reference at ss_cold and ff_hot.
      - minor

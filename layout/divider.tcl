@@ -30,7 +30,7 @@ proc via {cut x y} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Vertical metal1 wire of standard width
+# Draw a vertical metal1 wire
 proc vwire {x y1 y2} {
     rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
 }
@@ -48,7 +48,7 @@ set yn 8.2
 set yp 18.7
 set top [expr {$yp + 4.5}]
 
-# Channel tracks between the rows
+# Assign the channel tracks
 set track [dict create]
 set t [expr {$yp - 2.7}]
 foreach net {EN_DIV ENB Q CKB X Y QB} {
@@ -57,7 +57,7 @@ foreach net {EN_DIV ENB Q CKB X Y QB} {
 }
 dict set track RFOUT [expr {$t - 0.15}]
 
-# Devices: name, type, finger width, centre, left net, gate, right net
+# List the transistors: name, type, finger width, centre, left net, gate, right net
 # The output stages are drawn as two single-finger devices each, which
 # extract exactly as the schematic's two fingers do.
 set devices {
@@ -192,9 +192,9 @@ via via2 $out_x [dict get $track RFOUT]
 rect metal3 [expr {$out_x - 0.3}] [dict get $track RFOUT] [expr {$out_x + 0.3}] $top
 
 # Label the ports
-pin CKB metal2 0 [expr {[dict get $track CKB] - 0.15}] 1.0 [expr {[dict get $track CKB] + 0.15}]
-pin EN_DIV metal3 [expr {$en_x - 0.2}] [expr {$top - 1.0}] [expr {$en_x + 0.2}] $top
-pin RFOUT metal3 [expr {$out_x - 0.3}] [expr {$top - 1.0}] [expr {$out_x + 0.3}] $top
+pin CKB metal2 0 [expr {[dict get $track CKB] - 0.5}] 1.0 [expr {[dict get $track CKB] + 0.5}]
+pin EN_DIV metal3 [expr {$en_x - 0.5}] [expr {$top - 1.0}] [expr {$en_x + 0.5}] $top
+pin RFOUT metal3 [expr {$out_x - 0.5}] [expr {$top - 1.0}] [expr {$out_x + 0.5}] $top
 pin VDD metal2 0 [expr {$yp + 2.5}] 2 $top
 pin VDD metal2 [expr {$width - 2}] [expr {$yp + 2.5}] $width $top
 pin VSS metal2 0 [expr {$yn - 3.9}] 2 [expr {$yn - 1.9}]

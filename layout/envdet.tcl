@@ -47,8 +47,8 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8 XMN w 2 l 0.5 nf 2
 put XMN 24 $yd
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRT l 2
 put XRT $centre $yd
-# The generator's MIM sits 0.73 um left of its own centre, so shift it to
-# put the plate on the centre line.
+# Shift the filter MIM 0.73 um right, because the generator draws its plate
+# off the cell centre.
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF w 15 l 15
 put XCF [expr {$centre + 0.73}] 18.7
 
@@ -67,14 +67,14 @@ foreach x {8 24} {
     rect metal1 [expr {$x - 0.2}] 1.1 [expr {$x + 0.2}] [expr {$yd - 1.785}]
     via via1 $x 1.3
 
-    # Drain to VDD, sources to VENV
+    # Take the drain to VDD and the sources to VENV
     via via1 $x [expr {$yd - 0.5}]
     foreach dx {-0.79 0.79} { via via1 [expr {$x + $dx}] [expr {$yd + 0.5}] }
 }
 
-# Tank pads
-rect metal4 2 [expr {$yd - 2.2}] 10 [expr {$yd + 2.2}]
-rect metal4 22 [expr {$yd - 2.2}] 30 [expr {$yd + 2.2}]
+# Draw the tank pads over the followers
+pin TANKP metal4 2 [expr {$yd - 2.2}] 10 [expr {$yd + 2.2}]
+pin TANKN metal4 22 [expr {$yd - 2.2}] 30 [expr {$yd + 2.2}]
 
 # Join the sources and the link
 rect metal2 7.0 [expr {$yd + 0.34}] 25.0 [expr {$yd + 0.66}]
@@ -101,9 +101,7 @@ rect metal3 [expr {$centre - 0.5}] 0 [expr {$centre + 0.5}] [expr {$yd - 1.6}]
 via via2 11 [expr {$yd - 0.5}]
 rect metal3 10.8 [expr {$yd - 0.5}] 11.2 11.5
 
-# Label the ports
-pin TANKP metal4 2 [expr {$yd - 2.2}] 10 [expr {$yd + 2.2}]
-pin TANKN metal4 22 [expr {$yd - 2.2}] 30 [expr {$yd + 2.2}]
+# Label the other ports
 pin IB_ED metal3 [expr {$centre - 0.5}] 0 [expr {$centre + 0.5}] 1.0
 pin VENV metal3 [expr {$width - 1.0}] 8.75 $width 9.75
 pin VDD metal2 0 [expr {$yd - 1.5}] 2 [expr {$yd + 0.5}]

@@ -30,7 +30,7 @@ proc label_port {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Floorplan
+# Set the floorplan
 set c 48.5
 set width 97.0
 set yr 13.4
@@ -218,6 +218,6 @@ label_port VSS metal2 [expr {$width - 2.0}] $vss_y $width [expr {$vss_y + 4.0}]
 # Save and write
 select top cell
 puts "osc bounding box [box values]"
-save osc
+writeall force
 gds write osc.gds
 quit -noprompt

@@ -187,3 +187,25 @@ def sample(t, v, times):
     if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
         raise MeasureError("a sample time lies outside the waveform")
     return np.interp(times, t, v)
+
+
+def idle_faults(t, v, enable, supply, settle=5e-9, low=0.1):
+    """Intervals with enable low, from `settle` after its fall, in which v rises above low * supply.
+
+    Returns the faulty intervals and the number of intervals, so that a caller can tell an empty record."""
+    t, v, enable = _check(t, v, enable)
+    half = supply / 2
+    falls = list(crossings(t, enable, half, "fall"))
+    rises = crossings(t, enable, half, "rise")
+    if enable[0] < half:
+        falls.insert(0, t[0])
+    faults, intervals = 0, 0
+    for fall in falls:
+        later = rises[rises > fall]
+        stop = later[0] if later.size else t[-1]
+        window = (t >= fall + settle) & (t <= stop)
+        if not np.any(window):
+            continue
+        intervals += 1
+        faults += bool(np.max(v[window]) > low * supply)
+    return faults, intervals

@@ -22,7 +22,7 @@ def main():
     arguments = parser.parse_args()
 
     print(f"plot: reading {arguments.run / 'chain.txt'}", flush=True)
-    t, sbb, rfout, det, tq, _, _, _, tank = table(arguments.run / "chain.txt", 8)
+    t, sbb, rfout, det, tq, _, _, _, _, tank = table(arguments.run / "chain.txt", 9)
     microseconds = t * 1e6
 
     # Draw one trace a row

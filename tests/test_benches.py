@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from oneqt import rig
-from oneqt.benches import feedthrough
+from oneqt.benches import divider_rest, feedthrough, startup
 from oneqt.measure import MeasureError
 from oneqt.spice import SimulationError, Setting, figures, table
 
@@ -115,3 +115,43 @@ def test_noise_window_from_zero():
     times, values = noise_values(rig.noise_source(1e-6, [0.0], seed=3))
     assert times[0] == 0.0 and values[0] != 0.0
     assert np.all(np.diff(times) > 0)
+
+
+def rest_record(bursts=4, lone_edge=None, step=0.1e-9):
+    """EN_DIV high for 100 ns in each of the bench's bursts, RFOUT toggling at 403.5 MHz only then."""
+    t = np.arange(0, 11.3e-6, step)
+    enable = np.zeros_like(t)
+    for index in range(bursts):
+        begin = 0.65e-6 + index * 2.7e-6
+        enable[(t > begin) & (t < begin + 100e-9)] = 1.8
+    rfout = np.where(enable > 0.9, 1.8 * ((t * 403.5e6) % 1 < 0.5), 0.0)
+    if lone_edge is not None:
+        rfout[(t > lone_edge) & (t < lone_edge + 1e-9)] = 1.8
+    return t, rfout, enable
+
+
+def test_divider_rest_clean(tmp_path):
+    write_wave(tmp_path / "rest.txt", *rest_record())
+    faults, intervals, cycles = divider_rest.rest(tmp_path / "rest.txt", 1.8)
+    assert (faults, intervals) == (0, 5)
+    assert 39 <= cycles <= 41
+
+
+def test_divider_rest_lone_edge(tmp_path):
+    write_wave(tmp_path / "rest.txt", *rest_record(lone_edge=2e-6))
+    assert divider_rest.rest(tmp_path / "rest.txt", 1.8)[0] == 1
+
+
+def test_divider_rest_missing_burst_fails(tmp_path):
+    write_wave(tmp_path / "rest.txt", *rest_record(bursts=3))
+    with pytest.raises(MeasureError):
+        divider_rest.rest(tmp_path / "rest.txt", 1.8)
+    with pytest.raises(SimulationError):
+        divider_rest.rest(tmp_path / "missing.txt", 1.8)
+
+
+def test_startup_margin_known_answer():
+    assert startup.margin(-0.5e-3, 0.1e-3) == pytest.approx(0.6e-3 / 1.1e-3)
+    assert startup.margin(0.1e-3, 0.1e-3) == 0
+    with pytest.raises(MeasureError):
+        startup.margin(float("nan"), 0.1e-3)

@@ -214,3 +214,43 @@ def test_sampled_state_ignores_a_glitch_between_bits():
     assert measure.entries(clocks, sampled, 3).size == 0
     with pytest.raises(MeasureError):
         measure.sample(t, bit0, [35.0])
+
+
+def idle_record(lone_edge=None, held_high=False, step=0.1e-9):
+    """EN_DIV high for 100 ns in every 1 us from 0.2 us, and RFOUT toggling at 403.5 MHz only then."""
+    t = np.arange(0, 3e-6, step)
+    enable = 1.8 * (((t - 0.2e-6) % 1e-6 < 100e-9) & (t > 0.2e-6))
+    rfout = np.where(enable > 0.9, 1.8 * ((t * 403.5e6) % 1 < 0.5), 0.0)
+    if lone_edge is not None:
+        rfout[(t > lone_edge) & (t < lone_edge + 1e-9)] = 1.8
+    if held_high:
+        rfout[(t > 1.5e-6) & (t < 2.2e-6)] = 1.8
+    return t, rfout, enable
+
+
+def test_idle_clean_record():
+    assert measure.idle_faults(*idle_record(), 1.8) == (0, 4)
+
+
+def test_idle_lone_edge_and_held_high_count():
+    assert measure.idle_faults(*idle_record(lone_edge=0.7e-6), 1.8) == (1, 4)
+    assert measure.idle_faults(*idle_record(held_high=True), 1.8) == (1, 4)
+    assert measure.idle_faults(*idle_record(lone_edge=0.1e-6, held_high=True), 1.8) == (2, 4)
+
+
+def test_idle_ignores_activity_while_enabled_and_the_settle_time():
+    t, rfout, enable = idle_record()
+    rfout[(t > 0.3e-6) & (t < 0.3e-6 + 2e-9)] = 1.8
+    assert measure.idle_faults(t, rfout, enable, 1.8) == (0, 4)
+    assert measure.idle_faults(t, rfout, enable, 1.8, settle=0.5e-9) == (1, 4)
+
+
+def test_idle_swapped_enable_is_caught():
+    t, rfout, enable = idle_record()
+    assert measure.idle_faults(t, rfout, 1.8 - enable, 1.8)[0] > 0
+
+
+def test_idle_garbled_record_fails():
+    t, rfout, enable = idle_record()
+    with pytest.raises(MeasureError):
+        measure.idle_faults(t, rfout[:-1], enable, 1.8)

@@ -49,12 +49,12 @@ Vreset RSTN 0 {rig.pwl([(0, 0), (RESET_RELEASE, 1)], supply)}
 Vtrim TRIM 0 0
 Xcontroller CLK RSTN SBB DET TQ TRIM EN_BIAS EN_DIV CLR STATE0 STATE1 VDIG 0 controller_cosim
 .control
-save v(sbb) v(rfout) v(det) v(tq) v(state0) v(state1) v(tankp) v(tankn) i(vsupply)
+save v(sbb) v(rfout) v(det) v(tq) v(state0) v(state1) v(en_div) v(tankp) v(tankn) i(vsupply)
 tran {GRID:g} {stop:g} 0 200p
 let charge = integ(-i(vsupply))
 let tank = v(tankp) - v(tankn)
-linearize v(sbb) v(rfout) v(det) v(tq) v(state0) v(state1) charge tank
-wrdata chain.txt v(sbb) v(rfout) v(det) v(tq) v(state0) v(state1) charge tank
+linearize v(sbb) v(rfout) v(det) v(tq) v(state0) v(state1) v(en_div) charge tank
+wrdata chain.txt v(sbb) v(rfout) v(det) v(tq) v(state0) v(state1) v(en_div) charge tank
 .endc"""
 
 
@@ -68,8 +68,11 @@ def main():
         noise = common.tank_noise(setting, ftrim, starts, supply, temp)
         controller(setting)
         run(setting, "chain", deck(ftrim, rtrim, noise, supply, temp), minutes=90)
-        t, sbb, rfout, det, tq, state0, state1, charge, _ = table(setting.folder / "chain.txt", 8)
+        t, sbb, rfout, det, tq, state0, state1, divider, charge, _ = table(setting.folder / "chain.txt", 9)
         wrong = measure.bit_errors(t, rfout, PATTERN, FIRST_BIT, BIT_TIME, 0.1 * supply, 0.9 * supply)
+        idle_faults, idle_intervals = measure.idle_faults(t, rfout, divider, supply)
+        if idle_intervals < sum(PATTERN) + 1:
+            raise measure.MeasureError(f"EN_DIV was low in {idle_intervals} intervals, fewer than the bursts allow")
         stop = FIRST_BIT + len(PATTERN) * BIT_TIME
 
         # Read the state at each falling clock edge, mid-cycle, since its two bits switch a few ps apart
@@ -99,6 +102,8 @@ def main():
     print(f"error_entries = {errors.size}")
     print(f"bit_errors = {len(wrong) + errors.size}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"rfout_idle_intervals = {idle_intervals}")
+    print(f"rfout_idle_faults = {idle_faults}")
     if margins:
         print(f"tq_margin_ns = {min(margins) * 1e9:.1f}")
     return 0

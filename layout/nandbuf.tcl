@@ -1,0 +1,226 @@
+# NAND clock buffer layout
+
+cellname rename (UNNAMED) nandbuf
+load nandbuf
+units microns
+box 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Centre an instance on a point
+proc put {name x y} {
+    select clear
+    select cell $name
+    set b [select bbox]
+    move e [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}]um
+    move n [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]um
+    select clear
+}
+
+# Paint a cut with its two metal pads
+proc via {cut x y} {
+    lassign [dict get {mcon {0.17 0.145 li metal1} via1 {0.26 0.19 metal1 metal2}
+        via2 {0.28 0.25 metal2 metal3} via3 {0.32 0.25 metal3 metal4}} $cut] size p lower upper
+    set h [expr {$size / 2.0}]
+    rect $lower [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $upper [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Draw a vertical wire
+proc vwire {x y1 y2 {layer metal1} {half 0.115}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+
+set width 42.0
+set c 21.0
+set yp 4.8
+set yn 13.2
+set vdd_y 1.0
+set vss_y 16.3
+set ymim 23.2
+
+# Assign the channel tracks, shared by nets left and right of the centre
+set track [dict create EN_DIV 7.7 INP 8.45 VBIAS 8.45 INN 8.45 NOUT 9.2 DOUT 9.2 \
+    A 9.95 DLOAD 9.95 CKB 10.7]
+
+# List the transistors: name, type, width, offset from the centre line, left net, gate, right net
+# The TANKN side repeats the TANKP side in mirror image, with the dummy load
+# in place of the first inverter.
+set devices {
+    XMBP  p 2    -17.2 VDD   A      CKB
+    XMAP  p 1    -13.6 A     NOUT   VDD
+    XMP2  p 1    -11.2 VDD   EN_DIV NOUT
+    XMP1  p 1    -8.8  NOUT  INP    VDD
+    XMRP1 p 1    -1.2  VBIAS VBIAS  VDD
+    XMRP2 p 1    1.2   VDD   EN_DIV VBIAS
+    XMDP1 p 1    8.8   VDD   INN    DOUT
+    XMDP2 p 1    11.2  DOUT  EN_DIV VDD
+    XMDLP p 1    13.6  VDD   DOUT   DLOAD
+    XMBN  n 1    -17.8 VSS   A      CKB
+    XMAN  n 0.5  -14.2 A     NOUT   VSS
+    XMN2  n 1    -11.8 VSS   EN_DIV NX
+    XMN1  n 1    -9.4  NX    INP    NOUT
+    XMRN1 n 1    -0.6  VBIAS VBIAS  RX
+    XMRN2 n 1    1.8   RX    EN_DIV VSS
+    XMDN1 n 1    9.4   DOUT  INN    DX
+    XMDN2 n 1    11.8  DX    EN_DIV VSS
+    XMDLN n 0.5  14.2  VSS   DOUT   DLOAD
+}
+
+# Draw the rails
+rect metal2 0 [expr {$vdd_y - 1.0}] $width [expr {$vdd_y + 1.0}]
+rect metal2 0 [expr {$vss_y - 1.0}] $width [expr {$vss_y + 1.0}]
+
+# Place and wire every transistor
+foreach {name type w x left_net gate right_net} $devices {
+    set cx [expr {$c + $x}]
+    set half [expr {$w / 2.0}]
+    if {$type eq "p"} {
+        set cy $yp
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l 0.15 nf 1
+        set gate_y [expr {$cy + $half + 0.32}]
+        set spare [list [expr {$cy - $half - 0.505}] [expr {$cy - $half - 0.205}]]
+        set ring_y [expr {$cy - $half - 0.83}]
+        set rail_y $vdd_y
+        set supply VDD
+    } else {
+        set cy $yn
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l 0.15 nf 1
+        set gate_y [expr {$cy - $half - 0.275}]
+        set spare [list [expr {$cy + $half + 0.16}] [expr {$cy + $half + 0.46}]]
+        set ring_y [expr {$cy + $half + 0.785}]
+        set rail_y $vss_y
+        set supply VSS
+    }
+    put $name $cx $cy
+
+    # Grow the unused gate pad to the minimum metal1 area
+    rect metal1 [expr {$cx - 0.145}] [lindex $spare 0] [expr {$cx + 0.145}] [lindex $spare 1]
+
+    # Tie the guard ring to its rail
+    via mcon $cx $ring_y
+    vwire $cx $ring_y $rail_y
+    via via1 $cx $rail_y
+
+    # Take the gate to its track
+    set ty [dict get $track $gate]
+    vwire $cx $gate_y $ty
+    via via1 $cx $ty
+
+    # Jog each diffusion out to its column
+    foreach net [list $left_net $right_net] side {-1 1} {
+        set col [expr {$cx + 1.2 * $side}]
+        rect metal1 [expr {min($cx + 0.22 * $side, $col)}] [expr {$cy - 0.115}] \
+            [expr {max($cx + 0.22 * $side, $col)}] [expr {$cy + 0.115}]
+        if {$net eq $supply} {
+            vwire $col $cy $rail_y
+            via via1 $col $rail_y
+        } elseif {[dict exists $track $net]} {
+            set ty [dict get $track $net]
+            vwire $col $cy $ty
+            via via1 $col $ty
+        }
+    }
+}
+
+# Merge the pfet wells of each group
+foreach {x1 x2} {-18.3 -7.7 -2.3 2.3 7.7 14.7} {
+    rect nwell [expr {$c + $x1}] [expr {$yp - 2.2}] [expr {$c + $x2}] [expr {$yp + 2.2}]
+}
+
+# Run the tracks
+foreach {net x1 x2} {EN_DIV -11.8 17.5 INP -9.4 -8.8 VBIAS -5.7 5.7 INN 8.8 9.4
+        NOUT -14.2 -8.2 DOUT 8.2 14.2 A -17.8 -14.8 DLOAD 14.8 15.4} {
+    set ty [dict get $track $net]
+    rect metal2 [expr {$c + $x1 - 0.25}] [expr {$ty - 0.15}] [expr {$c + $x2 + 0.25}] [expr {$ty + 0.15}]
+}
+set ty [dict get $track CKB]
+rect metal2 [expr {$c - 16.8}] [expr {$ty - 0.15}] $width [expr {$ty + 0.15}]
+
+# Place the bias resistors beside the replica
+foreach name {XRBP XRBN} side {-1 1} {
+    set rx [expr {$c + 5.7 * $side}]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l 21
+    put $name $rx 13.555
+
+    # Tie the guard ring to VSS
+    set tie_x [expr {$rx + 0.74 * $side}]
+    via mcon $tie_x $vss_y
+    via via1 $tie_x $vss_y
+
+    # Take the lower end to the VBIAS track
+    via via1 $rx 2.7
+    via via2 $rx 2.7
+    vwire $rx 2.7 [dict get $track VBIAS] metal3 0.2
+    via via2 $rx [dict get $track VBIAS]
+
+    # Lift the upper end into the coupling MIM's bottom plate
+    via via1 $rx 25.0
+    via via2 $rx 25.0
+}
+
+# Place the coupling MIMs in mirror image under the tank pads
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCP w 5 l 5
+put XCCP [expr {$c - 9.0 + 0.73}] $ymim
+box [expr {$c + 9.0}]um ${ymim}um [expr {$c + 9.0}]um ${ymim}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCN w 5 l 5
+select cell XCCN
+sideways
+put XCCN [expr {$c + 9.0 - 0.73}] $ymim
+
+# Drop each bottom plate to its input track
+foreach net {INP INN} side {-1 1} {
+    set x [expr {$c + 9.1 * $side}]
+    vwire $x [dict get $track $net] [expr {$ymim - 2.2}] metal3 0.2
+    via via2 $x [dict get $track $net]
+}
+
+# Rotate the bias MIM so that its plate contacts face up, clear of both
+# coupling plates.
+box ${c}um ${ymim}um ${c}um ${ymim}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCB w 5 l 5
+select cell XCB
+rotate 270
+put XCB $c 23.43
+
+# Tie the bias MIM's bottom plate to VSS
+via via2 [expr {$c + 1.3}] $vss_y
+vwire [expr {$c + 1.3}] $vss_y 20.5 metal3 0.3
+
+# Bring VBIAS from the top plate down to its track
+rect metal4 [expr {$c - 1.75}] 18.05 [expr {$c - 1.25}] 20.6
+via via3 [expr {$c - 1.5}] 18.3
+vwire [expr {$c - 1.5}] [dict get $track VBIAS] 18.3 metal3 0.2
+via via2 [expr {$c - 1.5}] [dict get $track VBIAS]
+
+# Take EN_DIV up to the top edge
+set top 26.91
+set en_x [expr {$c + 17.5}]
+via via2 $en_x [dict get $track EN_DIV]
+vwire $en_x [dict get $track EN_DIV] $top metal3 0.2
+
+# Draw the tank pads over the coupling MIMs
+pin TANKP metal4 [expr {$c - 14.0}] 21.0 [expr {$c - 6.0}] 25.4
+pin TANKN metal4 [expr {$c + 6.0}] 21.0 [expr {$c + 14.0}] 25.4
+
+# Label the other ports
+pin EN_DIV metal3 [expr {$en_x - 0.5}] [expr {$top - 1.0}] [expr {$en_x + 0.5}] $top
+pin CKB metal2 [expr {$width - 1.0}] [expr {[dict get $track CKB] - 0.5}] $width [expr {[dict get $track CKB] + 0.5}]
+pin VDD metal2 0 [expr {$vdd_y - 1.0}] 2 [expr {$vdd_y + 1.0}]
+pin VDD metal2 [expr {$width - 2}] [expr {$vdd_y - 1.0}] $width [expr {$vdd_y + 1.0}]
+pin VSS metal2 0 [expr {$vss_y - 1.0}] 2 [expr {$vss_y + 1.0}]
+pin VSS metal2 [expr {$width - 2}] [expr {$vss_y - 1.0}] $width [expr {$vss_y + 1.0}]
+
+save nandbuf
+gds write nandbuf.gds
+quit -noprompt
