@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 SIGNOFF ?= signoff
 
-.PHONY: all rtl python test controller-bench signoff chain plot clean
+.PHONY: all rtl python test controller-bench signoff chain plot crossings mismatch clean
 
 all: rtl python
 
@@ -46,6 +46,26 @@ chain: all
 plot: python
 	$(VENV)/bin/pip install --quiet -e ".[plot]"
 	$(VENV)/bin/python scripts/plot_chain.py build/signoff/oneqt/spec/chain/tt doc/chain_tt.png
+
+# Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
+CROSSING_BENCHES := osc_modes startup trim_steps divider_rest feedthrough timer latency carrier
+CROSSING_CORNERS := ff_low_supply,ss_passives_low,ff_passives_high
+JOBS ?= $(shell nproc)
+
+crossings: all
+	mkdir -p build/sweeps
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/sweeps/crossings > build/sweeps/crossings.log 2>&1; \
+	status=$$?; cat build/sweeps/crossings.log; \
+	$(VENV)/bin/python scripts/sweep_record.py --title "Corner crossings" --config sweeps/crossings.toml \
+	  --command "make crossings" --out build/sweeps/crossings --log build/sweeps/crossings.log --status $$status > doc/crossings.md
+
+# 200 fixed-seed mismatch samples of detect, timer and trim_steps at tt, recorded in doc/mismatch.md
+mismatch: all
+	mkdir -p build/sweeps
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim sweeps/mismatch.toml detect timer trim_steps --corner tt --samples 200 -j $(JOBS) --out build/sweeps/mismatch > build/sweeps/mismatch.log 2>&1; \
+	status=$$?; cat build/sweeps/mismatch.log; \
+	$(VENV)/bin/python scripts/sweep_record.py --title "Mismatch, 200 samples at tt" --config sweeps/mismatch.toml \
+	  --command "make mismatch" --out build/sweeps/mismatch --log build/sweeps/mismatch.log --status $$status > doc/mismatch.md
 
 clean:
 	rm -rf build

@@ -81,7 +81,7 @@ foreach {name dx net} $centre_devices {
 set tap_low [expr {$yb - 4.2}]
 set tap_high [expr {$yb - 3.6}]
 tap_bar [expr {$c - 23}] $tap_low [expr {$c + 23}] $tap_high
-rect metal1 0 $tap_low $width $tap_high
+rect metal1 2.0 $tap_low [expr {$width - 2.0}] $tap_high
 foreach side {-1 1} {
     set xd [expr {$c + $side * 14.5}]
     for {set k 0} {$k <= 20} {incr k} {
@@ -170,7 +170,7 @@ device pfet_01v8 XM10 $xi [expr {$yp + 1.5}] w 4 l 0.15 nf 1 topc 0
 # Tie the gate to the supplies
 set ptap_low [expr {$yn - 1.7}]
 tap_bar [expr {$c - 20}] $ptap_low [expr {$c - 12.1}] [expr {$yn - 1.1}]
-rect metal1 0 $ptap_low [expr {$c - 20}] [expr {$yn - 1.1}]
+rect metal1 2.0 $ptap_low [expr {$c - 20}] [expr {$yn - 1.1}]
 foreach xs [list [expr {$xb + 0.22}] [expr {$xi - 0.22}]] {
     rect metal1 [expr {$xs - 0.115}] [expr {$yn - 1.1}] [expr {$xs + 0.115}] [expr {$yn - 0.5}]
 }
@@ -293,8 +293,8 @@ foreach {x1 x2} [list [expr {$cap_left + 0.5}] [expr {$cap_left + 4.5}] [expr {$
 }
 
 # Join the grounds along the sides
-rect metal1 0 3.0 2.0 $tap_high
-rect metal1 [expr {$width - 2.0}] 3.0 $width $tap_high
+rect metal1 2.0 3.0 4.0 $tap_high
+rect metal1 [expr {$width - 4.0}] 3.0 [expr {$width - 2.0}] $tap_high
 rect metal2 0 3.0 2.0 5.0
 rect metal2 [expr {$width - 2.0}] 3.0 $width 5.0
 rect m2contact 0.2 3.2 1.8 4.8

@@ -154,7 +154,7 @@ set ty [dict get $track RFOUT]
 rect metal2 [expr {$left + 17.8}] [expr {$ty - 0.3}] [expr {$left + 23.6}] [expr {$ty + 0.3}]
 
 # Place the keeper's long device below the VSS rail
-set kx [expr {$left + 9.2}]
+set kx [expr {$left + 10.5}]
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 XMK2 w 0.42 l 16 nf 1
 put XMK2 $kx $yk
 via mcon $kx [expr {$yk + 0.995}]
@@ -201,5 +201,7 @@ pin VSS metal2 0 [expr {$yn - 3.9}] 2 [expr {$yn - 1.9}]
 pin VSS metal2 [expr {$width - 2}] [expr {$yn - 3.9}] $width [expr {$yn - 1.9}]
 
 save divider
+# Save the device cells too, so that the .mag reads back on its own
+writeall force
 gds write divider.gds
 quit -noprompt

@@ -110,5 +110,7 @@ pin VSS metal2 0 0 2 2
 pin VSS metal2 [expr {$width - 2}] 0 $width 2
 
 save envdet
+# Save the device cells too, so that the .mag reads back on its own
+writeall force
 gds write envdet.gds
 quit -noprompt

@@ -222,5 +222,7 @@ pin VSS metal2 0 [expr {$vss_y - 1.0}] 2 [expr {$vss_y + 1.0}]
 pin VSS metal2 [expr {$width - 2}] [expr {$vss_y - 1.0}] $width [expr {$vss_y + 1.0}]
 
 save nandbuf
+# Save the device cells too, so that the .mag reads back on its own
+writeall force
 gds write nandbuf.gds
 quit -noprompt

@@ -100,7 +100,7 @@ proc mim_half {w} { return [expr {($w + 1.86) / 2.0}] }
 proc mim_top {w x flip} {
     set half [mim_half $w]
     set a [expr {-$half + 0.395}]
-    set b [expr {-$half + 0.2 + $w + 0.005}]
+    set b [expr {-$half + $w + 0.005}]
     if {$flip} { return [list [expr {$x - $b}] [expr {$x - $a}]] }
     return [list [expr {$x + $a}] [expr {$x + $b}]]
 }
