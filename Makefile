@@ -4,9 +4,9 @@ PYTHON ?= python3
 VENV := build/venv
 SIGNOFF ?= signoff
 
-.PHONY: all rtl python test controller-bench signoff chain plot crossings mismatch clean
+.PHONY: all rtl python layout test controller-bench signoff chain plot crossings mismatch clean
 
-all: rtl python
+all: rtl python layout
 
 # Compile the controller for d_cosim
 rtl: build/rtl/controller.vvp
@@ -20,6 +20,22 @@ controller-bench:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/controller_tb.vvp rtl/controller.sv tests/controller/controller_tb.sv
 	vvp -n build/rtl/controller_tb.vvp
+
+# Draw the core in Magic, one script a cell, then assemble it
+LEAVES := bias osc trimbank nandbuf divider envdet
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/oneqt_core.gds
+
+build/gds/oneqt_core.gds: $(LEAVES:%=layout/%.tcl) layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout build/gds
+	cd build/layout && for cell in $(LEAVES) core; do \
+	  echo "layout: $$cell"; \
+	  $(MAGIC) ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1 || { cat $$cell.log; exit 1; }; \
+	done
+	for cell in $(LEAVES) oneqt_core; do test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; exit 1; }; done
+	cp build/layout/oneqt_core.gds $@
 
 # Install the Python package into its own environment
 python: $(VENV)/.installed

@@ -1,4 +1,11 @@
 * ONEQT core
+.include bias.spice
+.include osc.spice
+.include trimbank.spice
+.include nandbuf.spice
+.include divider.spice
+.include envdet.spice
+
 .subckt oneqt_core IREF EN_BIAS SBB EN_DIV FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 FTRIM6 FTRIM7 FTRIM8 FTRIM9
 + TANKP TANKN RFOUT VENV IB_CMP IB_TMR VDD VSS
 Xbias IREF EN_BIAS SBB TAILP TAILN VG IB_ED IB_CMP IB_TMR VDD VSS bias
