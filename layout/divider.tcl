@@ -51,36 +51,38 @@ set top [expr {$yp + 4.5}]
 # Assign the channel tracks
 set track [dict create]
 set t [expr {$yp - 2.7}]
-foreach net {EN_DIV ENB Q CKB X Y QB} {
+foreach net {EN_DIV ENB Q X Y QB} {
     dict set track $net $t
     set t [expr {$t - 0.75}]
 }
-dict set track RFOUT [expr {$t - 0.15}]
+dict set track RFOUT [expr {$t - 0.1}]
+# Put CKB lowest, at the height of the NAND buffer's CKB pin.
+dict set track CKB 10.7
 
 # List the transistors: name, type, finger width, centre, left net, gate, right net
 # The output stages are drawn as two single-finger devices each, which
 # extract exactly as the schematic's two fingers do.
 set devices {
-    XMP2 p 1    1.2  X     CKB    X1
-    XMP1 p 1    3.6  X1    Q      VDD
-    XMP3 p 1    6.0  VDD   CKB    Y
-    XMRY p 0.42 8.4  Y     EN_DIV VDD
-    XMP4 p 2    10.8 VDD   Y      Q
-    XMAP p 0.8  14.4 QB    Q      VDD
-    XMBPA p 2.25 16.8 VDD  QB     RFOUT
-    XMBPB p 2.25 19.2 RFOUT QB    VDD
-    XMEP p 0.84 21.6 VDD   EN_DIV ENB
-    XMN4 n 1    1.8  Q     CKB    Q1
-    XMN5 n 1    4.2  Q1    Y      VSS
-    XMN3 n 1.5  6.6  VSS   CKB    Y1
-    XMN2 n 1.5  9.0  Y1    X      Y
-    XMK1 n 0.42 11.4 Y     Q      YK
-    XMEI n 0.42 15.0 ENB   EN_DIV VSS
-    XMN1 n 0.5  17.4 VSS   Q      X
-    XMRX n 0.42 19.8 X     ENB    VSS
-    XMBNA n 0.9 22.2 VSS   QB     RFOUT
-    XMBNB n 0.9 24.6 RFOUT QB     VSS
-    XMAN n 0.75 27.0 VSS   Q      QB
+    XMP2   p 1     1.2   X      CKB     X1
+    XMP1   p 1     3.6   X1     Q       VDD
+    XMP3   p 1     6.0   VDD    CKB     Y
+    XMRY   p 0.42  8.4   Y      EN_DIV  VDD
+    XMP4   p 2     10.8  VDD    Y       Q
+    XMAP   p 0.8   14.4  QB     Q       VDD
+    XMBPA  p 2.25  16.8  VDD    QB      RFOUT
+    XMBPB  p 2.25  19.2  RFOUT  QB      VDD
+    XMEP   p 0.84  21.6  VDD    EN_DIV  ENB
+    XMN4   n 1     1.8   Q      CKB     Q1
+    XMN5   n 1     4.2   Q1     Y       VSS
+    XMN3   n 1.5   6.6   VSS    CKB     Y1
+    XMN2   n 1.5   9.0   Y1     X       Y
+    XMK1   n 0.42  11.4  Y      Q       YK
+    XMEI   n 0.42  15.0  ENB    EN_DIV  VSS
+    XMN1   n 0.5   17.4  VSS    Q       X
+    XMRX   n 0.42  19.8  X      ENB     VSS
+    XMBNA  n 0.9   22.2  VSS    QB      RFOUT
+    XMBNB  n 0.9   24.6  RFOUT  QB      VSS
+    XMAN   n 0.75  27.0  VSS    Q       QB
 }
 
 # Draw the rails

@@ -47,10 +47,12 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8 XMN w 2 l 0.5 nf 2
 put XMN 24 $yd
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRT l 2
 put XRT $centre $yd
-# Shift the filter MIM 0.73 um right, because the generator draws its plate
-# off the cell centre.
+# Turn the filter MIM so that its bottom plate contact faces up, which
+# keeps it out from under the TANKN strap.
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF w 15 l 15
-put XCF [expr {$centre + 0.73}] 18.7
+select cell XCF
+rotate 270
+put XCF $centre 19.43
 
 # Draw the supply rails
 rect metal2 0 1.0 $width 1.6
@@ -81,11 +83,12 @@ rect metal2 7.0 [expr {$yd + 0.34}] 25.0 [expr {$yd + 0.66}]
 via via1 $centre [expr {$yd + 1.1}]
 rect metal2 [expr {$centre - 0.2}] [expr {$yd + 0.5}] [expr {$centre + 0.2}] 9.5
 
-# Lift VENV to the filter top plate and out to the right edge
+# Lift VENV to the filter top plate, and take it out under the plate to the right edge
 via via2 $centre 9.25
 via via3 $centre 9.25
 rect metal4 [expr {$centre - 0.25}] 9.0 [expr {$centre + 0.25}] 12.0
-rect metal3 $centre 9.0 $width 9.5
+rect metal2 [expr {$centre - 0.25}] 9.0 [expr {$centre + 0.25}] 16.0
+rect metal2 $centre 15.5 $width 16.0
 
 # Tie the link's guard ring to VSS
 via mcon $centre [expr {$yd - 3.645}]
@@ -97,13 +100,15 @@ via via1 $centre [expr {$yd - 1.6}]
 via via2 $centre [expr {$yd - 1.6}]
 rect metal3 [expr {$centre - 0.5}] 0 [expr {$centre + 0.5}] [expr {$yd - 1.6}]
 
-# Tie the filter bottom plate to VDD
-via via2 11 [expr {$yd - 0.5}]
-rect metal3 10.8 [expr {$yd - 0.5}] 11.2 11.5
+# Tie the filter bottom plate to VDD on both sides
+foreach x {11 21} {
+    via via2 $x [expr {$yd - 0.5}]
+    rect metal3 [expr {$x - 0.2}] [expr {$yd - 0.5}] [expr {$x + 0.2}] 11.5
+}
 
 # Label the other ports
 pin IB_ED metal3 [expr {$centre - 0.5}] 0 [expr {$centre + 0.5}] 1.0
-pin VENV metal3 [expr {$width - 1.0}] 8.75 $width 9.75
+pin VENV metal2 [expr {$width - 1.0}] 15.25 $width 16.25
 pin VDD metal2 0 [expr {$yd - 1.5}] 2 [expr {$yd + 0.5}]
 pin VDD metal2 [expr {$width - 2}] [expr {$yd - 1.5}] $width [expr {$yd + 0.5}]
 pin VSS metal2 0 0 2 2

@@ -57,24 +57,24 @@ set track [dict create EN_DIV 7.7 INP 8.45 VBIAS 8.45 INN 8.45 NOUT 9.2 DOUT 9.2
 # The TANKN side repeats the TANKP side in mirror image, with the dummy load
 # in place of the first inverter.
 set devices {
-    XMBP  p 2    -17.2 VDD   A      CKB
-    XMAP  p 1    -13.6 A     NOUT   VDD
-    XMP2  p 1    -11.2 VDD   EN_DIV NOUT
-    XMP1  p 1    -8.8  NOUT  INP    VDD
-    XMRP1 p 1    -1.2  VBIAS VBIAS  VDD
-    XMRP2 p 1    1.2   VDD   EN_DIV VBIAS
-    XMDP1 p 1    8.8   VDD   INN    DOUT
-    XMDP2 p 1    11.2  DOUT  EN_DIV VDD
-    XMDLP p 1    13.6  VDD   DOUT   DLOAD
-    XMBN  n 1    -17.8 VSS   A      CKB
-    XMAN  n 0.5  -14.2 A     NOUT   VSS
-    XMN2  n 1    -11.8 VSS   EN_DIV NX
-    XMN1  n 1    -9.4  NX    INP    NOUT
-    XMRN1 n 1    -0.6  VBIAS VBIAS  RX
-    XMRN2 n 1    1.8   RX    EN_DIV VSS
-    XMDN1 n 1    9.4   DOUT  INN    DX
-    XMDN2 n 1    11.8  DX    EN_DIV VSS
-    XMDLN n 0.5  14.2  VSS   DOUT   DLOAD
+    XMBP   p 2    -17.2  VDD    A       CKB
+    XMAP   p 1    -13.6  A      NOUT    VDD
+    XMP2   p 1    -11.2  VDD    EN_DIV  NOUT
+    XMP1   p 1    -8.8   NOUT   INP     VDD
+    XMRP1  p 1    -1.2   VBIAS  VBIAS   VDD
+    XMRP2  p 1    1.2    VDD    EN_DIV  VBIAS
+    XMDP1  p 1    8.8    VDD    INN     DOUT
+    XMDP2  p 1    11.2   DOUT   EN_DIV  VDD
+    XMDLP  p 1    13.6   VDD    DOUT    DLOAD
+    XMBN   n 1    -17.8  VSS    A       CKB
+    XMAN   n 0.5  -14.2  A      NOUT    VSS
+    XMN2   n 1    -11.8  VSS    EN_DIV  NX
+    XMN1   n 1    -9.4   NX     INP     NOUT
+    XMRN1  n 1    -0.6   VBIAS  VBIAS   RX
+    XMRN2  n 1    1.8    RX     EN_DIV  VSS
+    XMDN1  n 1    9.4    DOUT   INN     DX
+    XMDN2  n 1    11.8   DX     EN_DIV  VSS
+    XMDLN  n 0.5  14.2   VSS    DOUT    DLOAD
 }
 
 # Draw the rails
@@ -172,6 +172,8 @@ foreach name {XRBP XRBN} side {-1 1} {
 # Place the coupling MIMs in mirror image under the tank pads
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCP w 5 l 5
 put XCCP [expr {$c - 9.0 + 0.73}] $ymim
+# Start each copy away from XCCP, because Magic refuses to place a cell
+# exactly on top of its twin.
 box [expr {$c + 9.0}]um ${ymim}um [expr {$c + 9.0}]um ${ymim}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCN w 5 l 5
 select cell XCCN
