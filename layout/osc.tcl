@@ -140,15 +140,20 @@ rect via3 [expr {$left_end + 0.3}] [expr {[lindex $tankp_y 0] + 0.2}] [expr {$c 
 rect via3 [expr {$c + 6.3}] [expr {[lindex $tankn_y 0] + 0.2}] [expr {$right_end - 0.3}] [expr {[lindex $tankn_y 1] - 0.2}]
 
 # Place C1 beside the centre line
+set c1_size 26
+set c1_half [expr {$c1_size / 2.0 + 0.93}]
+set plate_half [expr {$c1_size / 2.0 - 0.2}]
 set pitch_c1 30.6
 for {set k 0} {$k < 3} {incr k} {
     set yc [expr {$cap_base + 14.7 + $k * $pitch_c1}]
+    set plate_low($k) [expr {$yc - $plate_half}]
+    set plate_high($k) [expr {$yc + $plate_half}]
     set n [expr {$k + 1}]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC1P$n w 29 l 29
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC1P$n w $c1_size l $c1_size
     place XC1P$n [expr {$c - $cap_x}] $yc
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC1N$n w 29 l 29
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC1N$n w $c1_size l $c1_size
     place XC1N$n [expr {$c + $cap_x}] $yc 1
 }
 set cap_top [expr {$cap_base + 2 * $pitch_c1 + 29.4}]
@@ -158,40 +163,45 @@ foreach side {-1 1} {
     set xo [expr {$c + $side * $outer}]
     set xi [expr {$c + $side * $inner}]
     rect metal3 [expr {min($xo, $xi)}] $cap_base [expr {max($xo, $xi)}] $cap_top
-    set xs [expr {$c + $side * ($inner + 0.5)}]
+    set xs [expr {$c + $side * ($cap_x - $c1_half + 0.5)}]
     rect metal4 [expr {min($xs, $xi)}] [expr {$cap_base + 0.06}] [expr {max($xs, $xi)}] [expr {$cap_top - 0.06}]
-    set xa [expr {$c + $side * ($outer - 0.4)}]
-    set xb [expr {$c + $side * 17.0}]
-    rect metal4 [expr {min($xa, $xb)}] $pad_top [expr {max($xa, $xb)}] [expr {$cap_base + 2.0}]
+    set xa [expr {$c + $side * ($cap_x + $c1_half - 0.4)}]
+    set xb [expr {$c + $side * 18.5}]
+    rect metal4 [expr {min($xa, $xb)}] $pad_top [expr {max($xa, $xb)}] [expr {$plate_low(0) + 1.6}]
     for {set k 1} {$k < 3} {incr k} {
-        set yg [expr {$cap_base + $k * $pitch_c1}]
-        rect metal4 [expr {min($xa, $xb)}] [expr {$yg - 2.0}] [expr {max($xa, $xb)}] [expr {$yg + 0.8}]
+        set ya [expr {$plate_high([expr {$k - 1}]) - 0.4}]
+        rect metal4 [expr {min($xa, $xb)}] $ya [expr {max($xa, $xb)}] [expr {$plate_low($k) + 0.4}]
     }
 }
 
 # Place C2 on the centre line
+set c2_size 22
 set c2_base $cap_base
 set c2_lower [expr {$c2_base + 12.45}]
 set c2_upper [expr {$c2_lower + 26.1}]
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC2B w 24.5 l 24.5
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC2B w $c2_size l $c2_size
 place XC2B $c $c2_lower 1
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC2A w 24.5 l 24.5
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC2A w $c2_size l $c2_size
 place XC2A $c $c2_upper
 
 # Join C2 to the tails
-set y_lower0 [expr {$c2_lower - 12.45}]
-set y_lower1 [expr {$c2_lower + 12.45}]
-set y_upper0 [expr {$c2_upper - 12.45}]
-set y_upper1 [expr {$c2_upper + 12.45}]
+set c2_half [expr {$c2_size / 2.0 + 0.93}]
+set c2_rise [expr {$c2_size / 2.0 + 0.2}]
+set y_lower0 [expr {$c2_lower - $c2_rise}]
+set y_lower1 [expr {$c2_lower + $c2_rise}]
+set y_upper0 [expr {$c2_upper - $c2_rise}]
+set y_upper1 [expr {$c2_upper + $c2_rise}]
 set strip [expr {$inner + 0.1}]
-rect metal3 [expr {$c - $inner}] $y_lower0 [expr {$c - 13.18}] $y_lower1
-rect metal4 [expr {$c - $strip}] [expr {$y_lower0 + 0.06}] [expr {$c - 13.1}] [expr {$y_lower1 - 0.06}]
-rect metal4 [expr {$c + 12.7}] [expr {$y_lower0 + 2.0}] [expr {$c + $strip}] [expr {$y_lower1 - 2.0}]
-rect metal3 [expr {$c + 13.18}] $y_upper0 [expr {$c + $inner}] $y_upper1
-rect metal4 [expr {$c + 13.1}] [expr {$y_upper0 + 0.06}] [expr {$c + $strip}] [expr {$y_upper1 - 0.06}]
-rect metal4 [expr {$c - $strip}] [expr {$y_upper0 + 2.0}] [expr {$c - 12.7}] [expr {$y_upper1 - 2.0}]
+set via_edge [expr {$c2_half - 0.08}]
+set plate_edge [expr {$c2_half - 0.48}]
+rect metal3 [expr {$c - $inner}] $y_lower0 [expr {$c - $c2_half}] $y_lower1
+rect metal4 [expr {$c - $strip}] [expr {$y_lower0 + 0.06}] [expr {$c - $via_edge}] [expr {$y_lower1 - 0.06}]
+rect metal4 [expr {$c + $plate_edge}] [expr {$y_lower0 + 2.0}] [expr {$c + $strip}] [expr {$y_lower1 - 2.0}]
+rect metal3 [expr {$c + $c2_half}] $y_upper0 [expr {$c + $inner}] $y_upper1
+rect metal4 [expr {$c + $via_edge}] [expr {$y_upper0 + 0.06}] [expr {$c + $strip}] [expr {$y_upper1 - 0.06}]
+rect metal4 [expr {$c - $strip}] [expr {$y_upper0 + 2.0}] [expr {$c - $plate_edge}] [expr {$y_upper1 - 2.0}]
 
 # Draw the supply pins
 set vdd_y [expr {$cap_top + 1.5}]

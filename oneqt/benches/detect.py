@@ -18,6 +18,12 @@ EDGE = 300e-9
 RELEASE_LIMIT = 350e-9
 DIAGONAL = [(1.7, 20.0), (1.9, 50.0)]
 NOISE_WINDOW = 80e-9
+NOISE_STEP = 200e-12
+MAX_STEP = 1e-9
+
+# The quiet tank and the noise breakpoints need no step limit of their own, and the oscillation's own
+# truncation error holds its steps near 25 ps, so the runs take steps of up to 1 ns. Noise samples every
+# 200 ps are still white well beyond the 807 MHz tank.
 
 # The tank has settled about 100 ns after the sBB edge, so a quench 200 ns after it releases
 # the comparator from the full amplitude, as the controller's QUENCH does.
@@ -48,7 +54,7 @@ def deck(sigma_seed):
         lines += [f"V{pin.lower()} {pin.lower()}_in 0 {source}", f"R{pin.lower()} {pin.lower()}_in {pin} {rig.SOURCE_OHMS}"]
 
     # Unit noise voltage into a transconductor, so the noise level is a parameter too
-    lines.append(rig.noise_source(1.0, [EDGE], sigma_seed, window=NOISE_WINDOW, element="Vnoise NOISE 0"))
+    lines.append(rig.noise_source(1.0, [EDGE], sigma_seed, step=NOISE_STEP, window=NOISE_WINDOW, element="Vnoise NOISE 0"))
     lines.append("Gnoise TANKP TANKN NOISE 0 {noise_gain}")
     lines.append("Itest TANKN TANKP dc 0 ac 1")
     return "\n".join(lines)
@@ -103,12 +109,12 @@ class Sample:
         if not density > 0:
             raise SimulationError(f"the quiet tank gave a noise density of {density:g}")
         print(f"noise: {density * 1e12:.3f} pA/rtHz across the tank", flush=True)
-        return rig.noise_sigma(density)
+        return rig.noise_sigma(density, NOISE_STEP)
 
     def quiet_fires(self, rtrim):
         """Whether DET rises on the quiet tank with GUARD asserted, the code reached from 31."""
         self.set(rtrim, guard_on=1, divider_on=1)
-        self.session.command(f"tran 100p {TRIM_HOLD:g}")
+        self.session.command(f"tran {MAX_STEP:g} {TRIM_HOLD:g}")
         t, det = self.session.save("quiet", "v(det)")
         self.session.command("destroy all")
         return bool(np.max(det[t >= QUIET_FROM]) > common.TRIM_SUPPLY / 2)
@@ -121,7 +127,7 @@ class Sample:
         half = supply / 2
         stop = EDGE + QUENCH_AT + RELEASE_LIMIT if start else EDGE
         self.session.command(f"stop when v(det) > {half:g}")
-        self.session.command(f"tran 200p {stop:g}")
+        self.session.command(f"tran {MAX_STEP:g} {stop:g}")
         self.session.command("delete all")
         if start and self.session.value("time[length(time)-1]") > EDGE:
             self.session.command(f"stop when v(det) < {half:g}")
