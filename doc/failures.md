@@ -16,6 +16,12 @@ The first oscillator ran at 836 MHz at code 340. C1, C2 and the unit MIM were en
 ### Common-mode figure measured the wrong decay
 The first osc_modes bench took the peak of the common mode over a window and so caught the tank's slow L/R settling (-33 per us) instead of the 2.2 GHz ring. It now takes the peak-to-peak over windows one ring period long.
 
+### Extracted tank 10% low in frequency
+The first extraction of the drawn core put the carrier at 414 MHz at code 0 and 314 MHz at code 1023 at tt, against 457 and 334 MHz on the schematic, so 403.5 MHz fell at code 73. Extraction adds about 0.6 pF per side of fixed tank capacitance. Most of it is the plate-edge capacitance that Magic extracts beside each MIM (300 fF beside C1 on each side and about 1.9 fF beside each bank unit), the metal5 tank straps and the wiring to the substrate (140 fF). C1 went from 29 to 26 um squares and C2 from 24.5 to 22 um, which the negative conductance hardly feels because omega(C1 + C2) is several times gm. An .ac of the extracted core with the smaller MIMs put 403.5 MHz at code 276 at tt.
+
+### Reference MIMs over the generator's limit
+The two 32 x 32 um MIMs on IREF exceed the kit generator's 30 um limit. Four 25.6 x 20 um MIMs of the same area replace them, in the schematic too.
+
 ### Large-signal frequency below the small-signal resonance
 The running oscillator is 0.6 to 1% below the small-signal resonance at the same code (399.3 against 403.5 MHz of carrier at code 324, tt), so a trim from .ac alone lands low. The carrier bench corrects the small-signal search with up to three transients.
 
@@ -66,6 +72,15 @@ With twice the charge current on discharge the fraction was 0.29, because the Sc
 
 ## Benches
 
+### Detect too slow for CI
+Each mismatch sample made 33 separate ngspice runs, six of them 600 ns starts at a 50 ps step, which cost about 3.7 CPU minutes a sample on the schematic. Each sample now runs in one ngspice process through the shared library, with every control on a parameter (alterparam and reset keep the sample's mismatch). The quiet checks at the four supply and temperature points share a run with the start that follows them, every start stops once DET has fallen after its quench, and runs take steps of up to 1 ns where the truncation error allows. A sample now takes about 1 CPU minute on the schematic.
+
+### Shared library reads no start-up file
+The first one-process run stopped on the kit's model check ("Pclm is not positive"), because libngspice does not read the .spiceinit that signoff writes for its runs. The session now sends those lines as commands before it loads the deck.
+
+### Timer bench fed by a stand-in mirror
+The timer bench fed the timer from a mirror of its own, so the timer rows missed the bias block's spread. It now holds the core with its tails off and feeds the timer from the core's IB_TMR sink, as the macro does.
+
 ### Noise source forced small steps
 A trrandom source across the tank put a breakpoint every 10 to 50 ps for the whole run, so the quiet parts of a start took as long as the oscillating ones. The seeded noise is now a PWL current that runs for 150 ns after each sBB edge only.
 
@@ -73,6 +88,9 @@ A trrandom source across the tank put a breakpoint every 10 to 50 ps for the who
 With no maximum step, the chain stopped at 0.97 us, at a clock edge, with "timestep too small" on the digital supply's branch. A 200 ps maximum step clears it.
 
 ## Divider
+
+### RFOUT rests at its last level
+With EN_DIV low, the NAND buffer holds CKB high, which leaves the TSPC's X and Y nodes dynamic. RFOUT rested high or low depending on where the divider stopped (seen in the first chain plot), and at a process corner outside CI leakage flipped it about 1 us into a rest, which put a lone edge in a zero bit. Four rest devices now hold Y high and X low while EN_DIV is low, so the output latch drives Q and RFOUT low with every node at a rail. The divider_rest bench (four bursts stopped a quarter carrier cycle apart, each followed by 2.45 us of rest) gives no faulty rest in five at tt on the schematic.
 
 ### Divider idles in a crowbar state
 With CKB held high, the TSPC divider settled with Y at 0.88 V and Q at 0.37 V and drew 20 uA at tt. Y and X have no driver in that state, and the X to Y to Q loop is negative feedback, so the mid-rail point is stable. A keeper was added from Y through a Q-gated NMOS and a 16 um long NMOS to the clocked foot. The idle current is now a few nA.
