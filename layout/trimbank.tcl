@@ -8,10 +8,14 @@ box 0 0 0 0
 # Rows run bottom to top, a dummy row at each end. Coarse rows hold up to eight
 # units a side, and every coarse row of eight is drawn exactly alike so that the
 # bit ratios survive extraction.
-set spine 4.6
+set spine 6.2
+set pull_x 5.0
+set vdd_in [expr {$pull_x + 0.75}]
+set vdd_out [expr {$pull_x + 1.0}]
+set comb_top 1.0
 set pitch 5.0
 set columns 8
-set gap 1.2
+set gap 2.8
 set unit_w 3.1
 set unit_half 2.48
 set unit_h 1.75
@@ -57,12 +61,19 @@ proc via1 {x y} {
 
 # Land a via1 on a generator strip or pad without widening its metal1
 proc via1_bare {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Land a via1 on a metal1 pad drawn wide enough already
+proc via1_pad {x y} {
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 0.2}] [expr {$y + 0.18}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
@@ -128,9 +139,7 @@ device unit sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_w
 foreach bit {0 1 2} {
     device shunt$bit sky130_fd_pr__cap_mim_m3_1 w $shunt_w($bit) l $shunt_w($bit) wmin 1 lmin 1
 }
-foreach n {1 2 4 8} {
-    device switch$n sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf $n guard 0
-}
+device switch1 sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0
 device pull1 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0
 device pull2 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 2 guard 0
 device pull4 sky130_fd_pr__nfet_01v8 w 0.84 l 0.15 nf 2 guard 0
@@ -158,21 +167,9 @@ foreach row $rows {
 }
 set row_count $index
 
-# Strip centres of a switch or pull, leftmost first
-proc strips {nf} {
-    if {$nf == 1} { return {-0.22 0.22} }
-    set list {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend list [expr {-$nf * 0.24 + 0.48 * $i}] }
-    return $list
-}
-proc device_half {nf} {
-    if {$nf == 1} { return 0.365 }
-    return [expr {$nf * 0.24 + 0.145}]
-}
-
-# Draw one bank row: units, dummies, switch, pulls and the row's lines
+# Draw one row's units, shunt, plate sheets and dummies
 proc bank_row {index kind bit units} {
-    global row_y row_half spine pitch unit_w unit_half unit_h frame shunt_w defs
+    global row_y row_half spine pitch unit_w unit_half unit_h frame shunt_w
     set y $row_y($index)
     set half $row_half($index)
     set strip_lo [expr {$y + $half + 0.3}]
@@ -193,7 +190,8 @@ proc bank_row {index kind bit units} {
         set tab [mim_tab $w $sx 0]
         set utab_x [expr {$inner + $unit_half}]
         set utab [mim_tab $unit_w $utab_x 1]
-        rect2 metal4 [expr {[lindex $tab 0] + 0.1}] [expr {$y - 1.0}] [expr {[lindex $utab 1] - 0.1}] [expr {$y + 1.0}]
+        set bridge [expr {$unit_h - 0.06}]
+        rect2 metal4 [expr {[lindex $tab 0] + 0.1}] [expr {$y - $bridge}] [expr {[lindex $utab 1] - 0.1}] [expr {$y + $bridge}]
         rect2 metal3 [expr {$inner - 0.1}] [expr {$y - $unit_h}] [expr {$inner + 0.1}] [expr {$y + $unit_h}]
     }
     for {set c 0} {$c < $units} {incr c} {
@@ -227,7 +225,7 @@ proc bank_row {index kind bit units} {
 
 # Switch, pulls and spine wiring of one row
 proc spine_row {index kind bit units} {
-    global row_y row_half spine
+    global row_y row_half spine pull_x vdd_out comb_top
     set y $row_y($index)
     set half $row_half($index)
     set ftrim_lo [expr {$y + $half + 0.1}]
@@ -235,54 +233,44 @@ proc spine_row {index kind bit units} {
     set fb_lo [expr {$y - $half - 0.4}]
     set fb_hi [expr {$y - $half - 0.1}]
     set nf $units
-    set pull_x 3.4
 
-    # Place the switch and the pulls
-    place switch$nf 0 $y 0
+    # Place one single-finger switch per unit and the pulls
+    # Separate fingers keep the junction area of every unit the same whatever the
+    # bit's size, because shared diffusions would favour the large bits.
+    set xs {}
+    for {set i 0} {$i < $nf} {incr i} { lappend xs [expr {-($nf - 1) / 2.0 + $i}] }
+    foreach sx $xs { place switch1 $sx $y 0 }
     place pull$nf [expr {-$pull_x}] $y 0
     place pull$nf $pull_x $y 1
 
     # Strap the switch sources to A and drains to B
-    set list [strips $nf]
-    set a_end -1.0
-    set b_start 1.0
-    set i 0
-    foreach sx $list {
-        if {$i % 2 == 0} {
-            via1_bare $sx [expr {$y + 0.43}]
-            set a_end [expr {$sx + 0.16}]
-        } else {
-            via1_bare $sx [expr {$y - 0.43}]
-            if {$b_start == 1.0} { set b_start [expr {$sx - 0.16}] }
-        }
-        incr i
+    foreach sx $xs {
+        via1_bare [expr {$sx - 0.22}] [expr {$y + 0.5}]
+        via1_bare [expr {$sx + 0.22}] [expr {$y - 0.5}]
     }
+    set x0 [lindex $xs 0]
+    set xn [lindex $xs end]
+    set a_end [expr {$xn - 0.06}]
+    set b_start [expr {$x0 + 0.06}]
     if {$kind eq "fine"} {
         set a_end 1.8
         set b_start -1.8
     }
-    rect metal2 [expr {-$spine - 0.1}] [expr {$y + 0.25}] $a_end [expr {$y + 0.61}]
-    rect metal2 $b_start [expr {$y - 0.61}] [expr {$spine + 0.1}] [expr {$y - 0.25}]
+    rect metal2 [expr {-$spine - 0.1}] [expr {$y + 0.32}] $a_end [expr {$y + 0.68}]
+    rect metal2 $b_start [expr {$y - 0.68}] [expr {$spine + 0.1}] [expr {$y - 0.32}]
 
     # Drop the sheets onto the bars
-    via2 [expr {-$spine + 0.15}] [expr {$y + 0.43}]
-    via2 [expr {$spine - 0.15}] [expr {$y - 0.43}]
+    via2 [expr {-$spine + 0.15}] [expr {$y + 0.5}]
+    via2 [expr {$spine - 0.15}] [expr {$y - 0.5}]
 
     # Join the switch gates and bring them up to FTRIM
-    set dh [device_half $nf]
-    set loop_r [expr {-$dh - 0.305}]
-    set loop_l [expr {$loop_r - 0.23}]
-    set top_end 0.145
-    set bottom_end 0.145
-    if {$nf > 1} {
-        set top_end [expr {-$nf * 0.24 + 0.48 * $nf - 0.24 + 0.145}]
-        set bottom_end [expr {-$nf * 0.24 + 0.48 * ($nf - 1) - 0.24 + 0.145}]
-    }
-    rect metal1 $loop_l [expr {$y + 1.16}] $top_end [expr {$y + 1.39}]
-    rect metal1 $loop_l [expr {$y - 1.39}] $bottom_end [expr {$y - 1.16}]
-    rect metal1 $loop_l [expr {$y - 1.39}] $loop_r $ftrim_hi
-    via1 [expr {($loop_l + $loop_r) / 2.0}] [expr {$y + $half + 0.25}]
-    rect metal2 [expr {-$spine}] $ftrim_lo [expr {$loop_r}] $ftrim_hi
+    set stub_r [expr {$x0 - 0.485}]
+    set stub_l [expr {$x0 - 0.715}]
+    rect metal1 $stub_l [expr {$y + 1.16}] [expr {$xn + 0.145}] [expr {$y + 1.39}]
+    rect metal1 [expr {$x0 - 0.3}] [expr {$y - 1.39}] [expr {$xn + 0.3}] [expr {$y - 1.16}]
+    rect metal1 $stub_l [expr {$y + 1.16}] $stub_r $ftrim_hi
+    via1 [expr {($stub_l + $stub_r) / 2.0}] [expr {$y + $half + 0.25}]
+    rect metal2 [expr {-$spine}] $ftrim_lo $stub_r $ftrim_hi
 
     # Strap the pulls
     if {$nf == 1} {
@@ -298,20 +286,20 @@ proc spine_row {index kind bit units} {
     }
     foreach sx $a_strips {
         via1_bare $sx $y
-        rect metal2 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] [expr {$y + 0.4}]
+        rect metal2 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] [expr {$y + 0.5}]
         via1_bare [expr {-$sx}] $y
-        rect metal2 [expr {-$sx - 0.13}] [expr {$y - 0.4}] [expr {-$sx + 0.13}] $y
+        rect metal2 [expr {-$sx - 0.13}] [expr {$y - 0.5}] [expr {-$sx + 0.13}] $y
     }
     foreach sx $fb_strips {
         via1_bare $sx $y
-        rect metal2 [expr {$sx - 0.13}] [expr {$y - 0.4}] [expr {$sx + 0.13}] $y
+        rect metal2 [expr {$sx - 0.13}] [expr {$y - 0.5}] [expr {$sx + 0.13}] $y
         via1_bare [expr {-$sx}] $y
-        rect metal2 [expr {-$sx - 0.13}] $y [expr {-$sx + 0.13}] [expr {$y + 0.4}]
+        rect metal2 [expr {-$sx - 0.13}] $y [expr {-$sx + 0.13}] [expr {$y + 0.5}]
     }
     set fb_inner [expr {[lindex $fb_strips end] + 0.13}]
     set fb_outer [expr {-[lindex $fb_strips 0] + 0.13}]
-    rect metal2 [expr {-$spine}] [expr {$y - 0.61}] $fb_inner [expr {$y - 0.25}]
-    rect metal2 2.3 [expr {$y + 0.25}] $fb_outer [expr {$y + 0.61}]
+    rect metal2 [expr {-$spine}] [expr {$y - 0.68}] $fb_inner [expr {$y - 0.32}]
+    rect metal2 3.9 [expr {$y + 0.32}] $fb_outer [expr {$y + 0.68}]
 
     # Tie the pull gates to the VDD lines
     set pad_lo [expr {$pull_w / 2.0 + 0.16}]
@@ -319,27 +307,64 @@ proc spine_row {index kind bit units} {
     foreach pad $pads {
         lassign $pad px side
         if {$side > 0} {
-            rect2 metal1 -4.4 [expr {$y + $pad_lo}] [expr {$px + 0.145}] [expr {$y + $pad_hi}]
+            rect2 metal1 -$vdd_out [expr {$y + $pad_lo}] [expr {$px + 0.145}] [expr {$y + $pad_hi}]
         } else {
-            rect2 metal1 -4.4 [expr {$y - $pad_hi}] [expr {$px + 0.145}] [expr {$y - $pad_lo}]
+            rect2 metal1 -$vdd_out [expr {$y - $pad_hi}] [expr {$px + 0.145}] [expr {$y - $pad_lo}]
         }
     }
 
     # Bring FB to both pulls
-    rect metal2 [expr {-$spine}] $fb_lo [expr {-$spine + 0.3}] [expr {$y - 0.25}]
-    rect metal2 [expr {-$spine}] $fb_lo 2.7 $fb_hi
-    rect metal3 2.3 [expr {$fb_lo - 0.05}] 2.7 [expr {$y + 0.61}]
-    via2 2.5 [expr {($fb_lo + $fb_hi) / 2.0}]
-    via2 2.5 [expr {$y + 0.43}]
+    rect metal2 [expr {-$spine}] $fb_lo [expr {-$spine + 0.3}] [expr {$y - 0.32}]
+    rect metal2 [expr {-$spine}] $fb_lo 4.3 $fb_hi
+    rect metal3 3.9 [expr {$fb_lo - 0.05}] 4.3 [expr {$y + 0.7}]
+    via2 4.1 [expr {($fb_lo + $fb_hi) / 2.0}]
+    via2 4.1 [expr {$y + 0.5}]
+
+    # Run the bit's plate riser through every coarse row alike
+    if {$kind eq "coarse"} {
+        set rise_lo [expr {$y - $half - 0.45}]
+        set rise_hi [expr {$y + $half + 0.45}]
+        rect2 metal3 -5.1 $rise_lo -4.7 $rise_hi
+        via2 -4.9 [expr {$y + 0.5}]
+        via2 4.9 [expr {$y - 0.5}]
+    }
+
+    # Couple each coarse row's plates to the tank through a fixed comb
+    # The spine wiring loads every row by the same amount whatever its unit count,
+    # which leaves the short rows of bits 3 to 5 weak. The same comb in every row
+    # cancels that load, and comb_top sets its strength.
+    if {$kind eq "coarse"} {
+        set strip_lo [expr {$y + $half + 0.3}]
+        set strip_hi [expr {$y + $half + 0.9}]
+        rect2 metal4 -7.4 $strip_lo -1.0 $strip_hi
+        rect2 metal4 -5.15 [expr {$y - 1.75}] -1.75 [expr {$y - 1.4}]
+        rect2 via3 -5.06 [expr {$y - 1.735}] -4.74 [expr {$y - 1.415}]
+        rect2 metal3 -5.12 [expr {$y - 1.79}] -4.68 [expr {$y - 1.36}]
+        foreach tx {-1.3 -2.5 -3.7} {
+            rect2 metal4 [expr {$tx - 0.15}] [expr {$y - 1.1}] [expr {$tx + 0.15}] $strip_lo
+        }
+        foreach ax {-1.9 -3.1 -4.3} {
+            rect2 metal4 [expr {$ax - 0.15}] [expr {$y - 1.4}] [expr {$ax + 0.15}] [expr {$y + $comb_top}]
+        }
+    }
+
+    # Tap the substrate in the gap above the switch
+    set tap_y [expr {$y + $half + 0.225}]
+    rect psubstratepdiff -0.3 [expr {$tap_y - 0.3}] 0.3 [expr {$tap_y + 0.3}]
+    rect locali -0.3 [expr {$tap_y - 0.165}] 0.3 [expr {$tap_y + 0.165}]
+    rect psubstratepcontact -0.085 [expr {$tap_y - 0.085}] 0.085 [expr {$tap_y + 0.085}]
+    rect metal1 -0.16 [expr {$tap_y - 0.16}] 0.16 [expr {$tap_y + 0.16}]
+    rect viali -0.085 [expr {$tap_y - 0.085}] 0.085 [expr {$tap_y + 0.085}]
+    via1 0 $tap_y
+    via2 0 $tap_y
 
     # Drop the fine bit's shunt plates onto the opposite bars
     if {$kind eq "fine"} {
         foreach side {-1 1} {
             set px [expr {$side * 1.4}]
-            rect metal3 [expr {$side * 1.0}] [expr {$y - 0.3}] [expr {$side * 1.8}] [expr {$y + 0.3}]
             via3 $px [expr {$y - 0.05}]
-            via2 $px [expr {$y + $side * 0.43}]
-            rect metal3 [expr {$side * 1.0}] [expr {$y - 0.63}] [expr {$side * 1.8}] [expr {$y + 0.63}]
+            via2 $px [expr {$y + $side * 0.5}]
+            rect metal3 [expr {$side * 1.0}] [expr {$y - 0.75}] [expr {$side * 1.8}] [expr {$y + 0.75}]
         }
     }
 }
@@ -356,6 +381,7 @@ for {set index 0} {$index < $row_count} {incr index} {
         foreach x $places {
             dummy_mim [expr {-$x}] $y 0
             dummy_mim $x $y 1
+            lappend rail_vias [expr {-$x + 1.4}] [expr {$x - 1.4}]
         }
         rect metal3 [expr {-$frame}] [expr {$y - $unit_h}] $frame [expr {$y + $unit_h}]
         continue
@@ -366,16 +392,27 @@ for {set index 0} {$index < $row_count} {incr index} {
 }
 puts "trimbank: rows drawn"
 
+# Join the plate risers of rows that share a bit
+for {set index 1} {$index < $row_count - 2} {incr index} {
+    set next [expr {$index + 1}]
+    if {[lindex $rows $index 1] != [lindex $rows $next 1]} { continue }
+    rect2 metal3 -5.1 [expr {$row_y($index) + $row_half($index) + 0.4}] -4.7 [expr {$row_y($next) - $row_half($next) - 0.4}]
+}
+
 # Join the frame column through the gaps
 set first_y $row_y(0)
 set last_y $row_y([expr {$row_count - 1}])
 rect2 metal3 [expr {-$frame}] $first_y [expr {-$frame + 2 * $unit_half}] $last_y
 
-# Tank strips in every gap, joined by a bus at each side
+# Lay a tank strip and a VSS shield in every gap, and join the strips at each side
+# The shield keeps one row's plates from loading the next, which would tie the
+# steps of neighbouring bits together.
 for {set index 0} {$index < $row_count - 1} {incr index} {
     set lo [expr {$row_y($index) + $row_half($index) + 0.3}]
     set hi [expr {$row_y($index) + $row_half($index) + 0.9}]
     rect2 metal4 [expr {-$frame - 2.3}] $lo -7.3 $hi
+    set mid [expr {$row_y($index) + $row_half($index) + $gap / 2.0}]
+    rect2 metal3 [expr {-$frame}] [expr {$mid - 0.15}] [expr {-$spine}] [expr {$mid + 0.15}]
 }
 set bus_lo [expr {$row_y(0) + $row_half(0) + 0.3}]
 set pad_lo [expr {$last_y + $unit_h + 1.0}]
@@ -383,31 +420,31 @@ set pad_hi [expr {$pad_lo + 4.5}]
 rect2 metal4 [expr {-$frame - 2.3}] $bus_lo [expr {-$frame - 0.8}] $pad_hi
 rect2 metal4 [expr {-$frame - 2.3}] $pad_lo -5.5 $pad_hi
 
-# Supply rails under the dummy rows
+# Run the supply rails under the dummy rows
 set vss_x [expr {-$edge + 2.0}]
 set vdd_x [expr {-$edge + 3.5}]
 foreach index [list 0 [expr {$row_count - 1}]] {
     set y $row_y($index)
     set reach [expr {$index == 0 ? $edge : $edge - 1.5}]
-    rect metal2 [expr {-$reach}] [expr {$y - 1.55}] $reach [expr {$y - 0.35}]
-    rect metal2 [expr {-$reach}] [expr {$y + 0.35}] $reach [expr {$y + 1.55}]
-    for {set x [expr {-$frame + 3.0}]} {$x < $frame - 2.0} {set x [expr {$x + 6.0}]} {
-        if {abs($x) < $spine + 1.0} { continue }
-        via2 $x [expr {$y - 0.95}]
-    }
-    foreach sx {-4.275 4.275} { via1 $sx [expr {$y + 0.95}] }
-    via2 [expr {$vss_x + 0.5}] [expr {$y - 0.95}]
-    via2 [expr {$vdd_x + 0.5}] [expr {$y + 0.95}]
-    via2 [expr {$frame + 1.8}] [expr {$y - 0.95}]
+    rect metal2 [expr {-$reach}] [expr {$y - 1.75}] $reach [expr {$y - 0.75}]
+    rect metal2 [expr {-$reach}] [expr {$y + 0.75}] $reach [expr {$y + 1.75}]
+    foreach x $rail_vias { via2 $x [expr {$y - 1.25}] }
+    foreach sx [list [expr {-$pull_x - 0.875}] [expr {$pull_x + 0.875}]] { via1 $sx [expr {$y + 1.25}] }
+    via2 [expr {$vss_x + 0.5}] [expr {$y - 1.25}]
+    via2 [expr {$vdd_x + 0.5}] [expr {$y + 1.25}]
+    via2 [expr {$frame + 1.8}] [expr {$y - 1.25}]
 }
 
-# VDD lines for the pull gates, left and right of the spine
-rect2 metal1 -4.4 [expr {$first_y - 1.55}] -4.15 [expr {$last_y + 1.55}]
+# Join the spine taps to VSS
+rect metal3 -0.2 $first_y 0.2 $last_y
 
-# Supply columns at the edges
-rect metal3 $vss_x [expr {$first_y - 1.55}] [expr {$vss_x + 1.0}] [expr {$last_y + 1.55}]
-rect metal3 $vdd_x [expr {$first_y - 1.55}] [expr {$vdd_x + 1.0}] [expr {$last_y + 1.55}]
-rect metal3 [expr {$frame + 1.2}] [expr {$first_y - 1.55}] [expr {$frame + 2.4}] [expr {$last_y + 1.55}]
+# Run VDD down both sides of the spine for the pull gates
+rect2 metal1 -$vdd_out [expr {$first_y + 0.75}] -$vdd_in [expr {$last_y + 1.75}]
+
+# Run the supply columns at the edges
+rect metal3 $vss_x [expr {$first_y - 1.75}] [expr {$vss_x + 1.0}] [expr {$last_y + 1.75}]
+rect metal3 $vdd_x [expr {$first_y - 1.75}] [expr {$vdd_x + 1.0}] [expr {$last_y + 1.75}]
+rect metal3 [expr {$frame + 1.2}] [expr {$first_y - 1.75}] [expr {$frame + 2.4}] [expr {$last_y + 1.75}]
 puts "trimbank: rails drawn"
 
 # Mirror the left lines on the right as VSS dummies
@@ -442,8 +479,9 @@ foreach bit {0 1 2 3 4 5 6 7 8 9} {
     # Bring FTRIM in from the pin to the gates
     rect metal2 [expr {-$edge}] [expr {$ftrim_mid - 0.15}] [expr {-$spine}] [expr {$ftrim_mid + 0.15}]
     foreach dx [list $driver_n $driver_p] pad [list 0.485 0.74] {
+        rect metal1 [expr {$dx - 0.19}] [expr {$y - $pad - 0.13}] [expr {$dx + 0.19}] [expr {$y - $pad + 0.13}]
         rect metal1 [expr {$dx - 0.19}] [expr {$y + $pad - 0.13}] [expr {$dx + 0.19}] [expr {$y + $pad + 0.13}]
-        via1_bare $dx [expr {$y + $pad}]
+        via1_pad $dx [expr {$y + $pad}]
         rect metal2 [expr {$dx - 0.15}] [expr {$y + $pad}] [expr {$dx + 0.15}] [expr {$ftrim_mid + 0.15}]
     }
 
@@ -503,10 +541,10 @@ foreach bit {0 1 2 3 4 5 6 7 8 9} {
     pin FTRIM$bit metal2 [expr {-$edge}] [expr {$mid - 0.15}] [expr {-$edge + 2.0}] [expr {$mid + 0.15}] [expr {$bit + 3}]
 }
 set y $row_y(0)
-pin VDD metal2 [expr {-$edge}] [expr {$y + 0.35}] [expr {-$edge + 2.0}] [expr {$y + 1.55}] 13
-pin VDD metal2 [expr {$edge - 2.0}] [expr {$y + 0.35}] $edge [expr {$y + 1.55}] 13
-pin VSS metal2 [expr {-$edge}] [expr {$y - 1.55}] [expr {-$edge + 2.0}] [expr {$y - 0.35}] 14
-pin VSS metal2 [expr {$edge - 2.0}] [expr {$y - 1.55}] $edge [expr {$y - 0.35}] 14
+pin VDD metal2 [expr {-$edge}] [expr {$y + 0.75}] [expr {-$edge + 2.0}] [expr {$y + 1.75}] 13
+pin VDD metal2 [expr {$edge - 2.0}] [expr {$y + 0.75}] $edge [expr {$y + 1.75}] 13
+pin VSS metal2 [expr {-$edge}] [expr {$y - 1.75}] [expr {-$edge + 2.0}] [expr {$y - 0.75}] 14
+pin VSS metal2 [expr {$edge - 2.0}] [expr {$y - 1.75}] $edge [expr {$y - 0.75}] 14
 
 # Report the outline and write the cell
 select top cell
