@@ -12,7 +12,10 @@ set spine 6.2
 set pull_x 5.0
 set vdd_in [expr {$pull_x + 0.75}]
 set vdd_out [expr {$pull_x + 1.0}]
-set comb_top 1.0
+
+# The comb's length was set on the assembled core, whose tank straps load every coarse row
+# a little more, so it is shorter than the bank alone would need.
+set comb_top -0.4
 set pitch 5.0
 set columns 8
 set gap 2.8
