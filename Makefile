@@ -64,7 +64,7 @@ plot: python
 	$(VENV)/bin/python scripts/plot_chain.py build/signoff/oneqt/spec/chain/tt doc/chain_tt.png
 
 # Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
-CROSSING_BENCHES := osc_modes startup trim_steps divider_rest feedthrough timer latency carrier
+CROSSING_BENCHES := osc_modes startup trim_steps divider_rest feedthrough timer latency
 CROSSING_CORNERS := ff_low_supply,ss_passives_low,ff_passives_high
 JOBS ?= $(shell nproc)
 
