@@ -176,3 +176,8 @@ Review of the first landed design
      - minor
      - None yet. The margin is printed at every corner and held at 1.4 at ss_cold as planned. About 7% more tail current would lift ff_hot to 1.4 for about 0.05 mW.
      - startup bench, stretch row ``startup_margin_corners``.
+   * - 11
+     - At ss, 1.7 V and 20 C with low resistors and capacitors (``make crossings``), the NAND buffer's output swings only 0.04 to 1.12 V and CKB 0 to 0.68 V, so the divider never runs, at code 340 and at the trimmed code 408 alike. ss_cold, with high passives, runs, with the least feedthrough margin of the CI corners.
+     - serious
+     - None yet. The buffer needs more pull-up drive in the gate and its first inverter, or a larger coupling MIM for more input swing, and then a new layout of nandbuf.
+     - doc/crossings.md (``divider_bursts`` 0 and no feedthrough figure at ss_passives_low). Listed in signoff/pending.

@@ -18,7 +18,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="run folder of the chain bench (holds chain.txt)")
     parser.add_argument("output", type=Path, help="PNG to write")
-    parser.add_argument("--title", default="Chain at tt, schematic")
+    parser.add_argument("--title", default="Chain at tt, extracted core")
     arguments = parser.parse_args()
 
     print(f"plot: reading {arguments.run / 'chain.txt'}", flush=True)

@@ -13,30 +13,40 @@ ONEQT is a quenched on-off-keying transmitter macro on SKY130 for medical-implan
                                     └─► EN_BIAS, EN_DIV, CLR, STATE[1:0]
 ```
 
-Every figure in this README is a schematic simulation in ngspice 45 with the kit's models. No block is drawn or extracted yet, and the model of the specification is not built yet, so no figure here comes from a layout or the model.
+The core (bias, osc, trimbank, nandbuf, divider and envdet) is drawn in Magic and extracted, and every bench that holds it simulates its extraction. The comparator and the timer stay schematic. The model of the specification is not built yet, so no figure here comes from the model.
 
 ## Results
 
-Figures come from the `signoff run signoff/oneqt.toml` of the CI run on a clean clone, simulated from the schematic (no block is extracted yet). Supply and temperature are those of each corner: tt is 1.8 V and 35 C, ss_cold is the ss process at 1.7 V and 20 C with high resistors and capacitors, and ff_hot is the ff process at 1.9 V and 50 C with low ones.
+Each figure names its run. The extracted column comes from `signoff run signoff/oneqt.toml` of the CI run on a clean clone: the core as drawn and extracted (capacitance only), with the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff's own table labels these rows "on the schematic" for that reason. The schematic column comes from `signoff sim signoff/oneqt.toml` of every bench with `--schematic` at commit 5a354f8, whose circuits are those of the CI run, with every block from its SPICE netlist and no wiring (the drawn blocks carry no estimated wire loads). Supply and temperature are those of each corner: tt is 1.8 V and 35 C, ss_cold is the ss process at 1.7 V and 20 C with high resistors and capacitors, and ff_hot is the ff process at 1.9 V and 50 C with low ones.
 
-| Row (the specification's limit) | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|
-| Lowest and highest carrier over 1.7 to 1.9 V and 20 to 50 C after trim, MHz (402 to 405) | 403.37 to 403.73 | 403.27 to 403.63 | 403.30 to 403.76 | met |
-| Largest carrier step between codes, kHz (300 or less) | 194.2 | 218.5 | 206.7 | met |
-| Smallest carrier step between codes, kHz (above 0, monotonic) | 72.9 | 63.4 | 65.3 | met |
-| Common-mode growth at full tail current, per us (0 or less) | -3129 | -2945 | -3217 | met |
-| sBB edge to DET, ns (300 or less) | 87.7 | 85.4 | 89.4 | met |
-| Missed and false detections after reference trim, 30 mismatch samples at tt (0 and 0) | 0 and 0 (untrimmed: 0 and 0) | | | met |
-| Oscillator component at RFOUT, dBc (-20 or lower) | -37.4 | -34.7 | -38.7 | met |
-| Timer cycle, us (0.45 to 0.65) | 0.530 | 0.576 | 0.482 | met |
-| Quench fraction (0.25 to 0.42) | 0.342 | 0.337 | 0.346 | met |
-| Bits of 1101 0010 sent wrongly by the whole chain (0) | 0 | 0 | 0 | met |
-| Average supply power over the pattern, mW (1.0 or less at tt, stretch 0.6) | 0.844 | 0.850 | 0.860 | met at tt, stretch missed |
-| Controller bench failures and unknown outputs after reset (0 and 0) | 0 and 0 | | | met |
-| Model against transistors on latency, % (15 or less) | | | | not built |
-| Controller slack and routing violations after the OpenROAD flow | | | | not built |
+| Row (the specification's limit) | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest and highest carrier over 1.7 to 1.9 V and 20 to 50 C after trim, MHz (402 to 405) | 403.35 to 403.64 | 403.36 to 403.61 | 403.32 to 403.59 | 403.40 to 403.65 | 403.31 to 403.74 | 403.31 to 403.66 | met |
+| Largest carrier step between codes, kHz (300 or less) | 258.4 | 197.8 | 296.7 | 224.7 | 279.0 | 175.7 | met |
+| Smallest carrier step between codes, kHz (above 0, monotonic) | 85.3 | 46.2 | 74.0 | 53.1 | 76.9 | 29.0 | met |
+| Common-mode growth at full tail current, per us (0 or less) | -3152 | -1329 | -3026 | -1231 | -3149 | -1428 | met |
+| Start-up margin at the trimmed code (own row, 1.4 or more at ss_cold) | 1.38 | 1.45 | 1.50 | 1.59 | 1.32 | 1.38 | met at ss_cold, below 1.4 at ff_hot (stretch row) |
+| sBB edge to DET, ns (300 or less) | 98.5 | 92.6 | 89.3 | 90.3 | 106.0 | 92.9 | met |
+| Missed and false detections after reference trim, 30 mismatch samples at tt (0 and 0) | 0 and 0 (untrimmed: 0 and 0) | 0 and 0 (untrimmed: 0 and 0) | | | | | met |
+| Oscillator component at RFOUT, dBc (-20 or lower) | -37.2 | -24.4 | -34.3 | -22.0 | -37.9 | -28.6 | met |
+| Timer cycle, us (0.45 to 0.65) | 0.535 | 0.535 | 0.586 | 0.586 | 0.483 | 0.483 | met |
+| Quench fraction (0.25 to 0.42) | 0.342 | 0.342 | 0.337 | 0.337 | 0.346 | 0.346 | met |
+| Bits of 1101 0010 sent wrongly by the whole chain (0) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Average supply power over the pattern, mW (1.0 or less at tt, stretch 0.6) | 0.875 | 0.866 | | | | | met at tt, stretch missed |
+| Rests with EN_DIV low in which RFOUT is not low or has an edge, divider_rest and chain (own rows, 0) | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
+| Fewest full-swing RFOUT cycles in a 100 ns burst (own row, 30 or more) | 40 | 35 | 36 | 30 | 43 | 38 | met |
+| Controller bench failures and unknown outputs after reset (0 and 0) | 0 and 0 | 0 and 0 | | | | | met |
+| Largest carrier step on the core alone, kHz (300 or less), signoff/oneqt_core.toml | | 197.8 | | 224.7 | | 175.7 | met |
+| Model against transistors on latency, % (15 or less) | | | | | | | not built |
+| Controller slack and routing violations after the OpenROAD flow | | | | | | | not built |
 
-The trimmed frequency codes are 292 (tt), 126 (ss_cold) and 517 (ff_hot). The reference codes trim to 12 to 17 over the mismatch samples. At detection the tank swings 224, 261 and 186 mV per side. In the chain, TQ is seen low by the controller (three clocks after it falls) at least 273, 225 and 322 ns before the next bit boundary, and no ERROR state is entered. doc/chain_tt.png shows sBB, the tank, DET, TQ and RFOUT of the chain run at tt (drawn by scripts/plot_chain.py).
+The trimmed frequency codes of the carrier bench on the extracted core are 193 (tt), 55 (ss_cold) and 381 (ff_hot), inside the bank's 0 to 1023, and the small-signal codes that latency and chain use are 230, 88 and 432. The reference codes trim to 12 to 19 over the 30 mismatch samples. At detection the tank swings 230, 267 and 189 mV per side. In the chain, TQ is seen low by the controller (three clocks after it falls) at least 268, 220 and 319 ns before the next bit boundary, no ERROR state is entered, and RFOUT rests low in all five rests. The start-up margin is the negative conductance of the pair over the whole tank loss at 807 MHz, with the on-chip loss taken from the core with its tails off, and is lowest at ff_hot, not at ss_cold as the plan assumed. doc/chain_tt.png shows sBB, the tank, DET, TQ and RFOUT of the chain run at tt on the extracted core (drawn by scripts/plot_chain.py from that CI run).
+
+## Layout
+
+The core is 152 x 446 um (67,751 um2, signoff's figure) and is drawn by one short Magic Tcl script a cell in layout/, with the kit's device generators and explicit wires. layout/core.tcl stacks nandbuf (with the divider at its right), trimbank, envdet, osc and bias on one vertical axis, mirror-symmetric about it, with TANKP on the left. Two metal5 straps carry TANKP and TANKN from the oscillator to the NAND buffer. The pair is interdigitated with dummies (A B B A, eight devices of four fingers a side), C1 is mirrored about the axis and C2 sits on it. The bank is an array of identical unit cells, each with its own switch finger beside its MIMs, framed by dummy MIMs. `make layout` builds build/gds/oneqt_core.gds, which is never committed. doc/layout.png shows the metals and MIMs of that GDS (drawn by scripts/layout_png.py with KLayout).
+
+The core passes the kit's KLayout DRC deck and Magic's full rules with no error, and Netgen matches its extraction to blocks/core.spice (393 devices, 22 ports), in `signoff run signoff/oneqt_core.toml` of the CI run, which also holds the extracted core to the largest trim step (197.8, 224.7 and 175.7 kHz), with SIGNOFF PASS.
 
 ## Pins
 
@@ -49,10 +59,10 @@ The trimmed frequency codes are 292 (tt), 126 (ss_cold) and 517 (ff_hot). The re
 | EN_DIV | input | Enables the NAND buffer and so the divider |
 | CLR | input | Clears the quench timer, active high |
 | GUARD | input | Adds 5 LSB toward firing during the reference trim |
-| FTRIM[9:0] | input | Frequency code; the carrier falls by 63 to 218 kHz a step as the code rises |
+| FTRIM[9:0] | input | Frequency code; the carrier falls by 29 to 225 kHz a step as the code rises (extracted core) |
 | RTRIM[4:0] | input | Comparator reference code, higher is harder to fire |
 | TANKP, TANKN | analog | Tank nodes for the off-chip 2 x 11 nH inductor to VDD |
-| RFOUT | output | Carrier at 403.5 MHz for the power amplifier's input (100 fF) |
+| RFOUT | output | Carrier at 403.5 MHz for the power amplifier's input (100 fF). It rests low, with no edge, whenever EN_DIV is low |
 | DET | output | Oscillation detected |
 | TQ | output | Quench, high from the end of the timer's charge to the end of its cycle |
 
@@ -64,7 +74,7 @@ Trim runs at 35 C and 1.8 V. You first force EN_BIAS, EN_DIV and CLR high (TRIM 
 
 ## Set-up and use
 
-The project needs these tools on the path, as on the `chip` machine: ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Python 3.10 or later, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in signoff/pending.
+The project needs these tools on the path, as on the `chip` machine: ngspice 45 with XSPICE, its Icarus bridge (ivlng) and its shared library (libngspice.so.0), Icarus Verilog, Magic, Netgen, KLayout, Python 3.10 or later, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in signoff/pending.
 
 Two commands do all the set-up on a fresh machine. The first sends the bit pattern through the whole chain at typical, and the second passes the tests, as CI does:
 
@@ -73,26 +83,54 @@ make chain
 make test
 ```
 
-`make` builds the controller for co-simulation (build/rtl/controller.vvp) and installs the Python package with numpy, scipy and pytest into build/venv. `make signoff` runs every check, and `make plot` draws doc/chain_tt.png from the chain run at tt that the last `make signoff` left in build/. CI (.ci/run) installs what it needs, builds, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
+`make` draws the core (build/gds/oneqt_core.gds), builds the controller for co-simulation (build/rtl/controller.vvp) and installs the Python package with numpy, scipy and pytest into build/venv. `make signoff` runs every check of signoff/oneqt.toml, and `make plot` draws doc/chain_tt.png from the chain run at tt that the last `make signoff` left in build/. CI (.ci/run) installs what it needs, builds, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/ (oneqt.toml for the macro and oneqt_core.toml for the drawn core alone), with the run minutes of each bench.
+
+Two longer sweeps run outside CI and write their records, failures too:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | Each block's shortest bench (osc_modes, startup, trim_steps, divider_rest, feedthrough, timer, latency) at ff with 1.7 V and 50 C, at ss with low passives, and at ff with high passives | doc/crossings.md |
+| `make mismatch` | 200 fixed-seed mismatch samples at tt of detect, timer and trim_steps | doc/mismatch.md |
+
+Both records are written by scripts/sweep_record.py from the run, which also lists every figure that missed its row.
+
+SWEEP_TEXT
 
 ## Benches
 
-| Bench | Kind | What it does | CPU at tt |
-|---|---|---|---|
-| osc_modes | deck | Common- and differential-mode growth of the oscillator at full tail current | 0.1 min |
-| trim_steps | deck | .ac of the tank for all 1024 codes, carrier steps and carry steps | 0.7 min |
-| carrier | command | Frequency trim (bisection on .ac, then up to three transients at a 10 ps step) at 1.8 V and 35 C, then the carrier at 1.7 and 1.9 V, 20 and 50 C | 7.5 min |
-| latency | command | Reference trim, quiet check with a 40 ns sBB pulse, one start from noise | 2.0 min |
-| detect | command | For each of 30 mismatch samples: reference trim, quiet runs at the four supply and temperature points for the trimmed and the untrimmed code, starts with a quench at the four points (trimmed) and two diagonal points (untrimmed) | 8.5 min a sample |
-| feedthrough | deck with post | Running core at code 340, coherent DFT of RFOUT over whole carrier cycles | 1.6 min |
-| timer | deck | Timer alone, DET through a kit buffer, two armings | 0.1 min |
-| chain | command | Reference trim, then the whole circuit with the controller in d_cosim, 1 us quiet and the pattern 1101 0010 once | 17 min |
-| controller | command | Icarus, self-checking testbench and reset test | under 0.1 min |
+| Bench | Kind | What it does |
+|---|---|---|
+| osc_modes | deck | Common- and differential-mode growth of the oscillator at full tail current |
+| startup | command | Negative conductance of the pair over the whole tank loss at 807 MHz, with the tails on and off, at the trimmed code and at code 1023 |
+| trim_steps | deck | .ac of the tank for all 1024 codes, carrier steps and carry steps |
+| carrier | command | Frequency trim (bisection on .ac, then up to three transients at a 10 ps step) at 1.8 V and 35 C, then the carrier at 1.7 and 1.9 V, 20 and 50 C |
+| latency | command | Reference trim, quiet check with a 40 ns sBB pulse, one start from noise |
+| detect | command | For each of 30 mismatch samples, in one ngspice process: reference trim, then at each of the four supply and temperature points a quiet hold with a 40 ns sBB probe followed by a start that is quenched 200 ns after the edge (trimmed code), and the same with the untrimmed code (starts at the two diagonal points) |
+| feedthrough | deck with post | Running core at code 340, coherent DFT of RFOUT over whole carrier cycles |
+| divider_rest | deck with post | Four bursts stopped a quarter carrier cycle apart, each followed by 2.45 us of rest, and the rest after power-up |
+| timer | deck | Timer fed from the core's IB_TMR sink, DET through a kit buffer, two armings |
+| chain | command | Reference trim, then the whole circuit with the controller in d_cosim, 1 us quiet and the pattern 1101 0010 once |
+| controller | command | Icarus, self-checking testbench and reset test |
 
-The times are wall-clock minutes of one run in the CI run on an 8-core machine, which ran eight single-threaded runs at once, so they stand close to CPU time. The whole run took 53 minutes there. The run needs about 340 CPU minutes, of which the 30 detect samples take about 255, so on a 2-core machine it exceeds the plan's goal of 100 minutes, as signoff/pending records.
+The CI run on a clean clone of commit 5b5a1dc took 38.8 minutes of wall time and 168 CPU minutes (user and system time of every process) on this 8-core machine, while `make mismatch` and `make crossings` ran beside it with up to nine runs for most of that time. signoff/oneqt.toml took 36.1 minutes and 161 CPU minutes of it, and signoff/oneqt_core.toml 2.2 minutes and 6 CPU minutes. Both totals exceed the budget of 30 minutes and 120 CPU minutes, so the excess stands in signoff/pending. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples. With more runs than cores they overstate each run's CPU time, and their sum (285 minutes) is well above the 161 CPU minutes measured.
 
-The benches that start the oscillator drive the tank with a seeded white current whose density comes from a .noise of the quiet tank (about 4.2 pA/rtHz). It runs for 150 ns after each sBB edge only, so that the simulator can take long steps elsewhere. Frequency transients use a fixed 10 ps maximum step. ngspice has no periodic noise analysis, so this noise is an estimate from .noise.
+| Bench | Runs | Run minutes in the CI run |
+|---|---|---|
+| chain | 3 | 105.5 |
+| detect | 30 | 70.9 |
+| carrier | 3 | 55.4 |
+| latency | 3 | 23.0 |
+| trim_steps | 3 | 11.3 |
+| divider_rest | 3 | 7.2 |
+| feedthrough | 3 | 6.0 |
+| osc_modes | 3 | 2.0 |
+| timer | 3 | 2.0 |
+| startup | 3 | 1.7 |
+| controller | 1 | 0.0 |
+| trim_steps on the core alone | 3 | 5.5 |
+
+The benches that start the oscillator drive the tank with a seeded white current whose density comes from a .noise of the quiet tank (about 4.2 pA/rtHz). It runs only for a short window after each sBB edge (150 ns, 80 ns in detect), so that the simulator can take long steps elsewhere. Frequency transients use a fixed 10 ps maximum step. ngspice has no periodic noise analysis, so this noise is an estimate from .noise.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (layout of the core, the model, the controller's OpenROAD flow, the datasheet and three of the four planted faults). doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (the model, the controller's OpenROAD flow, the datasheet and the planted circuit fault that moves a figure of the model). Three faults are planted: sbb_reset_low in the controller, timer_sink_wide in the timer and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
