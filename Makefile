@@ -27,7 +27,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/gds/oneqt_core.gds
 
-build/gds/oneqt_core.gds: $(LEAVES:%=layout/%.tcl) layout/core.tcl
+build/gds/oneqt_core.gds: $(LEAVES:%=layout/%.tcl) layout/leaf.tcl layout/core.tcl
 	rm -rf build/layout
 	mkdir -p build/layout build/gds
 	cd build/layout && for cell in $(LEAVES) core; do \
