@@ -5,7 +5,7 @@ import os
 import re
 from pathlib import Path
 
-from .spice import ERROR, SimulationError, table
+from .spice import ERROR, SimulationError, table, write_deck
 
 LIBRARY = "libngspice.so.0"
 NUMBER = re.compile(r"=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -66,15 +66,7 @@ class Session:
         self.engine = _engine
         self.folder = Path(setting.folder)
         self.name = name
-        deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join([
-            f"* {name} at {setting.corner}",
-            f'.include "{setting.header}"',
-            f'.include "{setting.netlist}"',
-            body,
-            ".end",
-            "",
-        ]))
+        deck = write_deck(setting, name, body)
         self.log = open(self.folder / f"{name}.log", "w")
         print(f"ngspice: {name} (one process)", flush=True)
 

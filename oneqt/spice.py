@@ -36,10 +36,9 @@ class Setting:
         self.seed = int(environment.get("SIGNOFF_SEED") or 0)
 
 
-def run(setting, name, body, minutes=30):
-    """Run one deck in the bench's folder and return its log; any error raises."""
-    deck = setting.folder / f"{name}.sp"
-    log = setting.folder / f"{name}.log"
+def write_deck(setting, name, body):
+    """A deck in the bench's folder around signoff's header and netlist."""
+    deck = Path(setting.folder) / f"{name}.sp"
     deck.write_text("\n".join([
         f"* {name} at {setting.corner}",
         f'.include "{setting.header}"',
@@ -48,6 +47,13 @@ def run(setting, name, body, minutes=30):
         ".end",
         "",
     ]))
+    return deck
+
+
+def run(setting, name, body, minutes=30):
+    """Run one deck in the bench's folder and return its log; any error raises."""
+    deck = write_deck(setting, name, body)
+    log = setting.folder / f"{name}.log"
     print(f"ngspice: {name}", flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, capture_output=True, text=True,
