@@ -174,7 +174,7 @@ Review of the first landed design
    * - 10
      - The plan held the start-up margin of 1.4 at ss_cold as the worst case, but the margin is lowest at ff_hot.
      - minor
-     - None yet. The margin is printed at every corner and held at 1.4 at ss_cold as planned. About 7% more tail current would lift ff_hot to 1.4 for about 0.05 mW.
+     - None yet. The margin is printed at every corner and held at 1.4 at ss_cold as planned. A hand estimate (negative conductance about proportional to gm, gm to the square root of the tail current) puts the cure at about 7% more tail current, about 0.05 mW.
      - startup bench, stretch row ``startup_margin_corners``.
    * - 11
      - At ss, 1.7 V and 20 C with low resistors and capacitors (``make crossings``), the NAND buffer's output swings only 0.04 to 1.12 V and CKB 0 to 0.68 V, so the divider never runs, at code 340 and at the trimmed code 408 alike. ss_cold, with high passives, runs, with the least feedthrough margin of the CI corners.
