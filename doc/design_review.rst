@@ -181,3 +181,8 @@ Review of the first landed design
      - serious
      - None yet. The buffer needs more pull-up drive in the gate and its first inverter, or a larger coupling MIM for more input swing, and then a new layout of nandbuf.
      - doc/crossings.md (``divider_bursts`` 0 and no feedthrough figure at ss_passives_low). Listed in signoff/pending.
+   * - 12
+     - Under mismatch at tt the timer cycle spreads by 0.041 us (one sigma) about 0.542 us, so 3 of 200 samples fall outside 0.45 to 0.65 us. The 30-sample CI rows do not draw mismatch for the timer.
+     - serious
+     - None yet. About ten times the area in the timer's mirror devices is the likely cure.
+     - doc/mismatch.md (samples 130, 186 and 51). Listed in signoff/pending.

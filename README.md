@@ -94,7 +94,9 @@ Two longer sweeps run outside CI and write their records, failures too:
 
 Both records are written by scripts/sweep_record.py from the run, which also lists every figure that missed its row.
 
-SWEEP_TEXT
+The crossings run at commit 5b5a1dc, on the extracted core, meets every row at ff with 1.7 V and 50 C and at ff with high passives, with the start-up margin at 1.36 at ff with 1.7 V (below the 1.4 that the plan sets at ss_cold). At ss with low passives the NAND buffer does not drive the divider, so RFOUT never toggles (divider_bursts 0, no feedthrough figure). That crossing stands in signoff/pending.
+
+MISMATCH_TEXT
 
 ## Benches
 
@@ -133,4 +135,4 @@ The benches that start the oscillator drive the tank with a seeded white current
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (the model, the controller's OpenROAD flow, the datasheet and the planted circuit fault that moves a figure of the model). Three faults are planted: sbb_reset_low in the controller, timer_sink_wide in the timer and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
+signoff/pending lists every figure that is not met yet, with its best figure, and every part of the specification that is not built yet (the model, the controller's OpenROAD flow, the datasheet and the planted circuit fault that moves a figure of the model). Not met yet are: the divider at ss with low passives (no clock, found by `make crossings`), the CI time (38.8 minutes and 168 CPU minutes against 30 and 120), and the stretch figures (power 0.866 mW against 0.6, start-up margin 1.38 at ff_hot against 1.4). Three faults are planted: sbb_reset_low in the controller, timer_sink_wide in the timer and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.

@@ -64,6 +64,9 @@ The operating point starts the comparator in its fired state, and within the 2 L
 
 ## Timer
 
+### Timer cycle spread under mismatch
+In `make mismatch` (200 samples at tt, extracted core, schematic timer) the timer cycle spread with a standard deviation of 0.041 us about 0.542 us, and three samples fell outside 0.45 to 0.65 us: sample 130 at 0.446 us, sample 186 at 0.658 us and sample 51 at 0.688 us (sample N has seed N). The cycle is the timing MIM's charge and discharge through currents mirrored by small devices (the 1 x 1 um charge PMOS, the 2 x 2 um NMOS diode and the bias block's 2 x 0.5 um IB_TMR sink), whose mismatch is the likely cause, and the Schmitt trigger's thresholds add to it. The runs did not separate the two. The quench fraction, a ratio of two mirrors, stayed within 0.306 to 0.386. Larger mirror devices (about ten times the area, which would cut their share to a third) are the likely fix. It is not made yet and stands in signoff/pending.
+
 ### First arming lost
 The timer's latches came up in the half-done state. The controller holds CLR high out of reset, and the timer bench does the same for its first 40 ns.
 
