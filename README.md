@@ -96,7 +96,7 @@ Both records are written by scripts/sweep_record.py from the run, which also lis
 
 The crossings run at commit 5b5a1dc, on the extracted core, meets every row at ff with 1.7 V and 50 C and at ff with high passives, with the start-up margin at 1.36 at ff with 1.7 V (below the 1.4 that the plan sets at ss_cold). At ss with low passives the NAND buffer does not drive the divider, so RFOUT never toggles (divider_bursts 0, no feedthrough figure). That crossing stands in signoff/pending.
 
-MISMATCH_TEXT
+The mismatch run, on the extracted core with the schematic timer and comparator, gives no missed and no false detection in any of 200 samples of detect, with the trimmed and the untrimmed reference codes alike (trimmed codes 10 to 19). The timer's quench fraction stays within 0.306 to 0.386, but its cycle spreads by 0.041 us (one sigma) about 0.542 us, and 3 of the 200 samples fall outside 0.45 to 0.65 us (samples 130, 186 and 51, where sample N has seed N), which stands in signoff/pending. Over the 199 trim_steps samples that finished, the largest step is 189.8 to 206.8 kHz and the smallest 36.8 to 50.8 kHz, so the bank stays monotonic within 300 kHz. Sample 64 gave no figure: its operating point at one code was still in gmin stepping after 967 of the 1024 codes when the 30-minute limit ran out, which stands in signoff/pending. The run started at commit 5a354f8, and its record names 5b5a1dc, which differs only in the Makefile's list of crossing benches.
 
 ## Benches
 

@@ -33,6 +33,9 @@ Bits 0 to 2 weighed 11%, 8% and 4% less than 1/8, 1/4 and 1/2 of a unit, because
 ### Transients too slow with one switch per unit
 With 127 unit cells each carrying its own switch and two pulls, the bank alone held 413 transistors, and a 300 ns transient at a 10 ps step took over 10 minutes. The units of each coarse bit now share their plate nodes, one switch and one pair of pulls of 2^(k-3) fingers. trim_steps gives the same steps (194.2 against 194.0 kHz at tt) in a quarter of the time.
 
+### One mismatch sample of trim_steps did not finish
+In `make mismatch`, sample 64 of trim_steps (seed 64, extracted core) ran 967 of its 1024 codes and then stayed in dynamic gmin stepping at the next code's operating point until the 30-minute limit ended the run, so it gave no figure. The other 199 samples finished in about 1.5 minutes each. The cause at that code is not found yet. The sample stays in the record as a miss and stands in signoff/pending.
+
 ### trim_steps deck pitfalls
 `meas when vp()=0` never fires, because with net negative conductance the phase sits near 180 degrees, so the zero of the imaginary part of 1/Z is used. `{vdd}` inside `.control` becomes a vector name, so the supply is read from an operating point. `.options klu` made the 1024 operating points three to four times slower at ff_hot, with half of them falling back to gmin stepping, so the default solver is used.
 
