@@ -2,22 +2,24 @@
 .subckt timer DET CLR IB_TMR TQ VDD VSS
 
 * Mirror the bias block's 10 uA sink
+* Every mirror device is nine times the area that its current needs, because the cycle rests on two
+* current ratios and a 200-sample mismatch run put 3 cycles outside 0.45 to 0.65 us at the smaller size
 * The latches below power up in any state, so CLR must be asserted once before the first arming
-XMP0 IB_TMR IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMP1 NB IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0 IB_TMR IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMP1 NB IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Charge source of 2.5 uA and its switch
-XMCH CS IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Charge source of 2.8 uA and its switch
+XMCH CS IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=3 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XSCH CAP CHGB CS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Discharge sink of 4.1 uA and its switch
-* The Schmitt trigger falls near 0.15 V, so 1.65 times the charge current gives a quench share near 0.34
+* Discharge sink of 4.6 uA and its switch
+* The Schmitt trigger falls near 0.14 V, so 1.65 times the charge current gives a quench share near 0.32
 XSDI CAP DIS DS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMDI DS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3.3 L=2 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMDI DS NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.1 L=6 nf=1 ad=3.219 as=3.219 pd=22.78 ps=22.78
 
 * Timing capacitor and its reset
-* About 0.81 pF, charged to the 1.08 V rising threshold in 0.35 us
+* About 0.81 pF, charged to the Schmitt trigger's rise near 1.3 V in 0.36 us
 XCT CAP VSS sky130_fd_pr__cap_mim_m3_1 W=19.9 L=19.9
 XRST CAP RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
