@@ -30,7 +30,7 @@ Xbq TQ 0 0 VDD VDD TQL sky130_fd_sc_hd__buf_2
 Cq TQ 0 10f
 
 * Cycle and quench share of the first arming, and a second arming after CLR
-.save v(det) v(tq) v(clr) i(vsup)
+.save v(det) v(tq) v(clr) i(vsup) v(xdut.cap)
 .tran 0.2n 2u
 .meas tran tdet when v(det)='vdd/2' rise=1
 .meas tran tqr when v(tq)='vdd/2' rise=1
@@ -45,4 +45,12 @@ Cq TQ 0 10f
 .meas tran rest_tq_share param='rest_tq_max/vdd'
 .meas tran rest_i avg i(vsup) from=700n to=890n
 .meas tran rest_current_ua param='rest_i*1e6'
+
+* Write the cycle waveforms
+* The run is started here and ngspice quits after the table, because batch mode would run .tran a second time.
+.control
+run
+wrdata timer.txt v(det) v(xdut.cap) v(tq)
+quit
+.endc
 .end

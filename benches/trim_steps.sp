@@ -154,5 +154,10 @@ echo "carrier_code0_mhz = $&c0"
 echo "carrier_code512_mhz = $&c512"
 echo "carrier_code1023_mhz = $&c1023"
 echo "code_403p5 = $&target"
+
+* Write the resonance of each code, one row a code
+* The resonances are made the scale first, because wrdata would take the one-point scale of the constants plot.
+setscale fosc
+wrdata trim_codes.txt fosc
 .endc
 .end
