@@ -74,9 +74,10 @@ module controller (
   end
 
   // Count clocks in LISTEN with sBBr high
+  // TRIM holds the count at zero, so the timeout runs its full 16 clocks after TRIM is released.
   always_ff @(posedge clk or negedge rstn) begin
     if (!rstn) listen_count <= 4'd0;
-    else if (state == LISTEN && sbb_reg && !det_rise) listen_count <= listen_count + 4'd1;
+    else if (!trim && state == LISTEN && sbb_reg && !det_rise) listen_count <= listen_count + 4'd1;
     else listen_count <= 4'd0;
   end
 
