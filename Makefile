@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 SIGNOFF ?= signoff
 
-.PHONY: all rtl python layout test controller-bench signoff chain plot crossings mismatch clean
+.PHONY: all rtl python layout test controller-bench flow signoff chain datasheet-plots crossings mismatch mismatch-timer clean
 
 all: rtl python layout
 
@@ -15,11 +15,26 @@ build/rtl/controller.vvp: rtl/controller.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# Run the controller's self-checking testbench in Icarus
+# Controller testbench with the analog model
+CONTROLLER_TB := rtl/controller.sv model/oneqt_model.sv tests/controller/controller_tb.sv
+
+# Compile the model testbench for the model bench
+.PHONY: model-sv
+model-sv: build/model/controller_tb.vvp
+
+build/model/controller_tb.vvp: $(CONTROLLER_TB)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $(CONTROLLER_TB)
+
+# Run the controller's self-checking testbench with the model, directed and on a record, for both parameter sets
 controller-bench:
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/controller_tb.vvp rtl/controller.sv tests/controller/controller_tb.sv
-	vvp -n build/rtl/controller_tb.vvp
+	iverilog -g2012 -Wall -o build/rtl/controller_tb.vvp $(CONTROLLER_TB)
+	$(PYTHON) tests/controller/bench.py build/rtl/controller_tb.vvp tests/cases/model/typical.params tests/cases/model/slow.params
+
+# Run the controller through the stock OpenROAD flow on sky130hd
+flow:
+	bash flow/run.sh build/flow
 
 # Draw the core in Magic, one script a cell, then assemble it
 LEAVES := bias osc trimbank nandbuf divider envdet
@@ -43,7 +58,7 @@ python: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml $(wildcard oneqt/*.py oneqt/benches/*.py)
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e ".[test]"
+	$(VENV)/bin/pip install --quiet -e ".[test,plot]"
 	touch $@
 
 # Run the unit tests
@@ -54,14 +69,13 @@ test: all
 signoff: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run signoff/oneqt.toml
 
+# Draw the datasheet's curves from the last sign-off run into doc/
+datasheet-plots: python
+	$(VENV)/bin/python scripts/datasheet_plots.py --runs build/signoff/oneqt/spec --out doc --commit $$(git rev-parse --short HEAD)
+
 # Send the bit pattern through the whole chain at typical
 chain: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim signoff/oneqt.toml chain --corner tt
-
-# Plot the chain at tt from the last sign-off run into doc/chain_tt.png
-plot: python
-	$(VENV)/bin/pip install --quiet -e ".[plot]"
-	$(VENV)/bin/python scripts/plot_chain.py build/signoff/oneqt/spec/chain/tt doc/chain_tt.png
 
 # Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
 CROSSING_BENCHES := osc_modes startup trim_steps divider_rest feedthrough timer latency
@@ -82,6 +96,14 @@ mismatch: all
 	status=$$?; cat build/sweeps/mismatch.log; \
 	$(VENV)/bin/python scripts/sweep_record.py --title "Mismatch, 200 samples at tt" --config sweeps/mismatch.toml \
 	  --command "make mismatch" --out build/sweeps/mismatch --log build/sweeps/mismatch.log --status $$status > doc/mismatch.md
+
+# 200 fixed-seed mismatch samples of the timer alone at tt, recorded in doc/mismatch_timer.md
+mismatch-timer: all
+	mkdir -p build/sweeps
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim sweeps/mismatch.toml timer --corner tt --samples 200 -j $(JOBS) --out build/sweeps/mismatch_timer > build/sweeps/mismatch_timer.log 2>&1; \
+	status=$$?; cat build/sweeps/mismatch_timer.log; \
+	$(VENV)/bin/python scripts/sweep_record.py --title "Timer mismatch, 200 samples at tt" --config sweeps/mismatch.toml \
+	  --command "make mismatch-timer" --out build/sweeps/mismatch_timer --log build/sweeps/mismatch_timer.log --status $$status > doc/mismatch_timer.md
 
 clean:
 	rm -rf build
