@@ -117,6 +117,33 @@ def average_power(t, charge, volts, start, stop):
     return float(volts * delivered / (stop - start))
 
 
+def power_split(t, charge, tail_on, divider_on, volts, start, stop):
+    """Mean power over [start, stop] split into the always-on part, the tails and the divider path.
+
+    Each sample counts as a rest, a tail-on stretch or a divider-on stretch (the divider runs only
+    with the tails on). The rest current flows all the time, the tails add their excess over it
+    whenever they run, and the divider path adds its excess over the tails while it runs."""
+    t, charge, tail_on, divider_on = _check(t, charge, tail_on, divider_on)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("the power window runs outside the waveform")
+    keep = (t[:-1] >= start) & (t[1:] <= stop)
+    step = np.diff(t)[keep]
+    delivered = np.diff(charge)[keep]
+    tail = tail_on[:-1][keep] > 0.5
+    divider = divider_on[:-1][keep] > 0.5
+    classes = {"rest": ~tail & ~divider, "tail": tail & ~divider, "divider": divider}
+    current, share = {}, {}
+    for name, mask in classes.items():
+        if not mask.any():
+            raise MeasureError(f"the window holds no {name} stretch")
+        current[name] = delivered[mask].sum() / step[mask].sum()
+        share[name] = step[mask].sum() / step.sum()
+    static = volts * current["rest"]
+    tails = volts * (current["tail"] - current["rest"]) * (share["tail"] + share["divider"])
+    path = volts * (current["divider"] - current["tail"]) * share["divider"]
+    return float(static), float(tails), float(path)
+
+
 def full_swing_cycles(t, v, low, high, start, stop):
     """Cycles inside [start, stop] that fall below low and then rise above high."""
     t, v = _check(t, v)

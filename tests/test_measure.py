@@ -254,3 +254,38 @@ def test_idle_garbled_record_fails():
     t, rfout, enable = idle_record()
     with pytest.raises(MeasureError):
         measure.idle_faults(t, rfout[:-1], enable, 1.8)
+
+
+def split_case(tail_start=100e-9, tail_stop=600e-9, divider_start=300e-9):
+    """1 us at 1.8 V: 40 uA always, 1.4 mA more with the tails on, 0.15 mA more with the divider on."""
+    t = np.arange(0, 1e-6 + 1e-12, 1e-9)
+    tail_on = (t >= tail_start) & (t < tail_stop)
+    divider_on = (t >= divider_start) & (t < tail_stop)
+    current = 40e-6 + 1.4e-3 * tail_on + 0.15e-3 * divider_on
+    charge = np.concatenate([[0.0], np.cumsum(current[:-1] * np.diff(t))])
+    return t, charge, tail_on.astype(float), divider_on.astype(float)
+
+
+def test_power_split_known_case():
+    t, charge, tail_on, divider_on = split_case()
+    static, tails, path = measure.power_split(t, charge, tail_on, divider_on, 1.8, 0.0, 1e-6)
+    assert static == pytest.approx(1.8 * 40e-6, rel=5e-3)
+    assert tails == pytest.approx(1.8 * 1.4e-3 * 0.5, rel=5e-3)
+    assert path == pytest.approx(1.8 * 0.15e-3 * 0.3, rel=5e-3)
+    assert static + tails + path == pytest.approx(measure.average_power(t, charge, 1.8, 0.0, 1e-6), rel=2e-3)
+
+
+def test_power_split_gives_each_stretch_its_own_share():
+    # A longer divider stretch moves the divider's share and leaves the tails' alone
+    t, charge, tail_on, divider_on = split_case(divider_start=200e-9)
+    static, tails, path = measure.power_split(t, charge, tail_on, divider_on, 1.8, 0.0, 1e-6)
+    assert tails == pytest.approx(1.8 * 1.4e-3 * 0.5, rel=5e-3)
+    assert path == pytest.approx(1.8 * 0.15e-3 * 0.4, rel=5e-3)
+
+
+def test_power_split_needs_every_stretch():
+    t, charge, tail_on, divider_on = split_case()
+    with pytest.raises(measure.MeasureError):
+        measure.power_split(t, charge, tail_on, np.zeros_like(t), 1.8, 0.0, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.power_split(t, charge, tail_on, divider_on, 1.8, 0.0, 2e-6)

@@ -80,6 +80,11 @@ def main():
         state = measure.state_code(measure.sample(t, state0, clocks), measure.sample(t, state1, clocks), supply)
         errors = measure.entries(clocks, state, ERROR_STATE)
         power = measure.average_power(t, charge, supply, FIRST_BIT, stop)
+
+        # Split the power by what runs: the tails run in LISTEN and SAMPLE while sBB is high
+        running = measure.state_code(state0, state1, supply)
+        tail_on = ((running == 0) | (running == 1)) & (sbb > supply / 2)
+        static, tails, path = measure.power_split(t, charge, tail_on, divider > supply / 2, supply, FIRST_BIT, stop)
         falls = measure.crossings(t, tq, supply / 2, "fall")
         margins = []
         for index, bit in enumerate(PATTERN):
@@ -102,6 +107,9 @@ def main():
     print(f"error_entries = {errors.size}")
     print(f"bit_errors = {len(wrong) + errors.size}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"power_always_on_mw = {static * 1e3:.4f}")
+    print(f"power_tails_mw = {tails * 1e3:.4f}")
+    print(f"power_divider_mw = {path * 1e3:.4f}")
     print(f"rfout_idle_intervals = {idle_intervals}")
     print(f"rfout_idle_faults = {idle_faults}")
     if margins:
