@@ -9,12 +9,12 @@ XMP0 IB_TMR IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=3 nf=2 ad=1.74 as=3.48
 XMP1 NB IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Charge source of 2.8 uA and its switch
+* Charge source of about 3.0 uA and its switch
 XMCH CS IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=3 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XSCH CAP CHGB CS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Discharge sink of 4.6 uA and its switch
-* The Schmitt trigger falls near 0.14 V, so 1.65 times the charge current gives a quench share near 0.32
+* Discharge sink of about 5.2 uA and its switch
+* The Schmitt trigger falls near 0.14 V, so 1.7 times the charge current gives a quench share near 0.32
 XSDI CAP DIS DS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMDI DS NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.1 L=6 nf=1 ad=3.219 as=3.219 pd=22.78 ps=22.78
 
