@@ -139,24 +139,25 @@ def reference_trim(setting, ftrim):
     return code
 
 
-def start(setting, ftrim, rtrim, supply, temp, edge, quench_at=None, stop=500e-9):
+def start(setting, ftrim, rtrim, supply, temp, edge, quench_at=None, stop=500e-9, name=None, noise_lead=0.0):
     """sBB rises at edge; returns the latency, the amplitude at DET and the fall of DET, all from the edge.
 
-    With quench_at, EN_BIAS and sBB fall that long after the edge, as the controller's QUENCH does."""
-    name = f"start_{rtrim}_{supply:g}v_{temp:g}c"
-    noise = tank_noise(setting, ftrim, [edge], supply, temp)
+    With quench_at, EN_BIAS and sBB fall that long after the edge, as the controller's QUENCH does.
+    The noise starts noise_lead before the edge. The table also holds the envelope (VENV), for plots."""
+    name = name or f"start_{rtrim}_{supply:g}v_{temp:g}c"
+    noise = tank_noise(setting, ftrim, [edge - noise_lead], supply, temp)
     on = [(0, 0), (edge, 1)] + ([(edge + quench_at, 0)] if quench_at is not None else [])
     controls = dict(ALL_ON, SBB=rig.pwl(on, supply), EN_DIV=0, CLR=rig.pwl([(0, 1), (edge, 0)], supply))
     if quench_at is not None:
         controls["EN_BIAS"] = rig.pwl([(0, 1), (edge + quench_at, 0)], supply)
     body = rig.macro(supply, temp, ftrim, rtrim, controls, noise) + f"""
 .control
-save v(sbb) v(det) v(tankp) v(tankn)
+save v(sbb) v(det) v(tankp) v(tankn) v(xdut.venv)
 tran 50p {edge + stop:g}
-wrdata {name}.txt v(sbb) v(det) v(tankp)-v(tankn)
+wrdata {name}.txt v(sbb) v(det) v(tankp)-v(tankn) v(xdut.venv)
 .endc"""
     run(setting, name, body)
-    t, sbb, det, tank = table(setting.folder / f"{name}.txt", 3)
+    t, sbb, det, tank, _ = table(setting.folder / f"{name}.txt", 4)
     begin = measure.first_rise(t, sbb, supply / 2)
     try:
         fired = measure.first_rise(t, det, supply / 2, after=begin)

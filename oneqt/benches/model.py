@@ -1,0 +1,342 @@
+"""Real-number model from block runs, against one transistor start, and its 10,000-bit record."""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import fit, measure, rig
+from ..spice import ROOT, Setting, SimulationError, run, table
+from ..trim import TrimError
+from . import common, startup
+
+EDGE = 50e-9
+QUENCH_AT = 300e-9
+TANK_DIFFERENTIAL_OHMS = 1000.0
+NOISE_LEAD = 30e-9
+DRIVE_AMPS = [0.33e-3, 0.08e-3, 0.16e-3, 0.5e-3, 0.75e-3]
+DRIVE_HOLD = 60e-9
+QUIET_HOLD = 40e-9
+RAMP_RISE = 0.2
+RAMP_UP = (100e-9, 1100e-9)
+RAMP_DOWN = (1200e-9, 1700e-9)
+STEP_AT = 1800e-9
+STEP_RISE = 0.15
+BITS = 10000
+SOURCES = ["model/oneqt_model.sv", "rtl/controller.sv"]
+TESTBENCH = "tests/controller/controller_tb.sv"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def tank_frequency(setting, code):
+    """Small-signal tank resonance at the corner's supply and temperature."""
+    return 2 * common.ac_carrier(setting, code, setting.vdd, setting.temp)
+
+
+def oscillator(setting, code, resonance, floor_target):
+    """Start from a seed sine, settle, then quench: growth, steady amplitude, decay and their delays.
+
+    The seed holds the quiet tank near its thermal amplitude, so that the start spends as long in each
+    part of the tail's settling after the sBB edge as a start from noise does. A start from a larger
+    seed reaches the detect amplitude while the tail current still overshoots, and grows faster."""
+    name = "block_oscillator"
+    seed_amps = 2 * floor_target / TANK_DIFFERENTIAL_OHMS
+    controls = dict(common.ALL_ON, SBB=rig.pwl([(0, 0), (EDGE, 1)], setting.vdd), EN_DIV=0, CLR=1,
+                    EN_BIAS=rig.pwl([(0, 1), (EDGE + QUENCH_AT, 0)], setting.vdd))
+    stop = EDGE + QUENCH_AT + 60e-9
+    body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE, controls) + f"""
+Iseed TANKN TANKP SIN(0 {seed_amps:g} {resonance:g})
+.control
+save v(tankp) v(tankn) v(xdut.venv)
+tran 50p {stop:g} 0 50p
+wrdata {name}.txt v(tankp)-v(tankn) v(xdut.venv)
+.endc"""
+    run(setting, name, body)
+    t, tank, _ = table(setting.folder / f"{name}.txt", 2)
+    period = 1 / resonance
+    middles, swing = fit.envelope(t, tank, period)
+    amplitude = swing / 2
+
+    floor = fit.settled(middles, amplitude, EDGE - 20e-9, EDGE)
+    quench = EDGE + QUENCH_AT
+    steady = fit.settled(middles, amplitude, quench - 40e-9, quench)
+    earlier = fit.settled(middles, amplitude, quench - 100e-9, quench - 60e-9)
+    if abs(earlier - steady) > 0.03 * steady:
+        raise measure.MeasureError(f"the amplitude had not settled before the quench ({earlier:.3f} and {steady:.3f} V)")
+    rate, on_delay = fit.growth(middles, amplitude, floor, steady, EDGE)
+
+    # Refer the start to the thermal amplitude that the model starts from
+    # The tail's first nanoseconds grow faster than the law, so a start fitted ahead of the edge
+    # is taken as the edge itself.
+    on_delay = max(on_delay + fit.growth_time(floor_target, floor, steady, rate), 0.0)
+    decay, off_delay = fit.decay(middles, amplitude, steady, quench)
+    carrier = measure.frequency(t, tank, level=0.0, start=quench - 60e-9, stop=quench) / 2
+    print(f"oscillator: seed {floor * 1e3:.2f} mV, growth {rate * 1e-6:.1f} per us from {on_delay * 1e9:.1f} ns, "
+          
+          f"steady {steady * 1e3:.0f} mV, decay {decay * 1e-6:.0f} per us from {off_delay * 1e9:.1f} ns", flush=True)
+    return {
+        "tail_on_delay_ns": on_delay * 1e9,
+        "tail_off_delay_ns": max(off_delay, 0.0) * 1e9,
+        "growth_per_us": rate * 1e-6,
+        "amplitude_steady_v": steady,
+        "decay_per_us": decay * 1e-6,
+        "carrier_mhz": carrier * 1e-6,
+    }
+
+
+def drive_levels():
+    """Times and currents of the stepped drive: quiet, then each level, then off."""
+    levels = [(0.0, 0.0)]
+    time = QUIET_HOLD
+    for amps in DRIVE_AMPS:
+        levels.append((time, amps))
+        time += DRIVE_HOLD
+    levels.append((time, 0.0))
+    return levels, time + 100e-9
+
+
+def envelope(setting, code, resonance):
+    """Quiet tank driven by a sine of stepped amplitude: the detector's static law and time constants."""
+    name = "block_envelope"
+    levels, stop = drive_levels()
+    points = ["0 0"]
+    for (time, amps), (_, before) in zip(levels[1:], levels[:-1]):
+        points += [f"{time:.6g} {before:g}", f"{time + rig.EDGE:.6g} {amps:g}"]
+    controls = dict(common.ALL_ON, SBB=0, EN_DIV=0, CLR=1)
+    body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE, controls) + f"""
+Vlevel level 0 PWL({' '.join(points)})
+Bdrive TANKN TANKP I=v(level)*sin(2*pi*{resonance:g}*time)
+.control
+save v(tankp) v(tankn) v(xdut.venv)
+tran 50p {stop:g} 0 50p
+wrdata {name}.txt v(tankp)-v(tankn) v(xdut.venv)
+.endc"""
+    run(setting, name, body)
+    t, tank, venv = table(setting.folder / f"{name}.txt", 2)
+    middles, swing = fit.envelope(t, tank, 1 / resonance)
+    amplitude = swing / 2
+
+    quiet = fit.settled(t, venv, QUIET_HOLD - 20e-9, QUIET_HOLD)
+    amplitudes, rises = [], []
+    for time, amps in levels[1:-1]:
+        end = time + DRIVE_HOLD
+        amplitudes.append(fit.settled(middles, amplitude, end - 20e-9, end))
+        rises.append(fit.settled(t, venv, end - 20e-9, end) - quiet)
+    gain, knee, worst = fit.detector(amplitudes, rises)
+
+    # Envelope lag behind the tank's own settling, on the first step and on the last fall
+    first = levels[1][0]
+    tank_rise = fit.time_constant(middles, amplitude, first, amplitudes[0])
+    rise = fit.time_constant(t, venv, first, quiet + rises[0]) - tank_rise
+    last = levels[-1][0]
+    tank_fall = fit.time_constant(middles, amplitude, last, 0.0)
+    fall = fit.time_constant(t, venv, last, quiet) - tank_fall
+    print(f"envelope: quiet {quiet:.4f} V, gain {gain:.3f} per V, knee {knee * 1e3:.0f} mV (worst misfit "
+          f"{worst * 1e3:.1f} mV), rise {rise * 1e9:.2f} ns, fall {fall * 1e9:.2f} ns", flush=True)
+    for a, r in zip(amplitudes, rises):
+        print(f"envelope: {a * 1e3:.1f} mV per side gives {r * 1e3:.1f} mV", flush=True)
+    return {
+        "envelope_quiet_v": quiet,
+        "envelope_gain_per_v": gain,
+        "envelope_knee_v": knee,
+        "envelope_rise_ns": max(rise, 0.1e-9) * 1e9,
+        "envelope_fall_ns": max(fall, 0.1e-9) * 1e9,
+    }
+
+
+def detector_deck(setting, code, rtrim, quiet):
+    """Comparator and timer fed from the idle core's sinks, VENV from a ramp and a step through 500 Ohm."""
+    supply = setting.vdd
+    high = quiet + RAMP_RISE
+    venv = (f"PWL(0 {quiet:g} {RAMP_UP[0]:g} {quiet:g} {RAMP_UP[1]:g} {high:g} {RAMP_DOWN[0]:g} {high:g} "
+            f"{RAMP_DOWN[1]:g} {quiet:g} {STEP_AT:g} {quiet:g} {STEP_AT + rig.EDGE:g} {quiet + STEP_RISE:g})")
+    lines = [
+        f".include \"{ROOT / 'benches' / 'tank.spice'}\"",
+        f".temp {setting.temp}",
+        f"Vsupply VDD 0 {supply}",
+        "Iref VDD IREF 10u",
+        "Xtank TANKP TANKN VDD tank",
+        "Cload RFOUT 0 100f",
+        f"Vvenv venv_in 0 {venv}",
+        f"Rvenv venv_in VENV {rig.SOURCE_OHMS}",
+    ]
+    pins = {f"FTRIM{index}": bit for index, bit in enumerate(rig.bits(code, rig.FREQUENCY_BITS))}
+    pins |= {"EN_BIAS": 1, "SBB": 0, "EN_DIV": 0, "GUARD": 0}
+    for pin, level in pins.items():
+        lines += [f"V{pin.lower()} {pin.lower()}_in 0 DC {level * supply:g}", f"R{pin.lower()} {pin.lower()}_in {pin} {rig.SOURCE_OHMS}"]
+    timed = {f"RTRIM{index}": rig.pwl([(0, 1), (rig.RELEASE_TIME, bit)], supply)
+             for index, bit in enumerate(rig.bits(rtrim, rig.REFERENCE_BITS))}
+    timed["CLR"] = rig.pwl([(0, 1), (50e-9, 0)], supply)
+    for pin, source in timed.items():
+        lines += [f"V{pin.lower()} {pin.lower()}_in 0 {source}", f"R{pin.lower()} {pin.lower()}_in {pin} {rig.SOURCE_OHMS}"]
+    frequency_pins = " ".join(f"FTRIM{index}" for index in range(rig.FREQUENCY_BITS))
+    reference_pins = " ".join(f"RTRIM{index}" for index in range(rig.REFERENCE_BITS))
+    lines += [
+        f"Xcore IREF EN_BIAS SBB EN_DIV {frequency_pins} TANKP TANKN RFOUT VENV_IDLE IB_CMP IB_TMR VDD 0 oneqt_core",
+        f"Xcomparator VENV IB_CMP {reference_pins} GUARD DET VDD 0 comparator",
+        "Xtimer DET CLR IB_TMR TQ VDD 0 timer",
+        "Cq TQ 0 10f",
+    ]
+    return "\n".join(lines)
+
+
+def detector(setting, code, rtrim, quiet):
+    """Comparator's thresholds and delay on a ramp and a step, and the timer's slopes and thresholds."""
+    name = "block_detector"
+    stop = STEP_AT + 100e-9
+    body = detector_deck(setting, code, rtrim, quiet) + f"""
+.control
+save v(venv) v(det) v(tq) v(xtimer.cap)
+tran 100p {stop:g} 0 100p
+wrdata {name}.txt v(venv) v(det) v(tq) v(xtimer.cap)
+.endc"""
+    run(setting, name, body)
+    t, venv, det, tq, cap = table(setting.folder / f"{name}.txt", 4)
+    half = setting.vdd / 2
+
+    # Comparator: delay on the step, then thresholds on the ramps less the drift during the delay
+    step_fire = measure.first_rise(t, det, half, after=STEP_AT)
+    delay = step_fire - STEP_AT
+    rise_fire = measure.first_rise(t, det, half, after=RAMP_UP[0])
+    if rise_fire > RAMP_UP[1]:
+        raise measure.MeasureError("DET did not rise on the up ramp")
+    up_slope = RAMP_RISE / (RAMP_UP[1] - RAMP_UP[0])
+    falls = measure.crossings(t, det, half, "fall")
+    falls = falls[(falls > RAMP_DOWN[0]) & (falls < STEP_AT)]
+    if falls.size != 1:
+        raise measure.MeasureError(f"DET fell {falls.size} times on the down ramp, not once")
+    down_slope = RAMP_RISE / (RAMP_DOWN[1] - RAMP_DOWN[0])
+    threshold_rise = float(np.interp(rise_fire, t, venv)) + up_slope * delay
+    threshold_fall = float(np.interp(falls[0], t, venv)) - down_slope * delay
+    if not threshold_fall < threshold_rise:
+        raise measure.MeasureError("the comparator shows no hysteresis")
+
+    # Timer: charge from DET, discharge from the Schmitt trigger's rise, both on the capacitor
+    tq_rise = measure.first_rise(t, tq, half, after=rise_fire)
+    tq_falls = measure.crossings(t, tq, half, "fall")
+    tq_falls = tq_falls[tq_falls > tq_rise]
+    if tq_falls.size == 0:
+        raise measure.MeasureError("TQ never fell after the first arming")
+    tq_fall = float(tq_falls[0])
+    timer_high = float(np.max(cap[(t > rise_fire) & (t < tq_fall)]))
+    timer_low = float(np.interp(tq_fall, t, cap))
+    charge = fit.slope(t, cap, 0.2 * timer_high, 0.8 * timer_high, after=rise_fire)
+    peak = float(t[(t > rise_fire) & (t < tq_fall)][np.argmax(cap[(t > rise_fire) & (t < tq_fall)])])
+    discharge = -fit.slope(t, cap, timer_low + 0.2 * (timer_high - timer_low), timer_low + 0.8 * (timer_high - timer_low),
+                           after=peak)
+    if not (charge > 0 and discharge > 0):
+        raise measure.MeasureError("the timer's slopes have the wrong sign")
+    cycle = tq_fall - rise_fire
+    print(f"comparator: rises at {threshold_rise:.4f} V, falls at {threshold_fall:.4f} V, delay {delay * 1e9:.2f} ns",
+          flush=True)
+    print(f"timer: charge {charge * 1e-6:.3f} V/us to {timer_high:.3f} V, discharge {discharge * 1e-6:.3f} V/us "
+          f"to {timer_low:.3f} V, cycle {cycle * 1e6:.3f} us", flush=True)
+    return {
+        "comparator_rise_v": threshold_rise,
+        "comparator_fall_v": threshold_fall,
+        "comparator_delay_ns": delay * 1e9,
+        "timer_charge_v_per_us": charge * 1e-6,
+        "timer_discharge_v_per_us": discharge * 1e-6,
+        "timer_high_v": timer_high,
+        "timer_low_v": timer_low,
+    }, cycle
+
+
+def write_parameters(path, parameters, setting):
+    lines = [f"# Model parameters fitted at {setting.corner} ({setting.vdd:g} V, {setting.temp:g} C) by oneqt.benches.model"]
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"the fitted {name} is not finite")
+        lines.append(f"{name} {value:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder):
+    """The model, the controller and the testbench in one Icarus image."""
+    image = Path(folder) / "model_tb.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in SOURCES + [TESTBENCH]]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    return image
+
+
+def run_model(folder, image, *arguments, minutes=10):
+    """One vvp run in the bench's folder; its 'name = value' lines, or an error on any failure."""
+    command = ["vvp", "-n", str(image)] + list(arguments)
+    name = next((a.split("=", 1)[1] for a in arguments if a.startswith("+mode=")), "model")
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"the model's {name} run went past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (Path(folder) / f"model_{name}.log").write_text(text)
+    if done.returncode != 0 or re.search(r"FATAL|\$fatal|^ERROR:", text, re.M):
+        raise SimulationError(f"the model's {name} run failed; see model_{name}.log")
+    return {key: float(value) for key, value in FIGURE.findall(text)}
+
+
+def main():
+    setting = Setting()
+    folder = setting.folder
+    try:
+        # Trim as on a chip, then the block runs at the corner
+        ftrim = common.ac_trim(setting)
+        rtrim = common.reference_trim(setting, ftrim)
+        resonance = tank_frequency(setting, ftrim)
+        thermal = fit.thermal_amplitude(setting.temp + 273.15, resonance, startup.TANK_HENRY)
+        parameters = oscillator(setting, ftrim, resonance, thermal)
+        parameters["noise_amplitude_v"] = thermal
+        parameters |= envelope(setting, ftrim, resonance)
+        timing, cycle = detector(setting, ftrim, rtrim, parameters["envelope_quiet_v"])
+        parameters |= timing
+        write_parameters(folder / "model.params", parameters, setting)
+
+        # Transistor start for the comparison, made apart from the block runs
+        # Its noise starts 30 ns (nine tank time constants) ahead of the edge, so the tank is at its
+        # thermal amplitude when the tail turns on, as on a chip.
+        latency, amplitude, _ = common.start(setting, ftrim, rtrim, setting.vdd, setting.temp, EDGE, name="transistor_start",
+                                             noise_lead=NOISE_LEAD)
+        if latency is None:
+            raise measure.MeasureError("DET never rose in the transistor start")
+
+        # Model start and record in Icarus
+        image = compile_model(folder)
+        started = run_model(folder, image, "+mode=start", "+params=model.params", "+trace=model_start.txt")
+        record = run_model(folder, image, "+mode=record", "+params=model.params", f"+bits={BITS}")
+    except (SimulationError, TrimError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    missing = [key for key in ("latency_ns",) if key not in started]
+    missing += [key for key in ("bits", "ones", "error_entries", "lost_bits", "tail_on_ns", "quench_share",
+                                "check_failures", "unknown_outputs") if key not in record]
+    if missing:
+        print(f"model: the model runs printed no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    if record["bits"] != BITS:
+        print(f"model: the record holds {record['bits']:.0f} bits, not {BITS}", file=sys.stderr)
+        return 1
+
+    print(f"frequency_code = {ftrim}")
+    print(f"reference_code = {rtrim}")
+    for key, value in parameters.items():
+        print(f"{key} = {value:.6g}")
+    print(f"timer_cycle_us = {cycle * 1e6:.4f}")
+    print(f"transistor_latency_ns = {latency * 1e9:.2f}")
+    print(f"transistor_amplitude_at_detect_mv = {amplitude * 1e3:.1f}")
+    print(f"model_latency_ns = {started['latency_ns']:.2f}")
+    print(f"latency_error_pct = {100 * abs(started['latency_ns'] - latency * 1e9) / (latency * 1e9):.2f}")
+    for key in ("bits", "ones", "error_entries", "lost_bits", "check_failures", "unknown_outputs"):
+        print(f"{key} = {record[key]:.0f}")
+    print(f"tail_on_ns = {record['tail_on_ns']:.2f}")
+    print(f"quench_share = {record['quench_share']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
