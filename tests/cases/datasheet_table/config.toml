@@ -1,0 +1,8 @@
+include = "tests/cases/datasheet_table/limits.toml"
+
+[[spec]]
+name = "divider_bursts"
+figure = "divider_rest.burst_cycles_min"
+min = 30
+unit = "cycles"
+about = "Fewest RFOUT cycles in a burst"
