@@ -150,6 +150,18 @@ def slope(t, v, low, high, after=None):
     return float(np.polyfit(t[first:stop], v[first:stop], 1)[0])
 
 
+def threshold(t, ramp, output, level, edge, after, slope, delay):
+    """Input level at which a comparator decided on a ramp, from its output edge less the ramp's travel in the delay.
+
+    slope is the ramp's own rate (V/s, negative for a falling ramp), delay the comparator's delay for that edge."""
+    t, ramp, output = _check(t, ramp, output)
+    edges = crossings(t, output, level, edge)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasureError(f"the output never {'rises' if edge == 'rise' else 'falls'} on the ramp")
+    return float(np.interp(edges[0], t, ramp) - slope * delay)
+
+
 def thermal_amplitude(kelvin, frequency_hz, henry):
     """Rms envelope of one tank side's thermal noise, sqrt(kT/C), with C from the resonance and one side's inductance.
 

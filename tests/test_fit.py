@@ -133,3 +133,30 @@ def test_parameters_file_refuses_a_value_that_is_not_finite(tmp_path):
 def test_failed_model_run_raises(tmp_path):
     with pytest.raises(SimulationError):
         model.run_model(tmp_path, tmp_path / "missing.vvp", "+mode=start")
+
+
+def comparator_on_ramp(slope, level, delay, start=1.2):
+    """A ramp from start at slope (V/s) and an output that switches delay after the ramp passes level."""
+    t = np.arange(0, 2e-6, 0.1e-9)
+    ramp = start + slope * t
+    crossing = (level - start) / slope
+    output = np.where(t >= crossing + delay, 1.8, 0.0) if slope > 0 else np.where(t >= crossing + delay, 0.0, 1.8)
+    return t, ramp, output
+
+
+def test_threshold_on_a_rising_ramp():
+    t, ramp, output = comparator_on_ramp(0.2e6, 1.3, 20e-9)
+    # The output rises 20 ns after the crossing, when the ramp is 4 mV higher
+    assert fit.threshold(t, ramp, output, 0.9, "rise", 0.0, 0.2e6, 20e-9) == pytest.approx(1.3, abs=0.2e-3)
+
+
+def test_threshold_on_a_falling_ramp():
+    t, ramp, output = comparator_on_ramp(-0.5e6, 0.9, 30e-9)
+    # The output falls 30 ns after the crossing, when the ramp is 15 mV lower
+    assert fit.threshold(t, ramp, output, 0.9, "fall", 0.0, -0.5e6, 30e-9) == pytest.approx(0.9, abs=0.2e-3)
+
+
+def test_threshold_needs_an_edge():
+    t, ramp, output = comparator_on_ramp(0.2e6, 1.3, 20e-9)
+    with pytest.raises(MeasureError):
+        fit.threshold(t, ramp, output, 0.9, "fall", 0.0, 0.2e6, 20e-9)

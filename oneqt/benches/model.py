@@ -22,10 +22,12 @@ DRIVE_AMPS = [0.33e-3, 0.08e-3, 0.16e-3, 0.5e-3, 0.75e-3]
 DRIVE_HOLD = 60e-9
 QUIET_HOLD = 40e-9
 RAMP_RISE = 0.2
+RAMP_BELOW = 0.05
 RAMP_UP = (100e-9, 1100e-9)
 RAMP_DOWN = (1200e-9, 1700e-9)
 STEP_AT = 1800e-9
 STEP_RISE = 0.15
+FALL_AT = 1950e-9
 BITS = 10000
 SOURCES = ["model/oneqt_model.sv", "rtl/controller.sv"]
 TESTBENCH = "tests/controller/controller_tb.sv"
@@ -151,9 +153,12 @@ wrdata {name}.txt v(tankp)-v(tankn) v(xdut.venv)
 def detector_deck(setting, code, rtrim, quiet):
     """Comparator and timer fed from the idle core's sinks, VENV from a ramp and a step through 500 Ohm."""
     supply = setting.vdd
-    high = quiet + RAMP_RISE
+    high, low = quiet + RAMP_RISE, quiet - RAMP_BELOW
+    rest = RAMP_DOWN[1] + 50e-9
     venv = (f"PWL(0 {quiet:g} {RAMP_UP[0]:g} {quiet:g} {RAMP_UP[1]:g} {high:g} {RAMP_DOWN[0]:g} {high:g} "
-            f"{RAMP_DOWN[1]:g} {quiet:g} {STEP_AT:g} {quiet:g} {STEP_AT + rig.EDGE:g} {quiet + STEP_RISE:g})")
+            f"{RAMP_DOWN[1]:g} {low:g} {rest:g} {low:g} {rest + rig.EDGE:g} {quiet:g} "
+            f"{STEP_AT:g} {quiet:g} {STEP_AT + rig.EDGE:g} {quiet + STEP_RISE:g} "
+            f"{FALL_AT:g} {quiet + STEP_RISE:g} {FALL_AT + rig.EDGE:g} {low:g})")
     lines = [
         f".include \"{ROOT / 'benches' / 'tank.spice'}\"",
         f".temp {setting.temp}",
@@ -187,7 +192,7 @@ def detector_deck(setting, code, rtrim, quiet):
 def detector(setting, code, rtrim, quiet):
     """Comparator's thresholds and delay on a ramp and a step, and the timer's slopes and thresholds."""
     name = "block_detector"
-    stop = STEP_AT + 100e-9
+    stop = FALL_AT + 100e-9
     body = detector_deck(setting, code, rtrim, quiet) + f"""
 .control
 save v(venv) v(det) v(tq) v(xtimer.cap)
@@ -198,22 +203,28 @@ wrdata {name}.txt v(venv) v(det) v(tq) v(xtimer.cap)
     t, venv, det, tq, cap = table(setting.folder / f"{name}.txt", 4)
     half = setting.vdd / 2
 
-    # Comparator: delay on the step, then thresholds on the ramps less the drift during the delay
-    step_fire = measure.first_rise(t, det, half, after=STEP_AT)
-    delay = step_fire - STEP_AT
+    # Comparator: delays on the steps, then thresholds on the ramps less their travel in each delay
+    rise_delay = measure.first_rise(t, det, half, after=STEP_AT) - STEP_AT
+    falls = measure.crossings(t, det, half, "fall")
+    falls = falls[falls > FALL_AT]
+    if falls.size == 0:
+        raise measure.MeasureError("DET did not fall on the step below the quiet level")
+    fall_delay = float(falls[0]) - FALL_AT
     rise_fire = measure.first_rise(t, det, half, after=RAMP_UP[0])
     if rise_fire > RAMP_UP[1]:
         raise measure.MeasureError("DET did not rise on the up ramp")
     up_slope = RAMP_RISE / (RAMP_UP[1] - RAMP_UP[0])
-    falls = measure.crossings(t, det, half, "fall")
-    falls = falls[(falls > RAMP_DOWN[0]) & (falls < STEP_AT)]
-    if falls.size != 1:
-        raise measure.MeasureError(f"DET fell {falls.size} times on the down ramp, not once")
-    down_slope = RAMP_RISE / (RAMP_DOWN[1] - RAMP_DOWN[0])
-    threshold_rise = float(np.interp(rise_fire, t, venv)) + up_slope * delay
-    threshold_fall = float(np.interp(falls[0], t, venv)) - down_slope * delay
+    down_slope = -(RAMP_RISE + RAMP_BELOW) / (RAMP_DOWN[1] - RAMP_DOWN[0])
+    threshold_rise = fit.threshold(t, venv, det, half, "rise", RAMP_UP[0], up_slope, rise_delay)
+    threshold_fall = fit.threshold(t, venv, det, half, "fall", RAMP_DOWN[0], down_slope, fall_delay)
+    down_falls = measure.crossings(t, det, half, "fall")
+    if np.count_nonzero((down_falls > RAMP_DOWN[0]) & (down_falls < STEP_AT)) != 1:
+        raise measure.MeasureError("DET did not fall exactly once on the down ramp")
     if not threshold_fall < threshold_rise:
         raise measure.MeasureError("the comparator shows no hysteresis")
+
+    # The model has one delay, and the rise's is the one that sets the latency
+    delay = rise_delay
 
     # Timer: charge from DET, discharge from the Schmitt trigger's rise, both on the capacitor
     tq_rise = measure.first_rise(t, tq, half, after=rise_fire)
@@ -231,8 +242,8 @@ wrdata {name}.txt v(venv) v(det) v(tq) v(xtimer.cap)
     if not (charge > 0 and discharge > 0):
         raise measure.MeasureError("the timer's slopes have the wrong sign")
     cycle = tq_fall - rise_fire
-    print(f"comparator: rises at {threshold_rise:.4f} V, falls at {threshold_fall:.4f} V, delay {delay * 1e9:.2f} ns",
-          flush=True)
+    print(f"comparator: rises at {threshold_rise:.4f} V after {rise_delay * 1e9:.2f} ns, falls at {threshold_fall:.4f} V "
+          f"after {fall_delay * 1e9:.2f} ns", flush=True)
     print(f"timer: charge {charge * 1e-6:.3f} V/us to {timer_high:.3f} V, discharge {discharge * 1e-6:.3f} V/us "
           f"to {timer_low:.3f} V, cycle {cycle * 1e6:.3f} us", flush=True)
     return {
