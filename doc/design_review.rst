@@ -186,3 +186,59 @@ Review of the first landed design
      - serious
      - None yet. About ten times the area in the timer's mirror devices is the likely cure.
      - doc/mismatch.md (samples 130, 186 and 51). Listed in signoff/pending.
+
+Review of the model, the flow and the datasheet
+-----------------------------------------------
+
+Each figure names its run. Design-time runs are single benches run with ``signoff sim`` while the part was built, and are not repeated by CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The model's growth, fitted to a start from a 1 mV seed, was 186 per us against about 120 per us in a start from noise, because the tank grows faster for about 20 ns after the sBB edge while the tail overshoots, so the model detected 30% early.
+     - serious
+     - The seed sine holds the quiet tank near its thermal amplitude, so the fitted start passes through the overshoot as a start from noise does (doc/failures.md).
+     - model bench, row ``model_agreement`` (15% or less) at every corner. The fit is tested on synthetic starts in tests/test_fit.py.
+   * - 2
+     - The benches' seeded noise starts at the sBB edge, so the tank holds no thermal noise when the tail turns on, and a start runs late (92.6 against 82.3 ns at tt in design-time runs).
+     - minor
+     - The model bench's transistor start begins its noise 30 ns ahead of the edge. The latency bench keeps the noise from the edge, which is the more pessimistic figure for the specification's row.
+     - model bench ``transistor_latency_ns`` beside latency bench ``latency_ns``.
+   * - 3
+     - The timer's cycle spread under mismatch (case 12 of the previous table).
+     - serious
+     - Every mirror device of the timer has nine times its former area at the same W/L, and the charge source and discharge sink were then widened by 12% to recentre the cycle.
+     - timer bench at every corner; ``make mismatch-timer``, doc/mismatch_timer.md (200 samples at tt).
+   * - 4
+     - In QUENCH, the CLR register is loaded from the first stage of TQ's synchronizer, which can be metastable.
+     - minor
+     - Kept. CLR must fall on the same edge as the state, as every output is loaded from the next state, so it takes the value that the second stage takes on that edge. The first stage's output then has the same clock period to settle as it has into the second stage, less one gate delay.
+     - flow bench (hold and setup of that path at both corners), controller bench.
+   * - 5
+     - The LISTEN timeout counted on under TRIM and wrapped, so after TRIM fell with sBB high and no detection, ERROR could come in fewer than 16 clocks.
+     - minor
+     - TRIM holds the count at zero.
+     - controller bench, directed case ``trim released in a one`` (ERROR 16 clocks after TRIM falls), which the former RTL fails with 8 failures.
+   * - 6
+     - The QUENCH-to-ERROR term needs sBBr high at the bit boundary, but with sBB launched on the falling edge sBBr still holds the bit at its boundary, so dropping the term changes nothing that a testbench can see.
+     - minor
+     - Kept as the state equations give it. No test can tell it apart, and none claims to.
+     - None.
+   * - 7
+     - The model needs a planted circuit fault that moves its figures.
+     - serious
+     - tests/faults/timer_ratios_exchanged.patch gives the timer's charge source and discharge sink each other's mirror ratio. The block run of the timer then gives the model a faster charge and a slower discharge.
+     - [[fault]] ``timer_ratios_exchanged``, caught by ``quench_fraction`` (0.554 at tt in a design-time run of the timer bench on a patched copy).
+   * - 8
+     - At ss_cold the comparator releases DET only about 2 mV above the quiet envelope (thresholds 31.4 mV above it to fire and 1.9 mV to release, against 33.6 and 9.5 mV at tt, in design-time block runs of the model bench), so DET falls after a quench only once the envelope has settled that close, and the timer arms again only after DET has fallen.
+     - serious
+     - None yet. A hysteresis sink of 1 LSB in place of 2 would roughly double the release margin at the cost of a less firm decision. In the CI run of commit 5b5a1dc the chain's DET fell about 120 ns after TQ rose at ss_cold and every bit was sent right.
+     - chain bench at every corner (``bit_errors``), model bench ``comparator_fall_v`` against ``envelope_quiet_v`` at every corner.
+

@@ -13,7 +13,7 @@ ONEQT is a quenched on-off-keying transmitter macro on SKY130 for medical-implan
                                     └─► EN_BIAS, EN_DIV, CLR, STATE[1:0]
 ```
 
-The core (bias, osc, trimbank, nandbuf, divider and envdet) is drawn in Magic and extracted, and every bench that holds it simulates its extraction. The comparator and the timer stay schematic. The model of the specification is not built yet, so no figure here comes from the model.
+The core (bias, osc, trimbank, nandbuf, divider and envdet) is drawn in Magic and extracted, and every bench that holds it simulates its extraction. The comparator and the timer stay schematic. A real-number SystemVerilog model (model/oneqt_model.sv) of the start-up, the envelope detector, the comparator and the timer takes its parameters from block runs of the extracted core at each corner and carries 10,000-bit pseudo-random records through the controller's RTL. The controller goes through the kit's stock OpenROAD flow (flow/). doc/datasheet.md is the user guide, with the specification table at every corner and the main curves.
 
 ## Results
 
@@ -74,7 +74,7 @@ Trim runs at 35 C and 1.8 V. You first force EN_BIAS, EN_DIV and CLR high (TRIM 
 
 ## Set-up and use
 
-The project needs these tools on the path, as on the `chip` machine: ngspice 45 with XSPICE, its Icarus bridge (ivlng) and its shared library (libngspice.so.0), Icarus Verilog, Magic, Netgen, KLayout, Python 3.10 or later, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in signoff/pending.
+The project needs these tools on the path, as on the `chip` machine: ngspice 45 with XSPICE, its Icarus bridge (ivlng) and its shared library (libngspice.so.0), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3.11 or later, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in signoff/pending.
 
 Two commands do all the set-up on a fresh machine. The first sends the bit pattern through the whole chain at typical, and the second passes the tests, as CI does:
 
@@ -83,7 +83,7 @@ make chain
 make test
 ```
 
-`make` draws the core (build/gds/oneqt_core.gds), builds the controller for co-simulation (build/rtl/controller.vvp) and installs the Python package with numpy, scipy and pytest into build/venv. `make signoff` runs every check of signoff/oneqt.toml, and `make plot` draws doc/chain_tt.png from the chain run at tt that the last `make signoff` left in build/. CI (.ci/run) installs what it needs, builds, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/ (oneqt.toml for the macro and oneqt_core.toml for the drawn core alone), with the run minutes of each bench.
+`make` draws the core (build/gds/oneqt_core.gds), builds the controller for co-simulation (build/rtl/controller.vvp) and installs the Python package with numpy, scipy, matplotlib and pytest into build/venv. `make signoff` runs every check of signoff/oneqt.toml. `make controller-bench` runs the controller's testbench with the model, `make flow` runs the controller through the OpenROAD flow into build/flow, and `make datasheet-plots` draws the datasheet's curves (doc/*.png and doc/figures.md) from the runs that the last `make signoff` left in build/. CI (.ci/run) installs what it needs, builds, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/ (oneqt.toml for the macro and oneqt_core.toml for the drawn core alone), with the run minutes of each bench.
 
 Two longer sweeps run outside CI and write their records, failures too:
 
@@ -112,7 +112,9 @@ The mismatch run, on the extracted core with the schematic timer and comparator,
 | divider_rest | deck with post | Four bursts stopped a quarter carrier cycle apart, each followed by 2.45 us of rest, and the rest after power-up |
 | timer | deck | Timer fed from the core's IB_TMR sink, DET through a kit buffer, two armings |
 | chain | command | Reference trim, then the whole circuit with the controller in d_cosim, 1 us quiet and the pattern 1101 0010 once |
-| controller | command | Icarus, self-checking testbench and reset test |
+| model | command | Trims, block runs of the oscillator start, the envelope detector, and the comparator with the timer, a fit of the model's parameters, one transistor start with its noise from 30 ns before the edge, then the model's start and a 10,000-bit PRBS-15 record with the controller's RTL and a checker of the state equations in Icarus |
+| controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
+| flow | command | The controller through the stock OpenROAD flow on sky130hd, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate at 32 MHz, then the flow's reports |
 
 The CI run on a clean clone of commit 5b5a1dc took 38.8 minutes of wall time and 168 CPU minutes (user and system time of every process) on this 8-core machine, while `make mismatch` and `make crossings` ran beside it with up to nine runs for most of that time. signoff/oneqt.toml took 36.1 minutes and 161 CPU minutes of it, and signoff/oneqt_core.toml 2.2 minutes and 6 CPU minutes. Both totals exceed the budget of 30 minutes and 120 CPU minutes, so the excess stands in signoff/pending. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples. With more runs than cores they overstate each run's CPU time, and their sum (285 minutes) is well above the 161 CPU minutes measured.
 

@@ -139,3 +139,19 @@ The NAND buffer's EN_DIV pin stops 0.055 um short of its cell's top edge, and co
 
 ### Icarus crash on an assignment pattern
 Icarus 13 crashed with a segmentation fault when an assignment-pattern literal was passed to a queue argument of a task, and `$isunknown` on a concatenation flagged known values. The testbench compares a string of the state trace instead and checks for unknowns with a reduction XOR.
+
+## Model
+
+### Growth fitted from a large seed
+The first fit of the oscillator's growth took a start from a 1 mV seed sine and gave 186 per us, while a start from noise on the same extracted core grows at about 120 per us between 1 and 80 mV, so the model detected 30% early at tt. For about 20 ns after the sBB edge the tank grows faster than it does later, because the tail current overshoots while the bias settles, and a start from 1 mV reaches the detect amplitude inside that window. The seed now holds the quiet tank near its thermal amplitude (about 35 uV per side), so that the fitted start spends as long in the overshoot as a start from noise does. The fit then gave 146 per us and the model's latency came within 6.3% of a transistor start at tt (model bench, design-time run).
+
+### Noise switched on at the sBB edge
+The benches' seeded noise current starts at the sBB edge, so the tank holds no thermal noise when the tail turns on and the start from noise runs late. On the extracted core at tt, the same start took 92.6 ns with the noise starting at the edge and 82.3 ns with it starting 30 ns earlier (design-time runs of the model bench's start). The model bench's transistor start leads by 30 ns, nine tank time constants. The latency bench keeps its noise from the edge, so its figure is the more pessimistic one.
+
+## Timer
+
+### Longer mirrors moved the cycle
+The timer's mirrors were made nine times larger in area at the same W/L, to cut the cycle's spread under mismatch. Their currents then came out about 9% lower, because the short-channel devices had carried more current than their W/L gave, so the cycle rose to 0.589, 0.637 and 0.539 us at tt, ss_cold and ff_hot (timer bench, schematic). The charge source and discharge sink were widened by 12%, which gave 0.534, 0.577 and 0.488 us.
+
+### Comparator thresholds corrected the wrong way
+The model bench takes the comparator's thresholds from ramps of VENV, less the ramp's travel during the comparator's delay. The first version added the travel on the rising ramp and subtracted it on the falling one, the wrong way round both times, and ramped down only to the quiet level. At ss_cold that put the release threshold 8.4 mV below the quiet envelope, so the model's DET never fell after the first burst, the timer never armed again, and the 10,000-bit record entered ERROR at 4898 of its 4899 ones (model bench, design-time run). The correction is now one function with its sign tested on synthetic ramps (tests/test_fit.py), the down ramp ends 50 mV below the quiet level, and each edge takes its own delay from a step. The release threshold then came out 1.9 mV above the quiet envelope at ss_cold, 9.5 mV at tt and 11.3 mV at ff_hot, and the ss_cold record had no ERROR entry.
