@@ -2,8 +2,8 @@
 .subckt timer DET CLR IB_TMR TQ VDD VSS
 
 * Mirror the bias block's 10 uA sink
-* Every mirror device is nine times the area that its current needs, because the cycle rests on two
-* current ratios and a 200-sample mismatch run put 3 cycles outside 0.45 to 0.65 us at the smaller size
+* Every mirror device has nine times the area of its first sizing, which holds the charge-to-discharge
+* ratio, and so the quench share, under mismatch. The cycle's own spread follows the bias block's sink.
 * The latches below power up in any state, so CLR must be asserted once before the first arming
 XMP0 IB_TMR IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMP1 NB IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
