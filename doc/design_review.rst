@@ -214,8 +214,8 @@ Each figure names its run. Design-time runs are single benches run with ``signof
    * - 3
      - The timer's cycle spread under mismatch (case 12 of the previous table).
      - serious
-     - Every mirror device of the timer has nine times its former area at the same W/L, and the charge source and discharge sink were then widened by 12% to recentre the cycle.
-     - timer bench at every corner; ``make mismatch-timer``, doc/mismatch_timer.md (200 samples at tt).
+     - Not mended. Every mirror device of the timer now has nine times its former area at the same W/L (the charge source and discharge sink then widened by 12% to recentre the cycle). In ``make mismatch-timer`` the quench share's sigma fell from 0.014 to 0.006, but the cycle's stayed at 0.040 us and sample 51 still gives 0.706 us. The spread is common to charge and discharge, so it comes from the bias block's IB_TMR sink (W=2, L=0.5 um), which needs a larger sink and a new bias layout.
+     - timer bench at every corner; doc/mismatch_timer.md (200 samples at tt). Listed in signoff/pending as attempt 1 of 3.
    * - 4
      - In QUENCH, the CLR register is loaded from the first stage of TQ's synchronizer, which can be metastable.
      - minor

@@ -153,5 +153,8 @@ The benches' seeded noise current starts at the sBB edge, so the tank holds no t
 ### Longer mirrors moved the cycle
 The timer's mirrors were made nine times larger in area at the same W/L, to cut the cycle's spread under mismatch. Their currents then came out about 9% lower, because the short-channel devices had carried more current than their W/L gave, so the cycle rose to 0.589, 0.637 and 0.539 us at tt, ss_cold and ff_hot (timer bench, schematic). The charge source and discharge sink were widened by 12%, which gave 0.534, 0.577 and 0.488 us.
 
+### Larger mirrors did not narrow the cycle
+The 200-sample run of the timer at tt (doc/mismatch_timer.md) with the larger mirrors gave a cycle sigma of 0.040 us, against 0.041 us before, and one sample (51) still outside 0.45 to 0.65 us. The quench share's sigma fell from 0.014 to 0.006, so the mirrors' own ratios now match well, and the remaining spread scales charge and discharge alike. That points at the current the timer mirrors, the bias block's IB_TMR sink of 1 um2. It stands open in signoff/pending.
+
 ### Comparator thresholds corrected the wrong way
 The model bench takes the comparator's thresholds from ramps of VENV, less the ramp's travel during the comparator's delay. The first version added the travel on the rising ramp and subtracted it on the falling one, the wrong way round both times, and ramped down only to the quiet level. At ss_cold that put the release threshold 8.4 mV below the quiet envelope, so the model's DET never fell after the first burst, the timer never armed again, and the 10,000-bit record entered ERROR at 4898 of its 4899 ones (model bench, design-time run). The correction is now one function with its sign tested on synthetic ramps (tests/test_fit.py), the down ramp ends 50 mV below the quiet level, and each edge takes its own delay from a step. The release threshold then came out 1.9 mV above the quiet envelope at ss_cold, 9.5 mV at tt and 11.3 mV at ff_hot, and the ss_cold record had no ERROR entry.
