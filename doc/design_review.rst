@@ -202,9 +202,9 @@ Each figure names its run. Design-time runs are single benches run with ``signof
      - Fix
      - Test or run
    * - 1
-     - The model's growth, fitted to a start from a 1 mV seed, was 186 per us against about 120 per us in a start from noise, because the tank grows faster for about 20 ns after the sBB edge while the tail overshoots, so the model detected 30% early.
+     - The model's growth, fitted to a start from a 1 mV seed, was 186 per us against about 120 per us in a start from noise, because the tank grows faster for about 20 ns after the sBB edge than later, so the model's equations with that fit detected 32% early at tt.
      - serious
-     - The seed sine holds the quiet tank near its thermal amplitude, so the fitted start passes through the overshoot as a start from noise does (doc/failures.md).
+     - The seed sine holds the quiet tank near its thermal amplitude, so the fitted start passes through that window as a start from noise does (doc/failures.md).
      - model bench, row ``model_agreement`` (15% or less) at every corner. The fit is tested on synthetic starts in tests/test_fit.py.
    * - 2
      - The benches' seeded noise starts at the sBB edge, so the tank holds no thermal noise when the tail turns on, and a start runs late (92.6 against 82.3 ns at tt in design-time runs).

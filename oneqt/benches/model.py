@@ -2,7 +2,6 @@
 
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -43,8 +42,8 @@ def oscillator(setting, code, resonance, floor_target):
     """Start from a seed sine, settle, then quench: growth, steady amplitude, decay and their delays.
 
     The seed holds the quiet tank near its thermal amplitude, so that the start spends as long in each
-    part of the tail's settling after the sBB edge as a start from noise does. A start from a larger
-    seed reaches the detect amplitude while the tail current still overshoots, and grows faster."""
+    stretch after the sBB edge as a start from noise does. The tank grows faster in the first 20 ns or
+    so than later, so a start from a larger seed reaches the detect amplitude early and overstates the growth."""
     name = "block_oscillator"
     seed_amps = 2 * floor_target / TANK_DIFFERENTIAL_OHMS
     controls = dict(common.ALL_ON, SBB=rig.pwl([(0, 0), (EDGE, 1)], setting.vdd), EN_DIV=0, CLR=1,

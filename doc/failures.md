@@ -143,7 +143,7 @@ Icarus 13 crashed with a segmentation fault when an assignment-pattern literal w
 ## Model
 
 ### Growth fitted from a large seed
-The first fit of the oscillator's growth took a start from a 1 mV seed sine and gave 186 per us, while a start from noise on the same extracted core grows at about 120 per us between 1 and 80 mV, so the model detected 30% early at tt. For about 20 ns after the sBB edge the tank grows faster than it does later, because the tail current overshoots while the bias settles, and a start from 1 mV reaches the detect amplitude inside that window. The seed now holds the quiet tank near its thermal amplitude (about 35 uV per side), so that the fitted start spends as long in the overshoot as a start from noise does. The fit then gave 146 per us and the model's latency came within 6.3% of a transistor start at tt (model bench, design-time run).
+The first fit of the oscillator's growth took a start from a 1 mV seed sine and gave 186 per us, while a start from noise on the same extracted core grows at about 120 per us between 1 and 80 mV, so an integration of the model's equations with that fit (a design-time script, before the model's Icarus run existed) detected 32% early at tt. For about 20 ns after the sBB edge the tank grows faster than it does later, most likely while the bias settles (the tail current itself was not plotted), and a start from 1 mV reaches the detect amplitude inside that window. The seed now holds the quiet tank near its thermal amplitude (about 35 uV per side), so that the fitted start spends as long in that window as a start from noise does. The fit then gave 146 per us (model bench at tt, design-time run), and the model's agreement at every corner is the figure of the CI run in the datasheet.
 
 ### Noise switched on at the sBB edge
 The benches' seeded noise current starts at the sBB edge, so the tank holds no thermal noise when the tail turns on and the start from noise runs late. On the extracted core at tt, the same start took 92.6 ns with the noise starting at the edge and 82.3 ns with it starting 30 ns earlier (design-time runs of the model bench's start). The model bench's transistor start leads by 30 ns, nine tank time constants. The latency bench keeps its noise from the edge, so its figure is the more pessimistic one.
