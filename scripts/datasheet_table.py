@@ -56,7 +56,7 @@ def values_of(path):
                 float(record["value"])
             except (TypeError, ValueError):
                 raise TableError(f"{path} line {line}: {record['value']!r} is not a number") from None
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             key = (record["row"], corner)
             found.setdefault(key, []).append((record["value"], record["netlist"]))
     if not found:
@@ -69,8 +69,9 @@ def cell(values, row, corner):
     if not entries:
         return ""
     numbers = sorted(float(text) for text, _ in entries)
-    text = f"{numbers[0]:.4g}" if len(numbers) == 1 else f"{numbers[0]:.4g} to {numbers[-1]:.4g}"
-    return text
+    if numbers[0] == numbers[-1]:
+        return f"{numbers[0]:.6g}"
+    return f"{numbers[0]:.6g} to {numbers[-1]:.6g}"
 
 
 def table(rows, extracted, schematic):

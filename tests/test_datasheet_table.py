@@ -35,6 +35,8 @@ def test_rows_in_order_with_both_netlists(tmp_path):
     assert lines[2] == "| Average power (stretch) | 0.6 or less | mW |  | 0.866 |  |  |  |  |"
     # Samples at a corner give their span, least first
     assert lines[3] == "| Fewest RFOUT cycles in a burst | 30 or more | cycles |  | 31 to 35 |  |  |  |  |"
+    # A statistic over the samples is placed at its corner
+    assert lines[4] == "| Share of samples that fire untrimmed (stretch) | no limit |  |  | 0 |  |  |  |  |"
 
 
 def test_text_outside_the_markers_is_kept(tmp_path):
