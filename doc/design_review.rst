@@ -34,7 +34,7 @@ First review
      - Two consecutive ones at ss_cold leave 26 ns between TQ low at the controller and the next BND, and less at the rows' limits, so QUENCH goes to ERROR.
      - serious
      - Every controller output is loaded from the next state. The timer cycle is 0.53 us at tt.
-     - chain bench, ``tq_margin_ns`` of 273, 225 and 322 ns and ``error_entries`` of 0 at every corner.
+     - chain bench, ``tq_margin_ns`` of 273, 225 and 322 ns and ``error_entries`` of 0 at every corner. Model bench ``error_entries`` of 0 at every corner in 10,000 PRBS-15 bits (CI run of commit 4b70c26, where the chain's margins were 268, 228 and 313 ns).
    * - 5
      - Fine bits made of unit MIMs in series keep a full unit's switch parasitic, so every carry to a multiple of four is 1.4 to 1.6 LSB.
      - serious
@@ -64,7 +64,7 @@ First review
      - A missed detection keeps LISTEN with the tail on and never counts as an error.
      - minor
      - LISTEN goes to ERROR 16 clocks after sBBr rises with no detection.
-     - controller bench, missed-detection sequence.
+     - controller bench, missed-detection sequence with the model's tank held still. Model bench ``lost_bits`` of 0 at every corner in 10,000 bits (CI run of commit 4b70c26).
    * - 11
      - Reset released during a one makes the phase counter see a false rising edge, so BND falls mid-bit.
      - minor
@@ -205,7 +205,7 @@ Each figure names its run. Design-time runs are single benches run with ``signof
      - The model's growth, fitted to a start from a 1 mV seed, was 186 per us against about 120 per us in a start from noise, because the tank grows faster for about 20 ns after the sBB edge than later, so the model's equations with that fit detected 32% early at tt.
      - serious
      - The seed sine holds the quiet tank near its thermal amplitude, so the fitted start passes through that window as a start from noise does (doc/failures.md).
-     - model bench, row ``model_agreement`` (15% or less) at every corner. The fit is tested on synthetic starts in tests/test_fit.py.
+     - model bench, row ``model_agreement`` (15% or less): 7.53, 6.61 and 4.86% in the CI run of commit 4b70c26. The fit is tested on synthetic starts in tests/test_fit.py.
    * - 2
      - The benches' seeded noise starts at the sBB edge, so the tank holds no thermal noise when the tail turns on, and a start runs late (92.6 against 82.3 ns at tt in design-time runs).
      - minor
@@ -214,7 +214,7 @@ Each figure names its run. Design-time runs are single benches run with ``signof
    * - 3
      - The timer's cycle spread under mismatch (case 12 of the previous table).
      - serious
-     - Not mended. Every mirror device of the timer now has nine times its former area at the same W/L (the charge source and discharge sink then widened by 12% to recentre the cycle). In ``make mismatch-timer`` the quench share's sigma fell from 0.014 to 0.006, but the cycle's stayed at 0.040 us and sample 51 still gives 0.706 us. The spread is common to charge and discharge, so it comes from the bias block's IB_TMR sink (W=2, L=0.5 um), which needs a larger sink and a new bias layout.
+     - Not mended. Every mirror device of the timer now has nine times its former area at the same W/L (the charge source and discharge sink then widened by 12% to recentre the cycle). In ``make mismatch-timer`` the quench share's sigma fell from 0.014 to 0.006, but the cycle's stayed at 0.040 us and sample 51 still gives 0.706 us. The spread is common to charge and discharge, so it most likely comes from the bias block's IB_TMR sink (W=2, L=0.5 um), which needs a larger sink and a new bias layout.
      - timer bench at every corner; doc/mismatch_timer.md (200 samples at tt). Listed in signoff/pending as attempt 1 of 3.
    * - 4
      - In QUENCH, the CLR register is loaded from the first stage of TQ's synchronizer, which can be metastable.
@@ -234,8 +234,8 @@ Each figure names its run. Design-time runs are single benches run with ``signof
    * - 7
      - The model needs a planted circuit fault that moves its figures.
      - serious
-     - tests/faults/timer_ratios_exchanged.patch gives the timer's charge source and discharge sink each other's mirror ratio. The block run of the timer then gives the model a faster charge and a slower discharge.
-     - [[fault]] ``timer_ratios_exchanged``, caught by ``quench_fraction`` (0.554 at tt in a design-time run of the timer bench on a patched copy).
+     - tests/faults/timer_ratios_exchanged.patch gives the timer's charge source and discharge sink each other's mirror ratio. A design-time block run of the model bench's comparator and timer deck on the patched timer netlist at tt gave a charge of 5.53 V/us and a discharge of 3.78 V/us, against 3.66 and 6.38 V/us unpatched, so the model's timer moves with it.
+     - [[fault]] ``timer_ratios_exchanged``, caught by ``quench_fraction`` (0.554 at tt in a design-time run of the timer bench on a patched copy, and caught in the CI run of commit 4b70c26).
    * - 8
      - At ss_cold the comparator releases DET only about 2 mV above the quiet envelope (thresholds 31.4 mV above it to fire and 1.9 mV to release, against 33.6 and 9.5 mV at tt, in design-time block runs of the model bench), so DET falls after a quench only once the envelope has settled that close, and the timer arms again only after DET has fallen.
      - serious

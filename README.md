@@ -17,30 +17,32 @@ The core (bias, osc, trimbank, nandbuf, divider and envdet) is drawn in Magic an
 
 ## Results
 
-Each figure names its run. The extracted column comes from `signoff run signoff/oneqt.toml` of the CI run on a clean clone: the core as drawn and extracted (capacitance only), with the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff's own table labels these rows "on the schematic" for that reason. The schematic column comes from `signoff sim signoff/oneqt.toml` of every bench with `--schematic` at commit 5a354f8, whose circuits are those of the CI run, with every block from its SPICE netlist and no wiring (the drawn blocks carry no estimated wire loads). Supply and temperature are those of each corner: tt is 1.8 V and 35 C, ss_cold is the ss process at 1.7 V and 20 C with high resistors and capacitors, and ff_hot is the ff process at 1.9 V and 50 C with low ones.
+Each figure names its run, and doc/datasheet.md gives every row at every corner. The extracted column comes from `signoff run signoff/oneqt.toml` of the CI run of commit 4b70c26 on a clean clone: the core as drawn and extracted (capacitance only), with the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff's own table labels these rows "on the schematic" for that reason. The schematic column comes from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic`, started at commit 8388c08, whose circuits are those of the CI run except the controller's TRIM hold (which no bench with a corner exercises), with every block from its SPICE netlist and no wiring. The model rows are the model's, fitted to block runs of the extracted core. Supply and temperature are those of each corner: tt is 1.8 V and 35 C, ss_cold is the ss process at 1.7 V and 20 C with high resistors and capacitors, and ff_hot is the ff process at 1.9 V and 50 C with low ones.
 
 | Row (the specification's limit) | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest and highest carrier over 1.7 to 1.9 V and 20 to 50 C after trim, MHz (402 to 405) | 403.35 to 403.64 | 403.36 to 403.61 | 403.32 to 403.59 | 403.40 to 403.65 | 403.31 to 403.74 | 403.31 to 403.66 | met |
+| Lowest and highest carrier over 1.7 to 1.9 V and 20 to 50 C after trim, MHz (402 to 405) | 403.35 to 403.64 | 403.36 to 403.61 | 403.32 to 403.60 | 403.40 to 403.65 | 403.31 to 403.74 | 403.31 to 403.66 | met |
 | Largest carrier step between codes, kHz (300 or less) | 258.4 | 197.8 | 296.7 | 224.7 | 279.0 | 175.7 | met |
 | Smallest carrier step between codes, kHz (above 0, monotonic) | 85.3 | 46.2 | 74.0 | 53.1 | 76.9 | 29.0 | met |
 | Common-mode growth at full tail current, per us (0 or less) | -3152 | -1329 | -3026 | -1231 | -3149 | -1428 | met |
 | Start-up margin at the trimmed code (own row, 1.4 or more at ss_cold) | 1.38 | 1.45 | 1.50 | 1.59 | 1.32 | 1.38 | met at ss_cold, below 1.4 at ff_hot (stretch row) |
-| sBB edge to DET, ns (300 or less) | 98.5 | 92.6 | 89.3 | 90.3 | 106.0 | 92.9 | met |
+| sBB edge to DET, ns (300 or less) | 98.5 | 92.7 | 89.5 | 90.4 | 106.0 | 92.8 | met |
 | Missed and false detections after reference trim, 30 mismatch samples at tt (0 and 0) | 0 and 0 (untrimmed: 0 and 0) | 0 and 0 (untrimmed: 0 and 0) | | | | | met |
 | Oscillator component at RFOUT, dBc (-20 or lower) | -37.2 | -24.4 | -34.3 | -22.0 | -37.9 | -28.6 | met |
-| Timer cycle, us (0.45 to 0.65) | 0.535 | 0.535 | 0.586 | 0.586 | 0.483 | 0.483 | met |
-| Quench fraction (0.25 to 0.42) | 0.342 | 0.342 | 0.337 | 0.337 | 0.346 | 0.346 | met |
+| Timer cycle, us (0.45 to 0.65) | 0.534 | 0.534 | 0.577 | 0.577 | 0.488 | 0.488 | met |
+| Quench fraction (0.25 to 0.42) | 0.322 | 0.322 | 0.321 | 0.321 | 0.322 | 0.322 | met |
 | Bits of 1101 0010 sent wrongly by the whole chain (0) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Average supply power over the pattern, mW (1.0 or less at tt, stretch 0.6) | 0.875 | 0.866 | | | | | met at tt, stretch missed |
+| Average supply power over the pattern, mW (1.0 or less at tt, stretch 0.6) | 0.886 | 0.902 | | | | | met at tt, stretch missed |
 | Rests with EN_DIV low in which RFOUT is not low or has an edge, divider_rest and chain (own rows, 0) | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
 | Fewest full-swing RFOUT cycles in a 100 ns burst (own row, 30 or more) | 40 | 35 | 36 | 30 | 43 | 38 | met |
-| Controller bench failures and unknown outputs after reset (0 and 0) | 0 and 0 | 0 and 0 | | | | | met |
+| Model against transistors on latency, % (15 or less) | | 7.53 | | 6.61 | | 4.86 | met (model) |
+| ERROR entries in 10,000 PRBS-15 bits (stretch, 0) | | 0 | | 0 | | 0 | met (model) |
+| Bits of the record sent wrongly, and clocks at which the controller leaves the state equations (own row for the clocks, 0) | | 0 and 0 | | 0 and 0 | | 0 and 0 | met (model) |
+| Controller bench failures and unknown outputs after reset (0 and 0) | | 0 and 0 | | | | | met (RTL) |
+| Controller's worst setup and hold slack at the slow and fast views, ns, and routing violations (0 or more, 0) | | 2.931, 0.091 and 0 | | | | | met (routed) |
 | Largest carrier step on the core alone, kHz (300 or less), signoff/oneqt_core.toml | | 197.8 | | 224.7 | | 175.7 | met |
-| Model against transistors on latency, % (15 or less) | | | | | | | not built |
-| Controller slack and routing violations after the OpenROAD flow | | | | | | | not built |
 
-The trimmed frequency codes of the carrier bench on the extracted core are 193 (tt), 55 (ss_cold) and 381 (ff_hot), inside the bank's 0 to 1023, and the small-signal codes that latency and chain use are 230, 88 and 432. The reference codes trim to 12 to 19 over the 30 mismatch samples. At detection the tank swings 230, 267 and 189 mV per side. In the chain, TQ is seen low by the controller (three clocks after it falls) at least 268, 220 and 319 ns before the next bit boundary, no ERROR state is entered, and RFOUT rests low in all five rests. The start-up margin is the negative conductance of the pair over the whole tank loss at 807 MHz, with the on-chip loss taken from the core with its tails off, and is lowest at ff_hot, not at ss_cold as the plan assumed. doc/chain_tt.png shows sBB, the tank, DET, TQ and RFOUT of the chain run at tt on the extracted core (drawn by scripts/plot_chain.py from that CI run).
+The trimmed frequency codes of the carrier bench on the extracted core are 193 (tt), 55 (ss_cold) and 381 (ff_hot), inside the bank's 0 to 1023, and the small-signal codes that latency, chain and model use are 230, 88 and 432. The reference codes trim to 12 to 19 over the 30 mismatch samples. At detection the tank swings 230, 266 and 189 mV per side. In the chain, TQ is seen low by the controller (three clocks after it falls) at least 268, 228 and 313 ns before the next bit boundary, no ERROR state is entered, and RFOUT rests low in all five rests. The start-up margin is the negative conductance of the pair over the whole tank loss at 807 MHz, with the on-chip loss taken from the core with its tails off, and is lowest at ff_hot, not at ss_cold as the plan assumed. The model detects 76.1, 70.6 and 81.6 ns after the sBB edge against 82.3, 75.6 and 85.8 ns for a transistor start whose noise begins 30 ns before the edge. The routed controller has 113 cells on 2,233 um2 and takes 63.8 uW at 32 MHz at the fast view. The datasheet shows the main curves and the power of each block.
 
 ## Layout
 
@@ -91,12 +93,13 @@ Two longer sweeps run outside CI and write their records, failures too:
 |---|---|---|
 | `make crossings` | Each block's shortest bench (osc_modes, startup, trim_steps, divider_rest, feedthrough, timer, latency) at ff with 1.7 V and 50 C, at ss with low passives, and at ff with high passives | doc/crossings.md |
 | `make mismatch` | 200 fixed-seed mismatch samples at tt of detect, timer and trim_steps | doc/mismatch.md |
+| `make mismatch-timer` | The same 200 samples of the timer alone | doc/mismatch_timer.md |
 
 Both records are written by scripts/sweep_record.py from the run, which also lists every figure that missed its row.
 
 The crossings run at commit 5b5a1dc, on the extracted core, meets every row at ff with 1.7 V and 50 C and at ff with high passives, with the start-up margin at 1.36 at ff with 1.7 V (below the 1.4 that the plan sets at ss_cold). At ss with low passives the NAND buffer does not drive the divider, so RFOUT never toggles (divider_bursts 0, no feedthrough figure). That crossing stands in signoff/pending.
 
-The mismatch run, on the extracted core with the schematic timer and comparator, gives no missed and no false detection in any of 200 samples of detect, with the trimmed and the untrimmed reference codes alike (trimmed codes 10 to 19). The timer's quench fraction stays within 0.306 to 0.386, but its cycle spreads by 0.041 us (one sigma) about 0.542 us, and 3 of the 200 samples fall outside 0.45 to 0.65 us (samples 130, 186 and 51, where sample N has seed N), which stands in signoff/pending. Over the 199 trim_steps samples that finished, the largest step is 189.8 to 206.8 kHz and the smallest 36.8 to 50.8 kHz, so the bank stays monotonic within 300 kHz. Sample 64 gave no figure: its operating point at one code was still in gmin stepping after 967 of the 1024 codes when the 30-minute limit ran out, which stands in signoff/pending. The run started at commit 5a354f8, and its record names 5b5a1dc, which differs only in the Makefile's list of crossing benches.
+The mismatch run, on the extracted core with the schematic timer and comparator, gives no missed and no false detection in any of 200 samples of detect, with the trimmed and the untrimmed reference codes alike (trimmed codes 10 to 19). Its timer samples were made with the former, smaller timer mirrors: the quench fraction stayed within 0.306 to 0.386, but the cycle spread by 0.041 us (one sigma) about 0.542 us, and 3 of the 200 samples fell outside 0.45 to 0.65 us (samples 130, 186 and 51, where sample N has seed N). `make mismatch-timer` (doc/mismatch_timer.md, at commit 0f2a1e1) reran the timer's 200 samples with mirrors of nine times the area: the quench fraction now stays within 0.306 to 0.337, but the cycle still spreads by 0.040 us and sample 51 gives 0.706 us, which stands in signoff/pending. Over the 199 trim_steps samples that finished, the largest step is 189.8 to 206.8 kHz and the smallest 36.8 to 50.8 kHz, so the bank stays monotonic within 300 kHz. Sample 64 gave no figure: its operating point at one code was still in gmin stepping after 967 of the 1024 codes when the 30-minute limit ran out, which stands in signoff/pending. The run started at commit 5a354f8, and its record names 5b5a1dc, which differs only in the Makefile's list of crossing benches.
 
 ## Benches
 
@@ -116,25 +119,29 @@ The mismatch run, on the extracted core with the schematic timer and comparator,
 | controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
 | flow | command | The controller through the stock OpenROAD flow on sky130hd, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate at 32 MHz, then the flow's reports |
 
-The CI run on a clean clone of commit 5b5a1dc took 38.8 minutes of wall time and 168 CPU minutes (user and system time of every process) on this 8-core machine, while `make mismatch` and `make crossings` ran beside it with up to nine runs for most of that time. signoff/oneqt.toml took 36.1 minutes and 161 CPU minutes of it, and signoff/oneqt_core.toml 2.2 minutes and 6 CPU minutes. Both totals exceed the budget of 30 minutes and 120 CPU minutes, so the excess stands in signoff/pending. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples. With more runs than cores they overstate each run's CPU time, and their sum (285 minutes) is well above the 161 CPU minutes measured.
+The CI run on a clean clone of commit 4b70c26 took 29.7 minutes of wall time and 173.5 CPU minutes (user and system time of every process) on this 8-core machine, with nothing else running. signoff/oneqt.toml took 26.8 minutes and 166.7 CPU minutes of it, and signoff/oneqt_core.toml 2.2 minutes and 6.1 CPU minutes. That meets the aim of 30 minutes on 8 cores, narrowly. The aim of 100 minutes on 2 cores was not measured. The CPU minutes alone put it at 87 minutes at the least, and chain's three runs of about 25 minutes each would then run two at a time. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples. With more runs than cores they overstate each run's CPU time, and their sum (196 minutes) is above the 166.7 CPU minutes measured.
 
 | Bench | Runs | Run minutes in the CI run |
 |---|---|---|
-| chain | 3 | 105.5 |
-| detect | 30 | 70.9 |
-| carrier | 3 | 55.4 |
-| latency | 3 | 23.0 |
-| trim_steps | 3 | 11.3 |
-| divider_rest | 3 | 7.2 |
+| chain | 3 | 76.7 |
+| detect | 30 | 44.2 |
+| carrier | 3 | 23.9 |
+| model | 3 | 18.4 |
+| divider_rest | 3 | 8.8 |
+| latency | 3 | 7.2 |
 | feedthrough | 3 | 6.0 |
-| osc_modes | 3 | 2.0 |
-| timer | 3 | 2.0 |
-| startup | 3 | 1.7 |
-| controller | 1 | 0.0 |
-| trim_steps on the core alone | 3 | 5.5 |
+| trim_steps | 3 | 4.6 |
+| timer | 3 | 2.3 |
+| startup | 3 | 1.6 |
+| flow | 1 | 1.3 |
+| osc_modes | 3 | 0.7 |
+| controller | 1 | 0.2 |
+| trim_steps on the core alone | 3 | 5.4 |
+
+The flow took 1.6 CPU minutes (85 s user and 12 s system) and 1.8 minutes of wall time in `make flow` with `/usr/bin/time` on this machine, a design-time run at commit ef75601 with other runs beside it. The model bench runs one single-threaded process at a time a corner, so its run minutes (6.1 a corner) bound its CPU minutes.
 
 The benches that start the oscillator drive the tank with a seeded white current whose density comes from a .noise of the quiet tank (about 4.2 pA/rtHz). It runs only for a short window after each sBB edge (150 ns, 80 ns in detect), so that the simulator can take long steps elsewhere. Frequency transients use a fixed 10 ps maximum step. ngspice has no periodic noise analysis, so this noise is an estimate from .noise.
 
 ## Open items
 
-signoff/pending lists every figure that is not met yet, with its best figure, and every part of the specification that is not built yet (the model, the controller's OpenROAD flow, the datasheet and the planted circuit fault that moves a figure of the model). Not met yet are: the divider at ss with low passives (no clock, found by `make crossings`), the CI time (38.8 minutes and 168 CPU minutes against 30 and 120), and the stretch figures (power 0.866 mW against 0.6, start-up margin 1.38 at ff_hot against 1.4). Three faults are planted: sbb_reset_low in the controller, timer_sink_wide in the timer and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
+signoff/pending lists every figure that is not met yet, with its best figure. Every part of the specification is built. Not met yet are: the divider at ss with low passives (no clock, found by `make crossings`), the timer's cycle under mismatch (one of 200 samples at 0.706 us, attempt 1 of 3 recorded), the trim_steps mismatch sample that timed out, and the stretch figures (power 0.902 mW against 0.6, start-up margin 1.38 at ff_hot against 1.4). Four faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run) and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
