@@ -26,6 +26,19 @@ def envelope(t, v, period):
     return np.array(middles), np.array(amplitudes)
 
 
+def first_stretch(inside, what):
+    """Start and end (exclusive) of the first unbroken run of True in inside, which must hold five or more."""
+    if not inside.any():
+        raise MeasureError(f"{what} holds no point")
+    first = int(np.argmax(inside))
+    stop = first
+    while stop < inside.size and inside[stop]:
+        stop += 1
+    if stop - first < 5:
+        raise MeasureError(f"only {stop - first} points in the first unbroken stretch of {what}")
+    return first, stop
+
+
 def growth_time(amplitude, floor, steady, rate):
     """Time to grow from floor to amplitude under the logistic law da/dt = rate a (1 - a/steady)."""
     amplitude = np.asarray(amplitude, dtype=float)
@@ -46,14 +59,7 @@ def growth(t, amplitude, floor, steady, after, low=5.0, high=0.9):
     if not 0 < floor < steady:
         raise MeasureError("the floor must lie between zero and the steady amplitude")
     rising = (t > after) & (amplitude > low * floor) & (amplitude < high * steady)
-    if not rising.any():
-        raise MeasureError("the envelope never rises through the fitting stretch")
-    first = int(np.argmax(rising))
-    stop = first
-    while stop < t.size and rising[stop]:
-        stop += 1
-    if stop - first < 5:
-        raise MeasureError(f"only {stop - first} envelope points in the fitting stretch")
+    first, stop = first_stretch(rising, "the envelope's rise")
     shape = growth_time(amplitude[first:stop], floor, steady, 1.0)
     inverse, begin = np.polyfit(shape, t[first:stop], 1)
     if not inverse > 0:
@@ -66,16 +72,8 @@ def decay(t, amplitude, steady, after, high=0.5, low=0.02):
 
     The start is where the fitted line meets the steady amplitude."""
     t, amplitude = _check(t, amplitude)
-    late = t > after
-    falling = late & (amplitude < high * steady) & (amplitude > low * steady)
-    if np.count_nonzero(falling) < 5:
-        raise MeasureError("too few envelope points in the decay")
-    first = np.argmax(falling)
-    stop = first
-    while stop < t.size and falling[stop]:
-        stop += 1
-    if stop - first < 5:
-        raise MeasureError("the decay is not one unbroken stretch")
+    falling = (t > after) & (amplitude < high * steady) & (amplitude > low * steady)
+    first, stop = first_stretch(falling, "the envelope's decay")
     slope, intercept = np.polyfit(t[first:stop], np.log(amplitude[first:stop]), 1)
     if not slope < 0:
         raise MeasureError("the envelope does not decay")
@@ -139,14 +137,7 @@ def slope(t, v, low, high, after=None):
     inside = (v > low) & (v < high)
     if after is not None:
         inside &= t > after
-    if np.count_nonzero(inside) < 5:
-        raise MeasureError("too few samples inside the ramp's window")
-    first = np.argmax(inside)
-    stop = first
-    while stop < t.size and inside[stop]:
-        stop += 1
-    if stop - first < 5:
-        raise MeasureError("the ramp is not one unbroken stretch")
+    first, stop = first_stretch(inside, "the ramp's window")
     return float(np.polyfit(t[first:stop], v[first:stop], 1)[0])
 
 
