@@ -157,7 +157,7 @@ The transistor start is one draw of the tank's noise (seed 1), while the model s
 
 ## Controller
 
-The controller is about 113 cells of sky130_fd_sc_hd on a core of 2,233 um2 after the kit's stock OpenROAD flow (`make flow`, flow/run.sh). The flow times the slow view (ss, 1.60 V, -40 C) and the fast view (ff, 1.95 V, -40 C) at 32 MHz with a 5% derate on every cell and net. Both lie outside 1.7 to 1.9 V and 20 to 50 C, and at 1.60 V the cold slow view is slower than the hot one. sBB is timed from the falling clock edge with 5 ns for the digital core's register and route, RSTN's release and TRIM are timed, and DET and TQ are false paths into their synchronizers only. EN_BIAS, EN_DIV and CLR must settle within 5 ns of the rising edge, so that the three change together at the macro.
+The controller has 113 cells of sky130_fd_sc_hd on a core of 2,233 um2 after the kit's stock OpenROAD flow (`make flow`, flow/run.sh). The flow times the slow view (ss, 1.60 V, -40 C) and the fast view (ff, 1.95 V, -40 C) at 32 MHz with a 5% derate on every cell and net. Both lie outside 1.7 to 1.9 V and 20 to 50 C, and at 1.60 V the cold slow view is slower than the hot one. sBB is timed from the falling clock edge with 5 ns for the digital core's register and route, RSTN's release and TRIM are timed, and DET and TQ are false paths into their synchronizers only. EN_BIAS, EN_DIV and CLR must settle within 5 ns of the rising edge, so that the three change together at the macro.
 
 | Figure | Value |
 |---|---|
@@ -168,7 +168,7 @@ The controller is about 113 cells of sky130_fd_sc_hd on a core of 2,233 um2 afte
 | Cells, without fill and tap cells | 113 |
 | Core area, um2 | 2,233 |
 
-These are the flow bench's figures in the CI run of commit 4b70c26 (`signoff run signoff/oneqt.toml`, bench flow).
+These are the flow bench's figures in the CI run of commit 4b70c26 (`signoff run signoff/oneqt.toml`, bench flow). The flow's own LVS step fails as installed on sky130hd and is not run, so the routed controller is checked for routing, antenna and DRC violations and for slack only.
 
 ## Power by block
 
