@@ -130,7 +130,7 @@ Review of the first landed design
      - The CI run took 53 minutes on 8 cores (about 340 CPU minutes), and detect's 30 samples took most of it, with 33 separate ngspice runs a sample. Separate runs of one sample can also draw different mismatch if their netlists differ.
      - serious
      - detect runs each sample in one ngspice process through the shared library (oneqt/session.py), with every control on a parameter, the quiet checks in the same run as the start that follows, each start stopped once DET has fallen after its quench, and steps of up to 1 ns where the truncation error allows. Every check is kept: the reference trim, quiet runs at the four supply and temperature points, starts with a quench, and the untrimmed counts.
-     - The CPU table in the README, from the final CI run: detect's 30 samples on the extracted core took 70.9 run minutes, and the whole run 38.8 minutes and 168 CPU minutes with the sweeps sharing the machine, which is over the budget and stands in signoff/pending. tests/test_session.py and tests/test_detect.py test the session and the start judgement on known answers.
+     - The CPU table in the README. In the CI run of commit 5b5a1dc, detect's 30 samples on the extracted core took 70.9 run minutes and the whole run 38.8 minutes and 168 CPU minutes, with the sweeps sharing the machine. In the CI run of commit 4b70c26, on a quiet machine and with the model and flow benches added, detect took 44.2 run minutes and the whole run 29.7 minutes and 173.5 CPU minutes. tests/test_session.py and tests/test_detect.py test the session and the start judgement on known answers.
    * - 2
      - RFOUT rests at whichever level the divider stopped on, and leakage can flip it in a long rest, which puts a lone edge in a zero bit and keeps a switching power amplifier's input high.
      - serious
