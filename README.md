@@ -119,7 +119,7 @@ The mismatch run, on the extracted core with the schematic timer and comparator,
 | controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
 | flow | command | The controller through the stock OpenROAD flow on sky130hd, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate at 32 MHz, then the flow's reports |
 
-The CI run on a clean clone of commit 4b70c26 took 29.7 minutes of wall time and 173.5 CPU minutes (user and system time of every process) on this 8-core machine, with nothing else running. signoff/oneqt.toml took 26.8 minutes and 166.7 CPU minutes of it, and signoff/oneqt_core.toml 2.2 minutes and 6.1 CPU minutes. That meets the aim of 30 minutes on 8 cores, narrowly. The aim of 100 minutes on 2 cores was not measured. The CPU minutes alone put it at 87 minutes at the least, and chain's three runs of about 25 minutes each would then run two at a time. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples. With more runs than cores they overstate each run's CPU time, and their sum (196 minutes) is above the 166.7 CPU minutes measured.
+The CI run on a clean clone of commit 4b70c26 took 29.7 minutes of wall time and 173.5 CPU minutes (user and system time of every process) on this 8-core machine, with nothing else running. signoff/oneqt.toml took 26.8 minutes and 166.7 CPU minutes of it, and signoff/oneqt_core.toml 2.2 minutes and 6.1 CPU minutes. A second CI run, of commit 4228674 with the same figures, took 31.7 minutes and 189.8 CPU minutes, so the aim of 30 minutes on 8 cores is met only sometimes and the CI time stands in signoff/pending. The aim of 100 minutes on 2 cores was not measured. The CPU minutes alone put it at 87 minutes at the least, and chain's three runs of about 25 minutes each would then run two at a time. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples. With more runs than cores they overstate each run's CPU time, and their sum (196 minutes) is above the 166.7 CPU minutes measured.
 
 | Bench | Runs | Run minutes in the CI run |
 |---|---|---|
@@ -144,4 +144,4 @@ The benches that start the oscillator drive the tank with a seeded white current
 
 ## Open items
 
-signoff/pending lists every figure that is not met yet, with its best figure. Every part of the specification is built. Not met yet are: the divider at ss with low passives (no clock, found by `make crossings`), the timer's cycle under mismatch (one of 200 samples at 0.706 us, attempt 1 of 3 recorded), the trim_steps mismatch sample that timed out, and the stretch figures (power 0.902 mW against 0.6, start-up margin 1.38 at ff_hot against 1.4). Four faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run) and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
+signoff/pending lists every figure that is not met yet, with its best figure. Every part of the specification is built. Not met yet are: the divider at ss with low passives (no clock, found by `make crossings`), the CI time (29.7 and 31.7 minutes in two runs against 30), the timer's cycle under mismatch (one of 200 samples at 0.706 us, attempt 1 of 3 recorded), the trim_steps mismatch sample that timed out, and the stretch figures (power 0.902 mW against 0.6, start-up margin 1.38 at ff_hot against 1.4). Four faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run) and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
