@@ -168,3 +168,26 @@ def growth_law(t, floor, steady, rate):
     """Closed form of the logistic law from floor at t = 0."""
     t = np.asarray(t, dtype=float)
     return steady / (1 + (steady / floor - 1) * np.exp(-rate * t))
+
+
+def margins(quiet, fire, release):
+    """Fire and release levels above the quiet envelope and the hysteresis, all in mV."""
+    values = [quiet, fire, release]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError("the comparator's levels must be finite numbers")
+    if not fire > release:
+        raise MeasureError(f"the fire level {fire:.4f} V is not above the release level {release:.4f} V")
+    return {
+        "quiet_mv": quiet * 1e3,
+        "fire_margin_mv": (fire - quiet) * 1e3,
+        "release_margin_mv": (release - quiet) * 1e3,
+        "hysteresis_mv": (fire - release) * 1e3,
+    }
+
+
+def worst_margin(values):
+    """Lowest of a sample's release margins, which must all be finite."""
+    values = list(values)
+    if not values or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError("no finite release margin to take the worst of")
+    return min(values)
