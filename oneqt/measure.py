@@ -57,6 +57,26 @@ def frequency(t, v, level=None, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def duty_cycle(t, v, level, start=None):
+    """Fraction of each whole cycle after start that v spends above level, from rise to rise."""
+    t, v = _check(t, v)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if start is not None:
+        rises, falls = rises[rises >= start], falls[falls >= start]
+    if rises.size < 3:
+        raise MeasureError(f"only {rises.size} rising crossings, too few for a duty cycle")
+
+    # Pair each rise with the first fall before the next rise
+    high = []
+    for first, last in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < last)]
+        if inside.size != 1:
+            raise MeasureError(f"a cycle at {first * 1e9:.2f} ns holds {inside.size} falling crossings, not one")
+        high.append(inside[0] - first)
+    return float(np.sum(high) / (rises[-1] - rises[0]))
+
+
 def first_rise(t, v, level, after=None):
     """First time after `after` at which v rises through level."""
     edges = crossings(t, v, level, "rise")

@@ -25,9 +25,10 @@ def divider_output(duty, carrier=403.5e6, stop=400e-9, step=2e-12, supply=1.8):
 def test_feedthrough_known_duty(tmp_path, duty, expected):
     t, v = divider_output(duty)
     write_wave(tmp_path / "rfout.txt", t, v)
-    carrier, level = feedthrough.spur(tmp_path / "rfout.txt", 1.8)
+    carrier, level, measured = feedthrough.spur(tmp_path / "rfout.txt", 1.8)
     assert carrier == pytest.approx(403.5e6, rel=1e-4)
     assert level == pytest.approx(expected, abs=0.4)
+    assert measured == pytest.approx(duty, abs=0.005)
 
 
 def test_feedthrough_clean_divider_is_low(tmp_path):
@@ -155,3 +156,15 @@ def test_startup_margin_known_answer():
     assert startup.margin(0.1e-3, 0.1e-3) == 0
     with pytest.raises(MeasureError):
         startup.margin(float("nan"), 0.1e-3)
+
+
+def test_feedthrough_garbled_file_fails(tmp_path):
+    (tmp_path / "rfout.txt").write_text("1 2 3\n4 5 6\n7 8 9\n")
+    with pytest.raises(SimulationError):
+        feedthrough.spur(tmp_path / "rfout.txt", 1.8)
+
+
+def test_feedthrough_bench_without_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert feedthrough.main() == 1

@@ -289,3 +289,38 @@ def test_power_split_needs_every_stretch():
         measure.power_split(t, charge, tail_on, np.zeros_like(t), 1.8, 0.0, 1e-6)
     with pytest.raises(measure.MeasureError):
         measure.power_split(t, charge, tail_on, divider_on, 1.8, 0.0, 2e-6)
+
+
+def square(duty, carrier=403.5e6, stop=100e-9, step=1e-12, supply=1.8):
+    t = np.arange(0, stop, step)
+    return t, supply * ((t * carrier) % 1 < duty)
+
+
+@pytest.mark.parametrize("duty", [0.25, 0.5, 0.53])
+def test_duty_cycle_known(duty):
+    t, v = square(duty)
+    assert measure.duty_cycle(t, v, 0.9) == pytest.approx(duty, abs=0.002)
+
+
+def test_duty_cycle_swapped_edge():
+    t, v = square(0.3)
+    assert measure.duty_cycle(t, 1.8 - v, 0.9) == pytest.approx(0.7, abs=0.002)
+
+
+def test_duty_cycle_after_start():
+    t, v = square(0.5)
+    v = np.where(t < 50e-9, 1.8 * ((t * 403.5e6) % 1 < 0.2), v)
+    assert measure.duty_cycle(t, v, 0.9, start=52e-9) == pytest.approx(0.5, abs=0.002)
+
+
+def test_duty_cycle_needs_edges():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(t, np.full_like(t, 1.8), 0.9)
+
+
+def test_duty_cycle_garbled_fails():
+    t, v = square(0.5)
+    v[500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(t, v, 0.9)

@@ -1,17 +1,20 @@
-"""Oscillator-frequency component at RFOUT, by a coherent DFT of the feedthrough deck's waveform."""
+"""Oscillator feedthrough and duty cycle at RFOUT at the trimmed code."""
 
-import os
 import sys
-from pathlib import Path
 
-from .. import measure
-from ..spice import SimulationError, table
+from .. import measure, rig
+from ..spice import Setting, SimulationError, run, table
+from ..trim import TrimError
+from . import common
 
 SETTLE = 80e-9
+STOP = 200e-9
+NAME = "rfout"
+NOISE = "Inoise TANKP TANKN dc 0 trrandom(2 100p 0 0.30u 0)"
 
 
 def spur(path, supply):
-    """Carrier and spur from RFOUT over whole carrier cycles after the oscillator has settled."""
+    """Carrier, spur and duty from RFOUT over whole carrier cycles after the oscillator has settled."""
     t, rfout = table(path, 1)
     edges = measure.crossings(t, rfout, supply / 2, "rise")
     edges = edges[edges >= SETTLE]
@@ -19,19 +22,38 @@ def spur(path, supply):
         raise measure.MeasureError(f"RFOUT has {edges.size} rising edges after {SETTLE * 1e9:.0f} ns, too few")
     cycles = edges.size - 1
     carrier = cycles / (edges[-1] - edges[0])
-    return carrier, measure.spur_dbc(t, rfout, carrier, 2 * carrier, edges[0], cycles)
+    level = measure.spur_dbc(t, rfout, carrier, 2 * carrier, edges[0], cycles)
+    duty = measure.duty_cycle(t, rfout, supply / 2, start=edges[0])
+    return carrier, level, duty
+
+
+def running_core(setting, code):
+    """Kicked start of the running core, RFOUT written to a table."""
+    # Keep the tank noise of the deck this bench replaces (4.2 pA/rtHz as 100 ps samples)
+    body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE, common.ALL_ON, NOISE) + f"""
+{common.KICK}
+.control
+save v(rfout)
+tran 10p {STOP:g} 0 10p
+wrdata {NAME}.txt v(rfout)
+.endc"""
+    run(setting, NAME, body)
+    return setting.folder / f"{NAME}.txt"
 
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-        carrier, level = spur(folder / "rfout.txt", supply)
-    except (KeyError, SimulationError, measure.MeasureError) as error:
+        setting = Setting()
+        code = common.ac_trim(setting)
+        print(f"feedthrough: running the core at code {code}", flush=True)
+        carrier, level, duty = spur(running_core(setting, code), setting.vdd)
+    except (SimulationError, TrimError, measure.MeasureError) as error:
         print(f"feedthrough: {error}", file=sys.stderr)
         return 1
+    print(f"frequency_code = {code}")
     print(f"carrier_mhz = {carrier / 1e6:.4f}")
     print(f"spur_dbc = {level:.2f}")
+    print(f"duty_pct = {duty * 100:.2f}")
     return 0
 
 
