@@ -78,8 +78,8 @@ chain: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim signoff/oneqt.toml chain --corner tt
 
 # Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
-CROSSING_BENCHES := osc_modes startup trim_steps divider_rest feedthrough timer latency
-CROSSING_CORNERS := ff_low_supply,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := osc_modes startup trim_steps divider_rest feedthrough timer latency comparator
+CROSSING_CORNERS := ss_low_20c_1v7,ss_low_20c_1v9,ss_low_50c_1v7,ss_low_50c_1v9,ss_high_20c_1v9,ss_high_50c_1v7,ss_high_50c_1v9,ff_low_20c_1v7,ff_low_20c_1v9,ff_low_50c_1v7,ff_high_20c_1v7,ff_high_20c_1v9,ff_high_50c_1v7,ff_high_50c_1v9
 JOBS ?= $(shell nproc)
 
 crossings: all
