@@ -242,3 +242,43 @@ Each figure names its run. Design-time runs are single benches run with ``signof
      - None yet. A hysteresis sink of 1 LSB in place of 2 would roughly double the release margin at the cost of a less firm decision. In the CI run of commit 5b5a1dc the chain's DET fell about 120 ns after TQ rose at ss_cold and every bit was sent right.
      - chain bench at every corner (``bit_errors``), model bench ``comparator_fall_v`` against ``envelope_quiet_v`` at every corner.
 
+
+Review of the margins at the crossings
+--------------------------------------
+
+Tried at combinations of process, supply, temperature and passives inside the specification's ranges beyond the three CI corners, the extracted design meets most rows with room, but some hold by little or miss. Each case below names its run. Most are open and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The timer cycle spans 0.456 to 0.607 us over the crossings (``make crossings`` at commit 5b5a1dc), because the MIM's area capacitance moves by +11.5 and -11% at the cap corners and the Schmitt trigger's rising threshold follows VDD (the cycle rises by 7% from 1.7 to 1.9 V). The CI corners hide the supply term by pairing low capacitors with 1.9 V. Under mismatch the cycle spreads by 0.040 us one sigma.
+     - serious
+     - Not mended yet. The own row ``timer_cycle_margin`` (0.47 to 0.63 us) now holds the CI corners, and sweeps/crossings.toml holds every transistor corner against every passive corner at both ends of supply and temperature.
+     - timer bench, own row ``timer_cycle_margin``; ``make crossings``; pending rows ``timer_cycle_crossings`` and ``timer_mismatch``.
+   * - 2
+     - The feedthrough bench ran the core at code 340, where the carrier is 366 to 405 MHz by corner, so it did not measure RFOUT where the part runs. At the trimmed code the 807 MHz component is -22.19 dBc with a duty of 53.31% at ss_cold.
+     - serious
+     - The bench is now a command that takes the corner's small-signal trimmed code and prints RFOUT's duty beside the figure (``oneqt.measure.duty_cycle``, tested on known duties and a swapped edge). The divider's output stage is not mended yet.
+     - feedthrough bench at every corner, own row ``feedthrough_margin`` (-26 dBc), listed in signoff/pending.
+   * - 3
+     - The NAND buffer gives no clock at ss, 1.7 V, 20 C with low passives, and the divider gives exactly its own row's 30 cycles at ss_cold.
+     - serious
+     - Not mended yet. The own row ``divider_bursts`` is raised to 33 cycles.
+     - divider_rest bench at every corner; pending rows ``divider_bursts`` and ``crossing_ss_passives_low``.
+   * - 4
+     - The comparator releases DET only 1.76 mV above the quiet envelope at ss_cold after reference trim (case 8 of the previous table), measured now by its own bench.
+     - serious
+     - Not mended yet. The comparator bench trims both codes as on a chip and ramps VENV at the corner's supply and temperature. A longer hysteresis sink (L=4 for 2) lifted the margin only to 4.41 mV in a design-time run, so it was not kept.
+     - comparator bench, own row ``comparator_release_margin`` (8 mV), listed in signoff/pending.
+   * - 5
+     - Sample 64 of the 200-sample trim_steps run stalled in an operating point.
+     - minor
+     - Not mended yet.
+     - pending row ``trim_steps_sample_64``.

@@ -91,13 +91,13 @@ Two longer sweeps run outside CI and write their records, failures too:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | Each block's shortest bench (osc_modes, startup, trim_steps, divider_rest, feedthrough, timer, latency) at ff with 1.7 V and 50 C, at ss with low passives, and at ff with high passives | doc/crossings.md |
+| `make crossings` | Each block's shortest bench (osc_modes, startup, trim_steps, divider_rest, feedthrough, timer, latency, comparator) at ss and at ff, each with low and with high passives, at 20 and 50 C and at 1.7 and 1.9 V (14 corners, sweeps/crossings.toml) | doc/crossings.md |
 | `make mismatch` | 200 fixed-seed mismatch samples at tt of detect, timer and trim_steps | doc/mismatch.md |
 | `make mismatch-timer` | The same 200 samples of the timer alone | doc/mismatch_timer.md |
 
 Both records are written by scripts/sweep_record.py from the run, which also lists every figure that missed its row.
 
-The crossings run at commit 5b5a1dc, on the extracted core, meets every row at ff with 1.7 V and 50 C and at ff with high passives, with the start-up margin at 1.36 at ff with 1.7 V (below the 1.4 that the plan sets at ss_cold). At ss with low passives the NAND buffer does not drive the divider, so RFOUT never toggles (divider_bursts 0, no feedthrough figure). That crossing stands in signoff/pending.
+doc/crossings.md still records the earlier list of three crossings, and `make crossings` has not been run on the 14 corners yet. The crossings run at commit 5b5a1dc, on the extracted core, meets every row at ff with 1.7 V and 50 C and at ff with high passives, with the start-up margin at 1.36 at ff with 1.7 V (below the 1.4 that the plan sets at ss_cold). At ss with low passives the NAND buffer does not drive the divider, so RFOUT never toggles (divider_bursts 0, no feedthrough figure). That crossing stands in signoff/pending.
 
 The mismatch run, on the extracted core with the schematic timer and comparator, gives no missed and no false detection in any of 200 samples of detect, with the trimmed and the untrimmed reference codes alike (trimmed codes 10 to 19). Its timer samples were made with the former, smaller timer mirrors: the quench fraction stayed within 0.306 to 0.386, but the cycle spread by 0.041 us (one sigma) about 0.542 us, and 3 of the 200 samples fell outside 0.45 to 0.65 us (samples 130, 186 and 51, where sample N has seed N). `make mismatch-timer` (doc/mismatch_timer.md, at commit 0f2a1e1) reran the timer's 200 samples with mirrors of nine times the area: the quench fraction now stays within 0.306 to 0.337, but the cycle still spreads by 0.040 us and sample 51 gives 0.706 us, which stands in signoff/pending. Over the 199 trim_steps samples that finished, the largest step is 189.8 to 206.8 kHz and the smallest 36.8 to 50.8 kHz, so the bank stays monotonic within 300 kHz. Sample 64 gave no figure: its operating point at one code was still in gmin stepping after 967 of the 1024 codes when the 30-minute limit ran out, which stands in signoff/pending. The run started at commit 5a354f8, and its record names 5b5a1dc, which differs only in the Makefile's list of crossing benches.
 
@@ -111,7 +111,8 @@ The mismatch run, on the extracted core with the schematic timer and comparator,
 | carrier | command | Frequency trim (bisection on .ac, then up to three transients at a 10 ps step) at 1.8 V and 35 C, then the carrier at 1.7 and 1.9 V, 20 and 50 C |
 | latency | command | Reference trim, quiet check with a 40 ns sBB pulse, one start from noise |
 | detect | command | For each of 30 mismatch samples, in one ngspice process: reference trim, then at each of the four supply and temperature points a quiet hold with a 40 ns sBB probe followed by a start that is quenched 200 ns after the edge (trimmed code), and the same with the untrimmed code (starts at the two diagonal points) |
-| feedthrough | deck with post | Running core at code 340, coherent DFT of RFOUT over whole carrier cycles |
+| feedthrough | command | Small-signal frequency trim, then the running core at that code, coherent DFT of RFOUT over whole carrier cycles and RFOUT's duty cycle |
+| comparator | command | Frequency and reference trim at 1.8 V and 35 C, the idle core's quiet envelope at the corner, then a slow VENV ramp up and down, with the fire and release levels above the quiet envelope |
 | divider_rest | deck with post | Four bursts stopped a quarter carrier cycle apart, each followed by 2.45 us of rest, and the rest after power-up |
 | timer | deck | Timer fed from the core's IB_TMR sink, DET through a kit buffer, two armings |
 | chain | command | Reference trim, then the whole circuit with the controller in d_cosim, 1 us quiet and the pattern 1101 0010 once |
@@ -144,4 +145,4 @@ The benches that start the oscillator drive the tank with a seeded white current
 
 ## Open items
 
-signoff/pending lists every figure that is not met yet, with its best figure. Every part of the specification is built. Not met yet are: the divider at ss with low passives (no clock, found by `make crossings`), the CI time (29.7 and 31.7 minutes in two runs against 30), the timer's cycle under mismatch (one of 200 samples at 0.706 us, attempt 1 of 3 recorded), the trim_steps mismatch sample that timed out, and the stretch figures (power 0.902 mW against 0.6, start-up margin 1.38 at ff_hot against 1.4). Four faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run) and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
+signoff/pending lists every figure that is not met yet, with its best figure. Four own rows hold the margins that the crossings need: the timer cycle within 0.47 to 0.63 us (met at the CI corners, missed at two crossings), the feedthrough at -26 dBc or lower at the trimmed code (-22.19 dBc at ss_cold), 33 or more divider cycles in a burst (30 at ss_cold) and a DET release 8 mV or more above the quiet envelope (1.76 mV at ss_cold). The last three stand in signoff/pending with the timer's crossings, and none of the four causes is mended yet. Every part of the specification is built. Not met yet are: the divider at ss with low passives (no clock, found by `make crossings`), the CI time (29.7 and 31.7 minutes in two runs against 30), the timer's cycle under mismatch (one of 200 samples at 0.706 us, attempt 1 of 3 recorded), the trim_steps mismatch sample that timed out, and the stretch figures (power 0.902 mW against 0.6, start-up margin 1.38 at ff_hot against 1.4). Four faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run) and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.

@@ -158,3 +158,11 @@ The 200-sample run of the timer at tt (doc/mismatch_timer.md) with the larger mi
 
 ### Comparator thresholds corrected the wrong way
 The model bench takes the comparator's thresholds from ramps of VENV, less the ramp's travel during the comparator's delay. The first version added the travel on the rising ramp and subtracted it on the falling one, the wrong way round both times, and ramped down only to the quiet level. At ss_cold that put the release threshold 8.4 mV below the quiet envelope, so the model's DET never fell after the first burst, the timer never armed again, and the 10,000-bit record entered ERROR at 4898 of its 4899 ones (model bench, design-time run). The correction is now one function with its sign tested on synthetic ramps (tests/test_fit.py), the down ramp ends 50 mV below the quiet level, and each edge takes its own delay from a step. The release threshold then came out 1.9 mV above the quiet envelope at ss_cold, 9.5 mV at tt and 11.3 mV at ff_hot, and the ss_cold record had no ERROR entry.
+
+## Margins
+
+### Feedthrough measured away from the trimmed code
+The feedthrough bench held the frequency code at 340, where the carrier lies between 366 and 405 MHz depending on the corner. The 807 MHz component at RFOUT is mostly the second harmonic of RFOUT's duty error, which grows with frequency, so the bench read low where the carrier sat below 403.5 MHz. The bench now takes the corner's small-signal trimmed code and prints the duty cycle. At ss_cold it gives -22.19 dBc with a duty of 53.31% (signoff sim at commit 4c271fa), against -22.0 dBc at code 340.
+
+### Comparator release close to the quiet envelope
+The comparator bench gives a release level only 1.76 mV above the quiet envelope at ss_cold, with the fire level 31.25 mV above it and 29.49 mV of hysteresis (signoff sim at commit 3936906). A design-time copy with the hysteresis sink at L=4 instead of 2 still gave 4.41 mV and 26.83 mV of hysteresis, so most of the hysteresis comes from elsewhere in the decision path than that sink. The change was not kept.
