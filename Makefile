@@ -4,9 +4,9 @@ PYTHON ?= python3
 VENV := build/venv
 SIGNOFF ?= signoff
 
-.PHONY: all rtl python layout test controller-bench flow signoff chain datasheet-plots crossings mismatch mismatch-timer clean
+.PHONY: all rtl python layout extract test controller-bench flow signoff chain datasheet-plots crossings mismatch mismatch-timer clean
 
-all: rtl python layout
+all: rtl python layout extract
 
 # Compile the controller for d_cosim
 rtl: build/rtl/controller.vvp
@@ -51,6 +51,15 @@ build/gds/oneqt_core.gds: $(LEAVES:%=layout/%.tcl) layout/leaf.tcl layout/core.t
 	done
 	for cell in $(LEAVES) oneqt_core; do test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; exit 1; }; done
 	cp build/layout/oneqt_core.gds $@
+
+# Extract the core and merge its parallel fingers for the benches
+# The bank's switches are drawn as one finger under each MIM unit, so Magic's netlist holds 395
+# transistors where the models need 106, and the transients run about twice as fast merged.
+extract: build/extracted/oneqt_core.merged.spice
+
+build/extracted/oneqt_core.merged.spice: build/gds/oneqt_core.gds scripts/merge_parallel.py
+	$(SIGNOFF) extract signoff/oneqt_core.toml oneqt_core
+	$(PYTHON) scripts/merge_parallel.py build/extracted/oneqt_core.spice $@
 
 # Install the Python package into its own environment
 python: $(VENV)/.installed

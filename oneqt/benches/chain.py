@@ -48,6 +48,9 @@ Vclock CLK 0 PULSE(0 {supply} {half:g} {rig.EDGE:g} {rig.EDGE:g} {half - rig.EDG
 Vreset RSTN 0 {rig.pwl([(0, 0), (RESET_RELEASE, 1)], supply)}
 Vtrim TRIM 0 0
 Xcontroller CLK RSTN SBB DET TQ TRIM EN_BIAS EN_DIV CLR STATE0 STATE1 VDIG 0 controller_cosim
+
+* Solve with KLU, about a fifth faster here than the default solver on a run this long
+.options klu
 .control
 save v(sbb) v(rfout) v(det) v(tq) v(state0) v(state1) v(en_div) v(tankp) v(tankn) i(vsupply)
 tran {GRID:g} {stop:g} 0 200p
