@@ -85,7 +85,7 @@ make chain
 make test
 ```
 
-`make` draws the core (build/gds/oneqt_core.gds), builds the controller for co-simulation (build/rtl/controller.vvp) and installs the Python package with numpy, scipy, matplotlib and pytest into build/venv. `make signoff` runs every check of signoff/oneqt.toml. `make controller-bench` runs the controller's testbench with the model, `make flow` runs the controller through the OpenROAD flow into build/flow, and `make datasheet-plots` draws the datasheet's curves (doc/*.png and doc/figures.md) from the runs that the last `make signoff` left in build/. CI (.ci/run) installs what it needs, builds, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/ (oneqt.toml for the macro and oneqt_core.toml for the drawn core alone), with the run minutes of each bench.
+`make` draws the core (build/gds/oneqt_core.gds), extracts it with `signoff extract` and merges its parallel transistor fingers into build/extracted/oneqt_core.merged.spice (scripts/merge_parallel.py), which every bench of signoff/oneqt.toml simulates, builds the controller for co-simulation (build/rtl/controller.vvp) and installs the Python package with numpy, scipy, matplotlib and pytest into build/venv. `make signoff` runs every check of signoff/oneqt.toml. `make controller-bench` runs the controller's testbench with the model, `make flow` runs the controller through the OpenROAD flow into build/flow, and `make datasheet-plots` draws the datasheet's curves (doc/*.png and doc/figures.md) from the runs that the last `make signoff` left in build/. CI (.ci/run) installs what it needs, builds, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/ (oneqt.toml for the macro and oneqt_core.toml for the drawn core alone), with the run minutes of each bench.
 
 Two longer sweeps run outside CI and write their records, failures too:
 
