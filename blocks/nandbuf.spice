@@ -2,7 +2,7 @@
 .subckt nandbuf TANKP TANKN EN_DIV CKB VDD VSS
 
 * Coupling MIMs
-* 50 fF against about 6 fF of gate passes nearly 90% of the tank swing.
+* 50 fF against the gate and its wiring passes about 85% of the tank swing.
 XCCP TANKP INP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCCN TANKN INN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
@@ -10,37 +10,42 @@ XCCN TANKN INN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * The replica copies the input gate with its input tied to its output, and
 * EN_DIV gates it too, so with EN_DIV low the bias rests at VDD and no
 * current flows.
-XMRP1 VBIAS VBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRP2 VBIAS EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRN1 VBIAS VBIAS RX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRN2 RX EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each device is the same 2 um as its twin in the input gate.
+XMRP1 VBIAS VBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRP2 VBIAS EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN1 VBIAS VBIAS RX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN2 RX EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * Bias resistors
-* About 20 kOhm lets the inputs settle from VDD within 11 ns of EN_DIV
+* About 20 kOhm lets the inputs settle from VDD within 8 ns of EN_DIV
 * rising and adds about 2% to the tank loss (25 kOhm per side).
 XRBP VBIAS INP VSS sky130_fd_pr__res_high_po W=0.35 L=21
 XRBN VBIAS INN VSS sky130_fd_pr__res_high_po W=0.35 L=21
 
 * Input gate
-* Unit sizes keep the bias current near 20 uA per copy at tt (about 50 uA
-* at ff_hot).
-XMP1 NOUT INP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 NOUT EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN1 NOUT INP NX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 NX EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At ss with low passives a 1 um gate left NOUT below 1.1 V on the extracted
+* core, so its first inverter never switched. At 2 um NOUT swings 0 to 1.6 V
+* there, for about 40 uA per copy at tt.
+XMP1 NOUT INP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 NOUT EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 NOUT INP NX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 NX EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Dummy gate and its load on TANKN
-XMDP1 DOUT INN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDP2 DOUT EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDN1 DOUT INN DX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDN2 DX EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Every device matches its twin on the TANKP side, so both tank nodes see the
+* same load.
+XMDP1 DOUT INN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDP2 DOUT EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDN1 DOUT INN DX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDN2 DX EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDLP DLOAD DOUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDLN DLOAD DOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Gain stages
-* The first inverter has half the gate's NMOS width, so its trip point sits
-* close to the gate's and it runs DC-coupled at the gate's bias.
+* The first inverter keeps the gate's 2:1 ratio of PMOS width to NMOS stack,
+* so its trip point sits close to the gate's and it runs DC-coupled at the
+* gate's bias.
 XMAP A NOUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAN A NOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -25,21 +25,21 @@ set track [dict create EN_DIV 7.7 INP 8.45 VBIAS 8.45 INN 8.45 NOUT 9.2 DOUT 9.2
 set devices {
     XMBP   p 2    -17.2  VDD    A       CKB
     XMAP   p 1    -13.6  A      NOUT    VDD
-    XMP2   p 1    -11.2  VDD    EN_DIV  NOUT
-    XMP1   p 1    -8.8   NOUT   INP     VDD
-    XMRP1  p 1    -1.2   VBIAS  VBIAS   VDD
-    XMRP2  p 1    1.2    VDD    EN_DIV  VBIAS
-    XMDP1  p 1    8.8    VDD    INN     DOUT
-    XMDP2  p 1    11.2   DOUT   EN_DIV  VDD
+    XMP2   p 2    -11.2  VDD    EN_DIV  NOUT
+    XMP1   p 2    -8.8   NOUT   INP     VDD
+    XMRP1  p 2    -1.2   VBIAS  VBIAS   VDD
+    XMRP2  p 2    1.2    VDD    EN_DIV  VBIAS
+    XMDP1  p 2    8.8    VDD    INN     DOUT
+    XMDP2  p 2    11.2   DOUT   EN_DIV  VDD
     XMDLP  p 1    13.6   VDD    DOUT    DLOAD
     XMBN   n 1    -17.8  VSS    A       CKB
     XMAN   n 0.5  -14.2  A      NOUT    VSS
-    XMN2   n 1    -11.8  VSS    EN_DIV  NX
-    XMN1   n 1    -9.4   NX     INP     NOUT
-    XMRN1  n 1    -0.6   VBIAS  VBIAS   RX
-    XMRN2  n 1    1.8    RX     EN_DIV  VSS
-    XMDN1  n 1    9.4    DOUT   INN     DX
-    XMDN2  n 1    11.8   DX     EN_DIV  VSS
+    XMN2   n 2    -11.8  VSS    EN_DIV  NX
+    XMN1   n 2    -9.4   NX     INP     NOUT
+    XMRN1  n 2    -0.6   VBIAS  VBIAS   RX
+    XMRN2  n 2    1.8    RX     EN_DIV  VSS
+    XMDN1  n 2    9.4    DOUT   INN     DX
+    XMDN2  n 2    11.8   DX     EN_DIV  VSS
     XMDLN  n 0.5  14.2   VSS    DOUT    DLOAD
 }
 
