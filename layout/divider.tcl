@@ -34,9 +34,9 @@ set devices {
     XMP3   p 1     6.0   VDD    CKB     Y
     XMRY   p 0.42  8.4   Y      EN_DIV  VDD
     XMP4   p 2     10.8  VDD    Y       Q
-    XMAP   p 0.8   14.4  QB     Q       VDD
-    XMBPA  p 2.25  16.8  VDD    QB      RFOUT
-    XMBPB  p 2.25  19.2  RFOUT  QB      VDD
+    XMAP   p 1     14.4  QB     Q       VDD
+    XMBPA  p 2     16.8  VDD    QB      RFOUT
+    XMBPB  p 2     19.2  RFOUT  QB      VDD
     XMEP   p 0.84  21.6  VDD    EN_DIV  ENB
     XMN4   n 1     1.8   Q      CKB     Q1
     XMN5   n 1     4.2   Q1     Y       VSS
