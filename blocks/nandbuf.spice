@@ -2,9 +2,11 @@
 .subckt nandbuf TANKP TANKN EN_DIV CKB VDD VSS
 
 * Coupling MIMs
-* 50 fF against the gate and its wiring passes about 85% of the tank swing.
-XCCP TANKP INP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCN TANKN INN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* 32 fF against the gate and its wiring passes about 80% of the tank swing,
+* and its smaller RC with the bias resistors lets the inputs settle about
+* 1.5 ns sooner after EN_DIV than 50 fF did at ss_cold.
+XCCP TANKP INP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCCN TANKN INN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * Trip-point replica
 * The replica copies the input gate with its input tied to its output, and
@@ -40,14 +42,15 @@ XMDP2 DOUT EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.5
 XMDN1 DOUT INN DX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDN2 DX EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDLP DLOAD DOUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDLN DLOAD DOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDLN DLOAD DOUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gain stages
-* The first inverter keeps the gate's 2:1 ratio of PMOS width to NMOS stack,
-* so its trip point sits close to the gate's and it runs DC-coupled at the
-* gate's bias.
+* The first inverter runs DC-coupled at the gate's bias. Its NMOS at the PMOS
+* width puts its trip point below the gate's, where the middle of NOUT's swing
+* lies on the extracted core, so it switches while the inputs are still
+* settling and the clock starts about 1.5 ns sooner after EN_DIV at ss_cold.
 XMAP A NOUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAN A NOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMAN A NOUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Clock driver, twice the first inverter for the divider's four clock gates
 XMBP CKB A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -33,14 +33,14 @@ set devices {
     XMDP2  p 2    11.2   DOUT   EN_DIV  VDD
     XMDLP  p 1    13.6   VDD    DOUT    DLOAD
     XMBN   n 1    -17.8  VSS    A       CKB
-    XMAN   n 0.5  -14.2  A      NOUT    VSS
+    XMAN   n 1    -14.2  A      NOUT    VSS
     XMN2   n 2    -11.8  VSS    EN_DIV  NX
     XMN1   n 2    -9.4   NX     INP     NOUT
     XMRN1  n 2    -0.6   VBIAS  VBIAS   RX
     XMRN2  n 2    1.8    RX     EN_DIV  VSS
     XMDN1  n 2    9.4    DOUT   INN     DX
     XMDN2  n 2    11.8   DX     EN_DIV  VSS
-    XMDLN  n 0.5  14.2   VSS    DOUT    DLOAD
+    XMDLN  n 1    14.2   VSS    DOUT    DLOAD
 }
 
 # Draw the rails
@@ -136,20 +136,20 @@ foreach name {XRBP XRBN} side {-1 1} {
 }
 
 # Place the coupling MIMs in mirror image under the tank pads
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCP w 5 l 5
-put XCCP [expr {$c - 9.0 + 0.73}] $ymim
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCP w 4 l 4
+put XCCP [expr {$c - 9.0 + 1.23}] $ymim
 # Start each copy away from XCCP, because Magic refuses to place a cell
 # exactly on top of its twin.
 box [expr {$c + 9.0}]um ${ymim}um [expr {$c + 9.0}]um ${ymim}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCN w 5 l 5
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCN w 4 l 4
 select cell XCCN
 sideways
-put XCCN [expr {$c + 9.0 - 0.73}] $ymim
+put XCCN [expr {$c + 9.0 - 1.23}] $ymim
 
 # Drop each bottom plate to its input track
 foreach net {INP INN} side {-1 1} {
     set x [expr {$c + 9.1 * $side}]
-    vwire $x [dict get $track $net] [expr {$ymim - 2.2}] metal3 0.2
+    vwire $x [dict get $track $net] [expr {$ymim - 1.7}] metal3 0.2
     via via2 $x [dict get $track $net]
 }
 
