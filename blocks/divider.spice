@@ -43,7 +43,7 @@ XMRX X ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 
 * must discharge first. Both inverters are skewed toward a fast RFOUT rise to
 * take that back, and the skew is split between them because the first one's
 * share grows with the corner faster than Q's lag and the second one's more
-* slowly. On the extracted core the duty then stays within 0.4% of 50% at the
+* slowly. On the extracted core the duty then stays within 0.8% of 50% at the
 * three CI corners.
 * The first inverter's PMOS at the NMOS width makes QB rise about 55 ps slower
 * than it falls at tt.

@@ -2,7 +2,7 @@
 .subckt nandbuf TANKP TANKN EN_DIV CKB VDD VSS
 
 * Coupling MIMs
-* 32 fF against the gate and its wiring passes about 80% of the tank swing,
+* 32 fF against the gate and its wiring passes about 70% of the tank swing,
 * and its smaller RC with the bias resistors lets the inputs settle about
 * 1.5 ns sooner after EN_DIV than 50 fF did at ss_cold.
 XCCP TANKP INP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -20,15 +20,15 @@ XMRN2 RX EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 
 XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * Bias resistors
-* About 20 kOhm lets the inputs settle from VDD within 8 ns of EN_DIV
-* rising and adds about 2% to the tank loss (25 kOhm per side).
+* About 20 kOhm lets RFOUT start within 6.5 ns of EN_DIV rising at ss_cold
+* and adds under 2% to the tank loss.
 XRBP VBIAS INP VSS sky130_fd_pr__res_high_po W=0.35 L=21
 XRBN VBIAS INN VSS sky130_fd_pr__res_high_po W=0.35 L=21
 
 * Input gate
 * At ss with low passives a 1 um gate left NOUT below 1.1 V on the extracted
-* core, so its first inverter never switched. At 2 um NOUT swings 0 to 1.6 V
-* there, for about 40 uA per copy at tt.
+* core, so its first inverter never switched. At 2 um NOUT reaches 1.36 V
+* there, and the clock path draws about 50 uA more at tt while EN_DIV is high.
 XMP1 NOUT INP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 NOUT EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 NOUT INP NX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
