@@ -70,3 +70,60 @@ def test_garbled_waveforms_fail():
         detect.judge(t, sbb, det[:-5], tank, SUPPLY)
     with pytest.raises(MeasureError):
         detect.judge(t, sbb, det, tank * np.nan, SUPPLY)
+
+
+QUIET = 0.95
+
+
+def forced_envelope(release=0.012, delay=5e-9, step_delay=None, step=0.1e-9):
+    """VENV as the release run forces it, and DET of a comparator that fires at 30 mV and releases at `release`."""
+    t = np.arange(0, detect.RELEASE_STOP, step)
+    times, levels = zip(*[(float(a), float(b)) for a, b in zip(*[iter(detect.release_ramp().split())] * 2)])
+    venv = QUIET + np.interp(t, times, levels)
+    step_delay = delay if step_delay is None else step_delay
+    fire = t[np.argmax((venv - QUIET > 0.030) & (t < detect.RELEASE_DOWN[0]))] + delay
+    slow = detect.RELEASE_DOWN[0] + (detect.RELEASE_TOP - release) / -detect.RELEASE_SLOPE + delay
+    refire = detect.RELEASE_STEP[0] + delay
+    det = SUPPLY * (((t > fire) & (t < slow)) | ((t > refire) & (t < detect.RELEASE_STEP[1] + step_delay)))
+    return t, venv, det
+
+
+@pytest.mark.parametrize("release", [0.012, 0.004, -0.003])
+def test_release_margin_of_a_known_comparator(release):
+    margin = detect.release_margin(*forced_envelope(release), SUPPLY, QUIET)
+    assert margin == pytest.approx(release * 1e3, abs=0.1)
+
+
+def test_release_margin_takes_the_fall_travel_off():
+    # The slow fall travels 0.5 mV a ns, so a comparator 10 ns slower on it reads 5 mV lower
+    quick = detect.release_margin(*forced_envelope(0.012, delay=5e-9), SUPPLY, QUIET)
+    slow = detect.release_margin(*forced_envelope(0.012, delay=15e-9, step_delay=5e-9), SUPPLY, QUIET)
+    assert quick - slow == pytest.approx(5.0, abs=0.1)
+
+
+def test_release_margin_needs_det_to_fall_once():
+    t, venv, det = forced_envelope()
+    with pytest.raises(MeasureError):
+        detect.release_margin(t, venv, SUPPLY - det, SUPPLY, QUIET)
+    chatter = det.copy()
+    chatter[(t > detect.RELEASE_DOWN[1] - 20e-9) & (t < detect.RELEASE_DOWN[1] - 10e-9)] = SUPPLY
+    with pytest.raises(MeasureError):
+        detect.release_margin(t, venv, chatter, SUPPLY, QUIET)
+    stuck = det.copy()
+    stuck[t > detect.RELEASE_STEP[0]] = SUPPLY
+    with pytest.raises(MeasureError):
+        detect.release_margin(t, venv, stuck, SUPPLY, QUIET)
+    with pytest.raises(MeasureError):
+        detect.release_margin(t, venv, 0 * det, SUPPLY, QUIET)
+
+
+def test_release_margin_of_garbled_waveforms_fails():
+    t, venv, det = forced_envelope()
+    with pytest.raises(MeasureError):
+        detect.release_margin(t, venv[:-3], det, SUPPLY, QUIET)
+    with pytest.raises(MeasureError):
+        detect.release_margin(t, venv * np.nan, det, SUPPLY, QUIET)
+    with pytest.raises(MeasureError):
+        detect.release_margin([], [], [], SUPPLY, QUIET)
+    with pytest.raises(MeasureError):
+        detect.release_margin(t, venv, det, SUPPLY, float("nan"))

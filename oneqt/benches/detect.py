@@ -4,11 +4,11 @@ import sys
 
 import numpy as np
 
-from .. import measure, rig, trim
+from .. import fit, measure, rig, trim
 from ..session import Session
 from ..spice import Setting, SimulationError
 from ..trim import TrimError
-from . import common
+from . import common, model
 
 FREQUENCY_CODE = 340
 QUIET_FROM = rig.RELEASE_TIME + 10e-9
@@ -24,6 +24,18 @@ MAX_STEP = 1e-9
 # The quiet tank and the noise breakpoints need no step limit of their own, and the oscillation's own
 # truncation error holds its steps near 25 ps, so the runs take steps of up to 1 ns. Noise samples every
 # 200 ps are still white well beyond the 807 MHz tank.
+
+# Forced VENV above the quiet envelope for the release level, falling at the comparator bench's rate
+DRIVE_SIEMENS = 10e-3
+RELEASE_QUIET = (40e-9, 60e-9)
+RELEASE_SLOPE = -(model.RAMP_RISE + model.RAMP_BELOW) / (model.RAMP_DOWN[1] - model.RAMP_DOWN[0])
+RELEASE_TOP = 0.10
+RELEASE_BOTTOM = -0.04
+RELEASE_UP = (60e-9, 140e-9)
+RELEASE_DOWN = (170e-9, 170e-9 + (RELEASE_TOP - RELEASE_BOTTOM) / -RELEASE_SLOPE)
+RELEASE_STEP = (RELEASE_DOWN[1] + 20e-9, RELEASE_DOWN[1] + 120e-9)
+RELEASE_STEP_LEVELS = (0.15, -0.05)
+RELEASE_STOP = RELEASE_STEP[1] + 60e-9
 
 # The tank has settled about 100 ns after the sBB edge, so a quench 200 ns after it releases
 # the comparator from the full amplitude, as the controller's QUENCH does.
@@ -49,7 +61,8 @@ def deck(sigma_seed):
                f"{step(EDGE, ('0', 'start_on'))} {step(quench, ('start_on', '0'))})",
     }
     lines = [rig.macro(common.TRIM_SUPPLY, common.TRIM_TEMP, FREQUENCY_CODE, 31, dict.fromkeys(rig.CONTROLS, 0), driven=tuple(pins))]
-    lines.append(".param guard_on=1 divider_on=1 probe_on=0 start_on=0 noise_gain=0 " + " ".join(f"code{index}=1" for index in range(rig.REFERENCE_BITS)))
+    lines.append(".param guard_on=1 divider_on=1 probe_on=0 start_on=0 noise_gain=0 drive_gain=0 venv_quiet=0 "
+                 + " ".join(f"code{index}=1" for index in range(rig.REFERENCE_BITS)))
     for pin, source in pins.items():
         lines += [f"V{pin.lower()} {pin.lower()}_in 0 {source}", f"R{pin.lower()} {pin.lower()}_in {pin} {rig.SOURCE_OHMS}"]
 
@@ -57,7 +70,44 @@ def deck(sigma_seed):
     lines.append(rig.noise_source(1.0, [EDGE], sigma_seed, step=NOISE_STEP, window=NOISE_WINDOW, element="Vnoise NOISE 0"))
     lines.append("Gnoise TANKP TANKN NOISE 0 {noise_gain}")
     lines.append("Itest TANKN TANKP dc 0 ac 1")
+
+    # Transconductor that holds VENV at the quiet envelope plus RAMP, off unless drive_gain is set
+    lines.append(f"Vramp RAMP 0 PWL({release_ramp()})")
+    lines.append("Bdrive 0 xdut.venv I={drive_gain}*(v(RAMP)+{venv_quiet}-v(xdut.venv))")
     return "\n".join(lines)
+
+
+def release_ramp():
+    """PWL points of VENV above the quiet envelope: hold, rise and fire, the slow fall, then the step that gives the delay."""
+    top, bottom = RELEASE_TOP, RELEASE_BOTTOM
+    high, low = RELEASE_STEP_LEVELS
+    points = [(0, 0), (RELEASE_UP[0], 0), (RELEASE_UP[1], top), (RELEASE_DOWN[0], top), (RELEASE_DOWN[1], bottom),
+              (RELEASE_STEP[0], bottom), (RELEASE_STEP[0] + rig.EDGE, high), (RELEASE_STEP[1], high),
+              (RELEASE_STEP[1] + rig.EDGE, low)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
+def release_margin(t, venv, det, supply, quiet):
+    """DET's release level above the quiet envelope in mV: VENV at which DET fell on the slow fall, less the fall's
+    travel in the delay that the step gives.
+
+    DET must rise on the way up, fall exactly once on the slow fall and fall again after the step."""
+    if not isinstance(quiet, (int, float)) or not np.isfinite(quiet):
+        raise measure.MeasureError(f"the quiet envelope is not a number: {quiet!r}")
+    half = supply / 2
+    t, venv, det = measure._check(t, venv, det)
+    rises = measure.crossings(t, det, half, "rise")
+    if not np.any((rises > RELEASE_UP[0]) & (rises < RELEASE_DOWN[0])):
+        raise measure.MeasureError("DET did not rise on the forced envelope")
+    falls = measure.crossings(t, det, half, "fall")
+    if np.count_nonzero((falls > RELEASE_DOWN[0]) & (falls < RELEASE_STEP[0])) != 1:
+        raise measure.MeasureError("DET did not fall exactly once on the slow fall")
+    after_step = falls[falls > RELEASE_STEP[1]]
+    if after_step.size == 0:
+        raise measure.MeasureError("DET did not fall on the step below the quiet envelope")
+    delay = float(after_step[0]) - RELEASE_STEP[1]
+    level = fit.threshold(t, venv, det, half, "fall", RELEASE_DOWN[0], RELEASE_SLOPE, delay)
+    return (level - quiet) * 1e3
 
 
 def judge(t, sbb, det, tank, supply, start=True):
@@ -94,7 +144,7 @@ class Sample:
         self.latencies = []
 
     def set(self, rtrim, supply=common.TRIM_SUPPLY, temp=common.TRIM_TEMP, **levels):
-        values = dict(guard_on=0, divider_on=0, probe_on=0, start_on=0, noise_gain=0) | levels
+        values = dict(guard_on=0, divider_on=0, probe_on=0, start_on=0, noise_gain=0, drive_gain=0) | levels
         values |= {f"code{index}": bit for index, bit in enumerate(rig.bits(rtrim, rig.REFERENCE_BITS))}
         self.session.alter(temp, supply=supply, **values)
 
@@ -118,6 +168,22 @@ class Sample:
         t, det = self.session.save("quiet", "v(det)")
         self.session.command("destroy all")
         return bool(np.max(det[t >= QUIET_FROM]) > common.TRIM_SUPPLY / 2)
+
+    def release(self, rtrim, supply, temp):
+        """DET's release level above the quiet envelope at one supply and temperature, in mV."""
+        self.set(rtrim, supply, temp)
+        self.session.command(f"tran {MAX_STEP:g} {RELEASE_QUIET[1]:g}")
+        t, venv = self.session.save("release_quiet", "v(xdut.venv)")
+        self.session.command("destroy all")
+        quiet = fit.settled(t, venv, *RELEASE_QUIET)
+
+        self.set(rtrim, supply, temp, drive_gain=DRIVE_SIEMENS, venv_quiet=quiet)
+        self.session.command(f"tran {MAX_STEP:g} {RELEASE_STOP:g}")
+        t, venv, det = self.session.save("release", "v(xdut.venv)", "v(det)")
+        self.session.command("destroy all")
+        margin = release_margin(t, venv, det, supply, quiet)
+        print(f"detect: code {rtrim} at {supply:g} V {temp:g} C releases {margin:.2f} mV above the quiet envelope", flush=True)
+        return margin
 
     def start(self, rtrim, supply, temp, sigma, start=True):
         """Quiet hold, the 40 ns sBB probe, then a start quenched QUENCH_AT after the edge.
@@ -161,6 +227,7 @@ def main():
         sigma = sample.noise_sigma()
         rtrim = trim.lowest_quiet_code(sample.quiet_fires)
         print(f"trim: reference code {rtrim}", flush=True)
+        release = fit.worst_margin(sample.release(rtrim, supply, temp) for supply, temp in common.CROSSINGS)
         trimmed = sample.count("trimmed", rtrim, sigma, common.CROSSINGS)
         latencies, sample.latencies = sample.latencies, []
         untrimmed = sample.count("untrimmed", common.NOMINAL_REFERENCE, sigma, DIAGONAL)
@@ -169,6 +236,7 @@ def main():
         print(f"detect: {error}", file=sys.stderr)
         return 1
     print(f"ref_code = {rtrim}")
+    print(f"release_margin_mv = {release:.2f}")
     if latencies:
         print(f"latency_mean_ns = {1e9 * sum(latencies) / len(latencies):.2f}")
     print(f"missed = {trimmed[0]}")
