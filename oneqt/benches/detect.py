@@ -26,13 +26,16 @@ MAX_STEP = 1e-9
 # 200 ps are still white well beyond the 807 MHz tank.
 
 # Forced VENV above the quiet envelope for the release level, falling at the comparator bench's rate
+# The release level is taken at 1.7 V and 20 C alone, where it is lowest of the four points in the
+# comparator bench's crossings and in a sample run at all four, because each point adds about 11 s.
+RELEASE_POINT = (1.7, 20.0)
 DRIVE_SIEMENS = 10e-3
 RELEASE_QUIET = (40e-9, 60e-9)
 RELEASE_SLOPE = -(model.RAMP_RISE + model.RAMP_BELOW) / (model.RAMP_DOWN[1] - model.RAMP_DOWN[0])
-RELEASE_TOP = 0.10
+RELEASE_TOP = 0.08
 RELEASE_BOTTOM = -0.04
-RELEASE_UP = (60e-9, 140e-9)
-RELEASE_DOWN = (170e-9, 170e-9 + (RELEASE_TOP - RELEASE_BOTTOM) / -RELEASE_SLOPE)
+RELEASE_UP = (60e-9, 120e-9)
+RELEASE_DOWN = (140e-9, 140e-9 + (RELEASE_TOP - RELEASE_BOTTOM) / -RELEASE_SLOPE)
 RELEASE_STEP = (RELEASE_DOWN[1] + 20e-9, RELEASE_DOWN[1] + 120e-9)
 RELEASE_STEP_LEVELS = (0.15, -0.05)
 RELEASE_STOP = RELEASE_STEP[1] + 60e-9
@@ -227,7 +230,7 @@ def main():
         sigma = sample.noise_sigma()
         rtrim = trim.lowest_quiet_code(sample.quiet_fires)
         print(f"trim: reference code {rtrim}", flush=True)
-        release = fit.worst_margin(sample.release(rtrim, supply, temp) for supply, temp in common.CROSSINGS)
+        release = sample.release(rtrim, *RELEASE_POINT)
         trimmed = sample.count("trimmed", rtrim, sigma, common.CROSSINGS)
         latencies, sample.latencies = sample.latencies, []
         untrimmed = sample.count("untrimmed", common.NOMINAL_REFERENCE, sigma, DIAGONAL)
