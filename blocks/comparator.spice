@@ -12,16 +12,16 @@ XRT VREP IB_CMP VSS sky130_fd_pr__res_high_po_0p35 L=2
 * Envelope and replica to currents against VDD
 * Every reference current below is a ratio of the replica current, so the trip point is a
 * fixed fractional drop of the sense current at every corner (e for about 60 mV of envelope)
-* Both PMOS run three times the current of their first sizing. X settles with a time constant of
-* its capacitance over the sense gm times its gain, about 34 ns at ss_cold before, and on a falling
-* envelope that lag held the release level near the quiet envelope.
+* W=144 gives about 14 uA at tt. X lags a falling envelope by its time constant, its 13.5 fF times
+* its gain over the sense gm, and at a third of this current that lag (34 ns at ss_cold) held the
+* release level within 2 mV of the quiet envelope.
 XMPR RSUM VREP VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.35 nf=48 ad=20.88 as=21.75 pd=157.9 ps=164.5
 XMPS SUM VENV VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.35 nf=48 ad=20.88 as=21.75 pd=157.9 ps=164.5
 XMNR NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
 
 * Reference DAC, LSB 1/16 of the replica current, added to the sense current
 * Unit PMOS share the 3 um finger of the replica, so the ratio holds across the narrow-width effect
-* Each bit is three times its first width, to follow the replica
+* The LSB unit is three such fingers (W=9) against the replica's 48
 XU0 D0 VREP VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XU1 D1 VREP VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=0.35 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
 XU2 D2 VREP VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.35 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
@@ -62,8 +62,7 @@ XSG X GUARD G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=
 XUG G NREF VSS VSS sky130_fd_pr__nfet_01v8 W=1.875 L=2 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
 
 * Hysteresis sink of 1 LSB while fired
-* L=4 halves the sink of its first sizing, since the comparator's lag on a falling envelope
-* already adds to the hysteresis and 2 LSB left the release level too close to the quiet envelope
+* L=4 keeps it to 1 LSB, because the lag of X on a falling envelope already adds to the hysteresis
 XSH X N1 H VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XUH H NREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=4 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
