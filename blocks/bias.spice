@@ -5,8 +5,20 @@
 * IREF sits one diode plus 10 uA x 50 kOhm above ground. That leaves the pair's sources
 * near 0.47 V at every corner, room for the tail and its switch at 1.7 V.
 XRH IREF NREF VSS sky130_fd_pr__res_high_po_0p35 L=45
-XM0 NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRG IREF VG VSS sky130_fd_pr__res_high_po_0p35 L=4
+
+* Build the reference diode from three strings of three W=2 L=0.5 units
+* Nine units give the IB_TMR sink beside it a third of the old mismatch, and the strings keep the
+* single unit's W/L, so NREF rises only about 12 mV.
+XM0A1 NREF NREF R0A1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0A2 R0A1 NREF R0A2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0A3 R0A2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0B1 NREF NREF R0B1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0B2 R0B1 NREF R0B2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0B3 R0B2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0C1 NREF NREF R0C1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0C2 R0C1 NREF R0C2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0C3 R0C2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Reference decoupling
 * The pair's gate charge at an sBB edge would otherwise pull VG down by about 160 mV for
@@ -19,10 +31,10 @@ XCR3 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=20
 XCR4 IREF VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=20
 
 * Tail sinks
-* W=130 against the reference's 2 gives about 74 x (740 uA at tt), because the narrow
-* reference has the higher threshold.
-XM1 TDP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=130 L=0.5 nf=20 ad=18.85 as=18.85 pd=135.8 ps=135.8
-XM2 TDN NREF VSS VSS sky130_fd_pr__nfet_01v8 W=130 L=0.5 nf=20 ad=18.85 as=18.85 pd=135.8 ps=135.8
+* W=115 gives about 740 uA at tt against the string reference, whose units sit above ground
+* and so need the higher gate voltage.
+XM1 TDP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=115 L=0.5 nf=20 ad=16.675 as=16.675 pd=120.8 ps=120.8
+XM2 TDN NREF VSS VSS sky130_fd_pr__nfet_01v8 W=115 L=0.5 nf=20 ad=16.675 as=16.675 pd=120.8 ps=120.8
 
 * Tail switches in the drains
 * About 70 mV at full current
@@ -44,7 +56,18 @@ XM10 EN ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8
 XRS EN ENS VSS sky130_fd_pr__res_high_po_0p35 L=90
 
 * Always-on sinks
-XM11 IB_ED NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM12 IB_CMP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM13 IB_TMR NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=1.76 holds IB_ED and IB_CMP near their earlier 10.9 uA under the string reference's higher NREF
+XM11 IB_ED NREF VSS VSS sky130_fd_pr__nfet_01v8 W=1.76 L=0.5 nf=1 ad=0.51 as=0.51 pd=4.1 ps=4.1
+XM12 IB_CMP NREF VSS VSS sky130_fd_pr__nfet_01v8 W=1.76 L=0.5 nf=1 ad=0.51 as=0.51 pd=4.1 ps=4.1
+
+* Timer sink as a copy of the reference strings, interleaved with them in the layout
+XM13A1 IB_TMR NREF T13A1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13A2 T13A1 NREF T13A2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13A3 T13A2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13B1 IB_TMR NREF T13B1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13B2 T13B1 NREF T13B2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13B3 T13B2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13C1 IB_TMR NREF T13C1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13C2 T13C1 NREF T13C2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13C3 T13C2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

@@ -69,12 +69,18 @@ set yb [expr {$yr + 15.2}]
 set yc [expr {$yb + 10.8}]
 set yc0 [expr {$yb + 2.25}]
 
-# Place the tail sinks and the reference
-device nfet_01v8 XM1 [expr {$c - 14.5}] $yb w 6.5 l 0.5 nf 20 botc 0
-device nfet_01v8 XM2 [expr {$c + 14.5}] $yb w 6.5 l 0.5 nf 20 botc 0
-set centre_devices {XM13 -5.2 IB_TMR XM12 -2.6 IB_CMP XM0 0 NREF XM11 2.6 IB_ED}
+# Place the tail sinks and the always-on sinks
+# Each device is raised by half its width's shortfall so that its gate contacts stay on the shared bar
+set tail_w 5.75
+set tail_y [expr {$yb + (6.5 - $tail_w) / 2.0}]
+set tail_bottom [expr {$yb + 3.25 - $tail_w}]
+device nfet_01v8 XM1 [expr {$c - 14.5}] $tail_y w $tail_w l 0.5 nf 20 botc 0
+device nfet_01v8 XM2 [expr {$c + 14.5}] $tail_y w $tail_w l 0.5 nf 20 botc 0
+set sink_w 1.76
+set sink_bottom [expr {$yc0 + 1.0 - $sink_w}]
+set centre_devices {XM12 -2.6 IB_CMP XM11 2.6 IB_ED}
 foreach {name dx net} $centre_devices {
-    device nfet_01v8 $name [expr {$c + $dx}] $yc0 w 2 l 0.5 nf 1 botc 0
+    device nfet_01v8 $name [expr {$c + $dx}] [expr {$yc0 + (2.0 - $sink_w) / 2.0}] w $sink_w l 0.5 nf 1 botc 0
 }
 
 # Tie the sink sources to the tap
@@ -87,9 +93,9 @@ foreach side {-1 1} {
     for {set k 0} {$k <= 20} {incr k} {
         set xs [expr {$xd - 7.9 + 0.79 * $k}]
         if {$k % 2 == 0} {
-            rect metal1 [expr {$xs - 0.115}] $tap_high [expr {$xs + 0.115}] [expr {$yb - 3.25}]
+            rect metal1 [expr {$xs - 0.115}] $tap_high [expr {$xs + 0.115}] [expr {$tail_bottom + 0.1}]
         } else {
-            strip_via $xs [expr {$yb - 3.15}] [expr {$yb + 3.15}]
+            strip_via $xs [expr {$tail_bottom + 0.1}] [expr {$yb + 3.15}]
             rect metal2 [expr {$xs - 0.25}] [expr {$yb + 3.15}] [expr {$xs + 0.25}] [expr {$yb + 6.1}]
         }
     }
@@ -103,21 +109,72 @@ rect metal2 [expr {$c + 6.2}] [expr {$yb + 4.1}] [expr {$c + 22.5}] [expr {$yb +
 set bar_low [expr {$yb + 3.41}]
 rect metal1 [expr {$c - 22.3}] $bar_low [expr {$c + 22.3}] [expr {$bar_low + 0.23}]
 
-# Wire the reference and the always-on sinks
+# Wire the always-on sinks
 foreach {name dx net} $centre_devices {
     set xl [expr {$c + $dx - 0.395}]
     set xr [expr {$c + $dx + 0.395}]
-    rect metal1 [expr {$xr - 0.115}] $tap_high [expr {$xr + 0.115}] [expr {$yc0 - 1.0}]
-    strip_via $xl [expr {$yc0 - 0.9}] [expr {$yc0 + 0.9}]
+    rect metal1 [expr {$xr - 0.115}] $tap_high [expr {$xr + 0.115}] [expr {$sink_bottom + 0.1}]
+    strip_via $xl [expr {$sink_bottom + 0.3}] [expr {$yc0 + 0.9}]
+    rect metal2 [expr {$xl - 0.13}] 0 [expr {$xl + 0.13}] [expr {$sink_bottom + 0.3}]
+    rect metal2 [expr {$xl - 0.5}] 0 [expr {$xl + 0.5}] 2.0
 }
 set xnref [expr {$c - 0.395}]
 rect m2contact [expr {$xnref - 0.16}] [expr {$bar_low - 0.015}] [expr {$xnref + 0.16}] [expr {$bar_low + 0.245}]
 rect metal2 [expr {$xnref - 0.13}] [expr {$yr + 10.2}] [expr {$xnref + 0.13}] [expr {$bar_low + 0.245}]
-foreach {dx pin} {-5.2 IB_TMR -2.6 IB_CMP 2.6 IB_ED} {
-    set xl [expr {$c + $dx - 0.395}]
-    rect metal2 [expr {$xl - 0.13}] 0 [expr {$xl + 0.13}] [expr {$yc0 - 0.9}]
-    rect metal2 [expr {$xl - 0.5}] 0 [expr {$xl + 0.5}] 2.0
+
+# Place the reference strings and the timer sink strings
+# Each string is one three-finger device whose inner diffusions are left unconnected, so its
+# fingers are in series. The order A B B A A B keeps the two centroids within a third of a pitch.
+set ya 67.0
+set array_left 62.0
+set array_pitch 4.0
+set strings {XM0A NREF XM13A IB_TMR XM13B IB_TMR XM0B NREF XM0C NREF XM13C IB_TMR}
+set k 0
+foreach {name net} $strings {
+    set xd [expr {$array_left + $k * $array_pitch}]
+    device nfet_01v8 $name $xd $ya w 2 l 0.5 nf 3 topc 0
+    incr k
 }
+
+# Tie the string sources to the ground bar
+tap_bar [expr {$c + 23}] $tap_low [expr {$array_left + 5 * $array_pitch + 2.0}] $tap_high
+set k 0
+foreach {name net} $strings {
+    set xs [expr {$array_left + $k * $array_pitch + 1.185}]
+    rect metal1 [expr {$xs - 0.115}] [expr {$ya + 0.9}] [expr {$xs + 0.115}] [expr {$tap_low + 0.1}]
+    incr k
+}
+
+# Join the string gates and the reference drains to NREF
+set xlink [expr {$array_left - 2.7}]
+set gate_low [expr {$ya - 1.33}]
+set gate_high [expr {$ya - 1.10}]
+rect metal1 $xlink $gate_low [expr {$array_left + 5 * $array_pitch + 1.02}] $gate_high
+rect metal1 $xlink $gate_low [expr {$xlink + 0.3}] [expr {$yr + 10.5}]
+rect metal1 [expr {$c + 7.8}] [expr {$yr + 10.2}] [expr {$xlink + 0.3}] [expr {$yr + 10.5}]
+
+# Bring the timer sink out on metal3 to the IB_TMR column
+set tmr_low 62.9
+set tmr_high 63.7
+set xtmr [expr {$c - 5.595}]
+set k 0
+set xlast 0
+foreach {name net} $strings {
+    set xd [expr {$array_left + $k * $array_pitch - 1.185}]
+    if {$net eq "NREF"} {
+        rect metal1 [expr {$xd - 0.115}] $gate_low [expr {$xd + 0.115}] [expr {$ya - 0.85}]
+    } else {
+        strip_via $xd [expr {$ya - 0.85}] [expr {$ya + 0.95}]
+        rect metal2 [expr {$xd - 0.15}] $tmr_low [expr {$xd + 0.15}] [expr {$ya - 0.85}]
+        rect m3contact [expr {$xd - 0.25}] [expr {$tmr_low + 0.15}] [expr {$xd + 0.25}] [expr {$tmr_high - 0.15}]
+        set xlast $xd
+    }
+    incr k
+}
+rect metal3 [expr {$xtmr - 0.4}] $tmr_low [expr {$xlast + 0.4}] $tmr_high
+rect metal2 [expr {$xtmr - 0.3}] 0 [expr {$xtmr + 0.3}] $tmr_high
+rect m3contact [expr {$xtmr - 0.25}] [expr {$tmr_low + 0.15}] [expr {$xtmr + 0.25}] [expr {$tmr_high - 0.15}]
+rect metal2 [expr {$xtmr - 0.5}] 0 [expr {$xtmr + 0.5}] 2.0
 
 # Place the switches
 device nfet_01v8 XM3 [expr {$c - 7}] $yc w 8 l 0.15 nf 2
@@ -307,7 +364,7 @@ label_port VG metal2 [expr {$c - 0.5}] [expr {$height - 2.0}] [expr {$c + 0.5}] 
 label_port IREF metal2 [expr {$xiref - 0.5}] 0 [expr {$xiref + 0.5}] 2.0
 label_port EN_BIAS metal2 [expr {$xa - 0.5}] 0 [expr {$xa + 0.5}] 2.0
 label_port SBB metal2 [expr {$xsbb - 0.5}] 0 [expr {$xsbb + 0.5}] 2.0
-label_port IB_TMR metal2 [expr {$c - 5.595 - 0.5}] 0 [expr {$c - 5.595 + 0.5}] 2.0
+label_port IB_TMR metal2 [expr {$xtmr - 0.5}] 0 [expr {$xtmr + 0.5}] 2.0
 label_port IB_CMP metal2 [expr {$c - 2.995 - 0.5}] 0 [expr {$c - 2.995 + 0.5}] 2.0
 label_port IB_ED metal2 [expr {$c + 2.205 - 0.5}] 0 [expr {$c + 2.205 + 0.5}] 2.0
 label_port VDD metal3 0 [expr {$ntap_low - 0.1}] 2.0 [expr {$ntap_low + 1.9}]
