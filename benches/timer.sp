@@ -30,12 +30,13 @@ Xbq TQ 0 0 VDD VDD TQL sky130_fd_sc_hd__buf_2
 Cq TQ 0 10f
 
 * Cycle and quench share of the first arming, and a second arming after CLR
+* The rest window opens at 0.76 us, after the longest cycle that the specification allows has ended.
 .save v(det) v(tq) v(clr) i(vsup) v(xdut.cap)
 .tran 0.2n 2u
 .meas tran tdet when v(det)='vdd/2' rise=1
 .meas tran tqr when v(tq)='vdd/2' rise=1
 .meas tran tqf when v(tq)='vdd/2' fall=1
-.meas tran rest_tq_max max v(tq) from=700n to=1190n
+.meas tran rest_tq_max max v(tq) from=760n to=1190n
 .meas tran tdet2 when v(det)='vdd/2' rise=2
 .meas tran tqr2 when v(tq)='vdd/2' rise=2
 .meas tran tqf2 when v(tq)='vdd/2' fall=2
@@ -43,7 +44,7 @@ Cq TQ 0 10f
 .meas tran quench_fraction param='(tqf-tqr)/(tqf-tdet)'
 .meas tran second_cycle_us param='(tqf2-tdet2)*1e6'
 .meas tran rest_tq_share param='rest_tq_max/vdd'
-.meas tran rest_i avg i(vsup) from=700n to=890n
+.meas tran rest_i avg i(vsup) from=760n to=890n
 .meas tran rest_current_ua param='rest_i*1e6'
 
 * Write the cycle waveforms

@@ -15,11 +15,11 @@ XSCH CAP CHGB CS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.24
 
 * Add a charge share that tracks the thresholds
 * The Schmitt trigger's thresholds rise with VDD and toward ff. A 24 um PMOS string with its gate on VSS
-* adds about 0.46 uA at tt (0.32 uA at ss, 1.7 V, 50 C and 0.63 uA at ff, 1.9 V, 20 C), which follows them.
-* Three W=0.42 L=8 devices in series, because the kit's models stop at L=8.
-XMCV1 CS VSS CV1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMCV2 CV1 VSS CV2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMCV3 CV2 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* adds a current that rises with them, about 0.76 uA at tt against the mirror's 2.8 uA.
+* Three W=0.7 L=8 devices in series, because the kit's models stop at L=8.
+XMCV1 CS VSS CV1 VDD sky130_fd_pr__pfet_01v8 W=0.7 L=8 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMCV2 CV1 VSS CV2 VDD sky130_fd_pr__pfet_01v8 W=0.7 L=8 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMCV3 CV2 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=8 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * Discharge sink of about 4.6 uA and its switch
 * The Schmitt trigger falls near 0.14 V, so 1.8 times the whole charge current gives a quench share near 0.31
@@ -27,16 +27,15 @@ XSDI CAP DIS DS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244
 XMDI DS NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.1 L=6 nf=1 ad=3.219 as=3.219 pd=22.78 ps=22.78
 
 * Add a discharge share that tracks the thresholds
-* A 32 um NMOS string with its gate on VDD adds about 1.5 uA at tt, so the quench follows the thresholds
-* like the charge does and the quench share stays put. Four W=0.42 L=8 devices in series.
+* A 24 um NMOS string with its gate on VDD adds about 2 uA at tt, so the quench follows the thresholds
+* like the charge does and the quench share stays put. Three W=0.42 L=8 devices in series.
 XMDV1 DS VDD DV1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMDV2 DV1 VDD DV2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMDV3 DV2 VDD DV3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMDV4 DV3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDV3 DV2 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Timing capacitor and its reset
-* About 0.98 pF, which centres the cycle on 0.545 us between the MIM's low and high corners
-XCT CAP VSS sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9
+* About 1.06 pF, which centres the cycle on 0.545 us between the MIM's low and high corners
+XCT CAP VSS sky130_fd_pr__cap_mim_m3_1 W=22.85 L=22.85
 XRST CAP RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Schmitt trigger on the capacitor
