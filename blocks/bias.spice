@@ -8,7 +8,7 @@ XRH IREF NREF VSS sky130_fd_pr__res_high_po_0p35 L=45
 XRG IREF VG VSS sky130_fd_pr__res_high_po_0p35 L=4
 
 * Build the reference diode from three strings of three W=2 L=0.5 units
-* Nine units give the IB_TMR sink beside it a third of the old mismatch, and the strings keep the
+* Nine units cut the current mismatch of the IB_TMR sink beside it to about a third, and the strings keep the
 * single unit's W/L, so NREF rises only about 12 mV.
 XM0A1 NREF NREF R0A1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM0A2 R0A1 NREF R0A2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -14,8 +14,8 @@ XMCH CS IB_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=3 nf=1 ad=0.974 as=0.974
 XSCH CAP CHGB CS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Add a charge share that tracks the thresholds
-* The Schmitt trigger's thresholds rise with VDD and toward ff. A 24 um PMOS string with its gate on VSS
-* adds a current that rises with them, about 0.76 uA at tt against the mirror's 2.8 uA.
+* The Schmitt trigger's thresholds rise with VDD and toward ff. A PMOS string 24 um long with its gate
+* on VSS adds about 0.76 uA at tt, and its overdrive of VDD less |Vtp| makes that rise with them.
 * Three W=0.7 L=8 devices in series, because the kit's models stop at L=8.
 XMCV1 CS VSS CV1 VDD sky130_fd_pr__pfet_01v8 W=0.7 L=8 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMCV2 CV1 VSS CV2 VDD sky130_fd_pr__pfet_01v8 W=0.7 L=8 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -27,7 +27,7 @@ XSDI CAP DIS DS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244
 XMDI DS NB VSS VSS sky130_fd_pr__nfet_01v8 W=11.1 L=6 nf=1 ad=3.219 as=3.219 pd=22.78 ps=22.78
 
 * Add a discharge share that tracks the thresholds
-* A 24 um NMOS string with its gate on VDD adds about 2 uA at tt, so the quench follows the thresholds
+* An NMOS string 24 um long with its gate on VDD adds about 2 uA at tt, so the quench follows the thresholds
 * like the charge does and the quench share stays put. Three W=0.42 L=8 devices in series.
 XMDV1 DS VDD DV1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMDV2 DV1 VDD DV2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
