@@ -110,10 +110,16 @@ Gmin and source stepping both failed with the keeper's long device at L = 20 um,
 ### RFOUT duty of 44.8% at tt
 Q rises about 90 ps later than it falls, because Y must discharge first, and a balanced output buffer added 37 ps. The evaluate stack and P4 were widened (Q's rise went from 133 to 93 ps) and the output buffer was skewed. The duty is now 50.3 to 50.6% at the three corners.
 
+### RFOUT duty over-corrected on the extracted core
+At the trimmed code the feedthrough was -22.19 dBc at ss_cold with RFOUT's duty at 53.31%. The duty error was an over-correction. On the extracted core Q rises 58 ps after it falls at tt, because Y must discharge first, but the skewed output inverters took back 127 ps. The correction is now split between the two inverters (QB's pull-up 1.0 um for 0.8 um, RFOUT's pull-up 2 x 2.0 um for 2 x 2.25 um), so that together they track Q's lag over the corners. The duty is 49.93 to 51.22% and the feedthrough -29.84 dBc or lower at every CI corner and crossing (feedthrough bench, signoff sim at commit dd03043 on the extracted core). Both RFOUT edges still come from CKB rising edges one period apart, so the duty does not depend on CKB's own duty. A stage that retimes on CKB's falling edge was not built, because it would need a complementary clock from TANKN and its duty would then follow the offset between the two input gates.
+
 ## NAND buffer
 
 ### No clock at ss with low passives
-At ss, 1.7 V and 20 C with low resistors and capacitors, a crossing outside the CI corners, the NAND gate's output rises only to 1.12 V while it falls to 0.04 V, so its first inverter and the clock driver never reach a full swing (CKB 0 to 0.68 V) and the divider stops with Q near mid-rail. It fails at code 340 and at the trimmed code 408 alike, on the extracted core. The same corner with high passives (ss_cold) runs, with the least feedthrough margin of the CI corners (-22.0 dBc). This is not mended yet and stands in signoff/pending.
+At ss, 1.7 V and 20 C with low resistors and capacitors, a crossing outside the CI corners, the NAND gate's output rose only to 1.12 V while it fell to 0.04 V, so its first inverter and the clock driver never reached a full swing (CKB 0 to 0.68 V) and the divider stopped with Q near mid-rail, on the extracted core. The schematic ran at that corner even at 911 MHz, so the cause was the wiring, about 5 fF on the gate's output, against a 1 um gate. The gate, its replica and the dummy gate on TANKN are now 2 um wide, so the trip point and the tank's balance stay matched. At that crossing the gate's output then swings 0.02 to 1.36 V and CKB runs rail to rail (design-time probe deck on the extracted core).
+
+### Burst one cycle short at ss_cold
+With the 2 um gate, ss_cold gave 32 full-swing cycles in a 100 ns burst against the own row's 33, because the burst rule runs at code 340, where the ss_cold carrier is only 352.6 MHz, and RFOUT's first edge came 9.29 ns after EN_DIV. Coupling MIMs of 32 fF for 50 fF and a first inverter with a 1 um NMOS for 0.5 um, which puts its trip point where the middle of the gate's swing sits, brought the first edge to 6.4 ns. Either change alone gave 33. Both together give 36, 33 and 39 cycles at tt, ss_cold and ff_hot and 33 or more at every crossing (divider_rest bench, signoff sim at commit dd03043 on the extracted core).
 
 ### Slow clock start after EN_DIV
 The buffer's input rests at VDD while disabled and settled through 46 kOhm and 98 fF, so CKB started 18 ns (tt) and 32 ns (ss_cold) after EN_DIV. The coupling capacitor is now 50 fF with about 20 kOhm of bias resistance, and CKB runs from 6.7, 11.8 and 5.3 ns after EN_DIV at tt, ss_cold and ff_hot.
@@ -156,6 +162,18 @@ The timer's mirrors were made nine times larger in area at the same W/L, to cut 
 ### Larger mirrors did not narrow the cycle
 The 200-sample run of the timer at tt (doc/mismatch_timer.md) with the larger mirrors gave a cycle sigma of 0.040 us, against 0.041 us before, and one sample (51) still outside 0.45 to 0.65 us. The quench share's sigma fell from 0.014 to 0.006, so the mirrors' own ratios now match well, and the remaining spread scales charge and discharge alike. That points at the current the timer mirrors, the bias block's IB_TMR sink of 1 um2. It stands open in signoff/pending.
 
+### Bias sink carried the timer's spread
+The bias block's reference diode and its IB_TMR sink were single W=2 L=0.5 devices (1 um2). Each is now three strings of three such units, 9 um2, interleaved in the layout (order A B B A A B). The strings keep the unit's W/L and its length, so NREF rises by only about 12 mV and every L=0.5 mirror keeps its current after a small resize (tails W=115 for 130, IB_ED and IB_CMP W=1.76 for 2). A longer unit of L=1.5 was not used, because it would have halved the current of every L=0.5 mirror. In 200 samples at tt (make mismatch-timer at commit 94ac849, extracted core) the cycle's sigma fell from 0.040 to 0.022 us, about half rather than the third that the area gives, and every sample lies within 0.495 to 0.603 us. The remaining spread most likely comes from the Schmitt trigger's small devices, which were not resized.
+
+### Schmitt trigger sizes did not cut the supply term
+Over the eight crossings with low passives, twelve sizings of the Schmitt trigger kept the ratio of the longest to the shortest cycle at 1.10 to 1.12, and the old design gave 0.4488 us at ss, 1.7 V, 50 C with low passives, below the locked 0.45 us (schematic harness and timer bench, design-time runs). The cycle is longest at ff, cold and high VDD, where the thresholds are highest. The timer now adds a charge share from a PMOS string with its gate on VSS and a discharge share from an NMOS string with its gate on VDD, whose overdrives follow VDD and the process as the thresholds do. Each string is three L=8 devices in series, because the kit's models stop at L=8 and a single L=24 device gave an ngspice error. The ratio fell to 1.01 over those crossings, and the cycle spans 0.481 to 0.616 us over the CI corners and the 14 crossings (timer bench, signoff sim at commit 94ac849 on the extracted core). The rest is mostly the MIM's capacitance corners.
+
+### Timer bench's rest window inside a legal cycle
+The timer bench measured TQ at rest from 700 ns, 0.6 us after DET rose, which lies inside a 0.65 us cycle that the specification allows. Its rest figure read the whole supply for any cycle above 0.6 us (the old design at ss with high passives, 1.9 V and 20 C gave 0.610 us). The window now opens at 760 ns. No row uses that figure.
+
+### Narrowed sinks broke a via rule
+The always-on sinks narrowed to 1.76 um left their drain vias short of the via1 enclosure. The vias start 0.2 um higher.
+
 ### Comparator thresholds corrected the wrong way
 The model bench takes the comparator's thresholds from ramps of VENV, less the ramp's travel during the comparator's delay. The first version added the travel on the rising ramp and subtracted it on the falling one, the wrong way round both times, and ramped down only to the quiet level. At ss_cold that put the release threshold 8.4 mV below the quiet envelope, so the model's DET never fell after the first burst, the timer never armed again, and the 10,000-bit record entered ERROR at 4898 of its 4899 ones (model bench, design-time run). The correction is now one function with its sign tested on synthetic ramps (tests/test_fit.py), the down ramp ends 50 mV below the quiet level, and each edge takes its own delay from a step. The release threshold then came out 1.9 mV above the quiet envelope at ss_cold, 9.5 mV at tt and 11.3 mV at ff_hot, and the ss_cold record had no ERROR entry.
 
@@ -165,4 +183,9 @@ The model bench takes the comparator's thresholds from ramps of VENV, less the r
 The feedthrough bench held the frequency code at 340, where the carrier lies between 366 and 405 MHz depending on the corner. The 807 MHz component at RFOUT is mostly the second harmonic of RFOUT's duty error, which grows with frequency, so the bench read low where the carrier sat below 403.5 MHz. The bench now takes the corner's small-signal trimmed code and prints the duty cycle. At ss_cold it gives -22.19 dBc with a duty of 53.31% (signoff sim at commit 4c271fa), against -22.0 dBc at code 340.
 
 ### Comparator release close to the quiet envelope
-The comparator bench gives a release level only 1.76 mV above the quiet envelope at ss_cold, with the fire level 31.25 mV above it and 29.49 mV of hysteresis (signoff sim at commit 3936906). A design-time copy with the hysteresis sink at L=4 instead of 2 still gave 4.41 mV and 26.83 mV of hysteresis, so most of the hysteresis comes from elsewhere in the decision path than that sink. The change was not kept.
+The comparator bench gave a release level only 1.76 mV above the quiet envelope at ss_cold, with the fire level 31.25 mV above it and 29.49 mV of hysteresis (signoff sim at commit 3936906). On a 40 us ramp (a design-time deck with the code held) the fire and release levels were 29.44 and 18.92 mV at tt and 24.63 and 15.80 mV at ss_cold, so the static hysteresis was only about 9 to 10 mV. Most of the bench's hysteresis was the decision node X lagging the falling ramp. An .ac run at ss_cold gave X 2.5 MOhm and 13.5 fF, about 34 ns, which is about 17 mV at the bench's 0.5 mV/ns. The correction for the comparator's delay takes that delay from a 200 mV step, which decides in 5 to 10 ns and so does not cover the lag near the threshold. A clamp on X's fired level did nothing, a lower trip point in the first inverter moved both levels together (an offset that the trim removes), and twice the sense current with a 1 LSB hysteresis sink reached only 9.57 mV at ss_cold. The sense and replica PMOS now run three times their current (W=144 for 48, with the DAC units widened alike), and the hysteresis sink is 1 LSB (L=4 for 2). The release is 11.94 mV or more above the quiet envelope at every CI corner and crossing, and the fire level stays 28 to 33 mV above it (comparator bench, signoff sim at commit 146ab95 on the extracted core with the comparator's schematic). The comparator then draws about 23 uA more at tt (operating point of the block deck), about 41 uW.
+
+## CI time
+
+### Extracted bank fingers slowed every transient
+Two CI runs took 29.7 and 31.7 minutes, and the chain's runs about 25 minutes each. Magic's netlist of the core held 395 transistors, because the bank's switches and pulls are drawn as one finger under each MIM unit, while the models need only one device for each set of fingers that share all four nets and the length (106). The benches now simulate build/extracted/oneqt_core.merged.spice, which scripts/merge_parallel.py makes from signoff's extraction by summing the widths, junctions and finger counts of such sets. The kit's models bin on the width of one finger, which the sum keeps. The chain's transient at tt took 9.8 minutes on Magic's netlist, 7.7 with KLU, and 4.1 merged with KLU, alone on the machine, with the same bits, the same power to 0.1 uW and DET within 3.4 ns (design-time runs of one deck at commit 1f13a7f). The whole chain bench at ss_cold then took 4.5 minutes and the carrier bench 4.2 (signoff sim at commit a7a7658).
