@@ -239,14 +239,14 @@ Each figure names its run. Design-time runs are single benches run with ``signof
    * - 8
      - At ss_cold the comparator releases DET only about 2 mV above the quiet envelope (thresholds 31.4 mV above it to fire and 1.9 mV to release, against 33.6 and 9.5 mV at tt, in design-time block runs of the model bench), so DET falls after a quench only once the envelope has settled that close, and the timer arms again only after DET has fallen.
      - serious
-     - None yet. A hysteresis sink of 1 LSB in place of 2 would roughly double the release margin at the cost of a less firm decision. In the CI run of commit 5b5a1dc the chain's DET fell about 120 ns after TQ rose at ss_cold and every bit was sent right.
-     - chain bench at every corner (``bit_errors``), model bench ``comparator_fall_v`` against ``envelope_quiet_v`` at every corner.
+     - Mended with case 4 of the next table. The sense and replica currents are three times larger and the hysteresis sink is 1 LSB.
+     - comparator bench, own row ``comparator_release_margin`` (8 mV) at every corner and crossing; detect bench, own row ``detect_release_margin`` (8 mV) on every mismatch sample; chain bench at every corner (``bit_errors``).
 
 
 Review of the margins at the crossings
 --------------------------------------
 
-Tried at combinations of process, supply, temperature and passives inside the specification's ranges beyond the three CI corners, the extracted design meets most rows with room, but some hold by little or miss. Each case below names its run. Most are open and stand in signoff/pending.
+Tried at combinations of process, supply, temperature and passives inside the specification's ranges beyond the three CI corners, the extracted design meets most rows with room, but some held by little or missed. Each case below names its run, and each is mended.
 
 .. list-table::
    :header-rows: 1
@@ -258,27 +258,32 @@ Tried at combinations of process, supply, temperature and passives inside the sp
      - Fix
      - Test or run
    * - 1
-     - The timer cycle spans 0.456 to 0.607 us over the crossings (``make crossings`` at commit 5b5a1dc), because the MIM's area capacitance moves by +11.5 and -11% at the cap corners and the Schmitt trigger's rising threshold follows VDD (the cycle rises by 7% from 1.7 to 1.9 V). The CI corners hide the supply term by pairing low capacitors with 1.9 V. Under mismatch the cycle spreads by 0.040 us one sigma.
+     - The timer cycle spans 0.449 to 0.627 us over the crossings (design-time timer bench on the extracted core at commit 1f13a7f), below the locked 0.45 us at ss, 1.7 V, 50 C with low passives, because the MIM's area capacitance moves by +11.5 and -11% at the cap corners and the Schmitt trigger's thresholds follow VDD and the process (the cycle rises by 7% from 1.7 to 1.9 V). The CI corners hide the supply term by pairing low capacitors with 1.9 V. Under mismatch the cycle spreads by 0.040 us one sigma, most of it from the bias block's 1 um2 reference and IB_TMR sink.
      - serious
-     - Not mended yet. The own row ``timer_cycle_margin`` (0.47 to 0.63 us) now holds the CI corners, and sweeps/crossings.toml holds every transistor corner against every passive corner at both ends of supply and temperature.
-     - timer bench, own row ``timer_cycle_margin``; ``make crossings``; pending rows ``timer_cycle_crossings`` and ``timer_mismatch``.
+     - The timer adds a charge share from a PMOS string with its gate on VSS and a discharge share from an NMOS string with its gate on VDD, whose currents follow VDD and the process as the thresholds do, and its MIM is 1.06 pF to centre the cycle. The bias block's reference diode and IB_TMR sink are each nine W=2 L=0.5 units in three strings, interleaved in the layout. The cycle spans 0.481 to 0.616 us over the CI corners and crossings, and its sigma under mismatch is 0.022 us.
+     - timer bench at every CI corner and crossing, own row ``timer_cycle_margin`` (0.47 to 0.63 us); ``make crossings`` (doc/crossings.md); ``make mismatch`` and ``make mismatch-timer`` (200 samples at tt, doc/mismatch.md and doc/mismatch_timer.md).
    * - 2
-     - The feedthrough bench ran the core at code 340, where the carrier is 366 to 405 MHz by corner, so it did not measure RFOUT where the part runs. At the trimmed code the 807 MHz component is -22.19 dBc with a duty of 53.31% at ss_cold.
+     - The feedthrough bench ran the core at code 340, where the carrier is 366 to 405 MHz by corner, so it did not measure RFOUT where the part runs. At the trimmed code the 807 MHz component is -22.19 dBc with a duty of 53.31% at ss_cold, because the divider's skewed output inverters over-corrected Q's late rise on the extracted core.
      - serious
-     - The bench is now a command that takes the corner's small-signal trimmed code and prints RFOUT's duty beside the figure (``oneqt.measure.duty_cycle``, tested on known duties and a swapped edge). The divider's output stage is not mended yet.
-     - feedthrough bench at every corner, own row ``feedthrough_margin`` (-26 dBc), listed in signoff/pending.
+     - The bench takes the corner's small-signal trimmed code and prints RFOUT's duty beside the figure (``oneqt.measure.duty_cycle``, tested on known duties and a swapped edge). The correction of Q's late rise is split between the two output inverters, so that it tracks Q over the corners. The duty is 49.93 to 51.22% over the CI corners and crossings.
+     - feedthrough bench at every CI corner and crossing, own row ``feedthrough_margin`` (-26 dBc); ``make crossings``.
    * - 3
-     - The NAND buffer gives no clock at ss, 1.7 V, 20 C with low passives, and the divider gives exactly its own row's 30 cycles at ss_cold.
+     - The NAND buffer gives no clock at ss, 1.7 V, 20 C with low passives, because about 5 fF of wiring on the 1 um gate's output keeps it from rising past 1.12 V on the extracted core, and the divider gives exactly its own row's 30 cycles at ss_cold.
      - serious
-     - Not mended yet. The own row ``divider_bursts`` is raised to 33 cycles.
-     - divider_rest bench at every corner; pending rows ``divider_bursts`` and ``crossing_ss_passives_low``.
+     - The gate, its replica and the dummy gate are 2 um wide, the coupling MIMs 32 fF and the first inverter's NMOS 1 um, so the clock runs at every crossing and starts sooner after EN_DIV. The own row ``divider_bursts`` is raised to 33 cycles.
+     - divider_rest bench at every CI corner and crossing, own rows ``divider_bursts`` (33 or more) and ``divider_rest``; ``make crossings``.
    * - 4
-     - The comparator releases DET only 1.76 mV above the quiet envelope at ss_cold after reference trim (case 8 of the previous table), measured now by its own bench.
+     - The comparator releases DET only 1.76 mV above the quiet envelope at ss_cold after reference trim (case 8 of the previous table), measured now by its own bench. Most of the bench's 29.49 mV of hysteresis is the decision node X lagging the falling envelope (about 34 ns at ss_cold), not the hysteresis sink.
      - serious
-     - Not mended yet. The comparator bench trims both codes as on a chip and ramps VENV at the corner's supply and temperature. A longer hysteresis sink (L=4 for 2) lifted the margin only to 4.41 mV in a design-time run, so it was not kept.
-     - comparator bench, own row ``comparator_release_margin`` (8 mV), listed in signoff/pending.
+     - The sense and replica PMOS run three times their current, with the DAC units widened alike, so X lags a third as much, and the hysteresis sink is 1 LSB. The release is 11.94 mV or more above the quiet envelope at every CI corner and crossing, at about 41 uW more at tt.
+     - comparator bench, own row ``comparator_release_margin`` (8 mV) at every CI corner and crossing; detect bench, own row ``detect_release_margin`` (8 mV) on each of the 30 mismatch samples and the 200 of ``make mismatch`` (measurement tested in tests/test_detect.py).
    * - 5
      - Sample 64 of the 200-sample trim_steps run stalled in an operating point.
      - minor
-     - Not mended yet.
-     - pending row ``trim_steps_sample_64``.
+     - The same sample (seed 64) converged in a design-time rerun at commit 1f13a7f in about 4 minutes, so the stall could not be reproduced. The benches now simulate the core with its parallel fingers merged, which changes the operating-point problem that each code solves.
+     - ``make mismatch`` (all 200 samples of trim_steps, doc/mismatch.md).
+   * - 6
+     - CI took 29.7 and 31.7 minutes, and a chain run about 25, against 30 minutes for the whole run and 15 for one simulation.
+     - serious
+     - Magic's netlist carries the bank's switch and pull fingers one by one (411 transistors). The benches simulate it with the fingers that share all four nets and the length merged (122 devices, scripts/merge_parallel.py, tested in tests/test_merge_parallel.py), and the chain solves with KLU.
+     - CI runs on a clean clone, with the times of each configuration and bench printed (README).
