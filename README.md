@@ -110,7 +110,7 @@ The mismatch run, on the extracted core with the schematic timer and comparator,
 | trim_steps | deck | .ac of the tank for all 1024 codes, carrier steps and carry steps |
 | carrier | command | Frequency trim (bisection on .ac, then up to three transients at a 10 ps step) at 1.8 V and 35 C, then the carrier at 1.7 and 1.9 V, 20 and 50 C |
 | latency | command | Reference trim, quiet check with a 40 ns sBB pulse, one start from noise |
-| detect | command | For each of 30 mismatch samples, in one ngspice process: reference trim, then at each of the four supply and temperature points a quiet hold with a 40 ns sBB probe followed by a start that is quenched 200 ns after the edge (trimmed code), and the same with the untrimmed code (starts at the two diagonal points) |
+| detect | command | For each of 30 mismatch samples, in one ngspice process: reference trim, then at each of the four supply and temperature points a quiet hold with a 40 ns sBB probe followed by a start that is quenched 200 ns after the edge (trimmed code), and the same with the untrimmed code (starts at the two diagonal points), then at 1.7 V and 20 C, where it is lowest, the DET release level above the quiet envelope on a VENV ramp at the trimmed code |
 | feedthrough | command | Small-signal frequency trim, then the running core at that code, coherent DFT of RFOUT over whole carrier cycles and RFOUT's duty cycle |
 | comparator | command | Frequency and reference trim at 1.8 V and 35 C, the idle core's quiet envelope at the corner, then a slow VENV ramp up and down, with the fire and release levels above the quiet envelope |
 | divider_rest | deck with post | Four bursts stopped a quarter carrier cycle apart, each followed by 2.45 us of rest, and the rest after power-up |
