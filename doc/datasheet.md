@@ -61,39 +61,43 @@ You trim each part once, at 35 C and 1.8 V.
 
 ## Specification
 
-Each row is held at the three corners of the sign-off: tt (1.8 V, 35 C), ss_cold (ss, 1.7 V, 20 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 50 C, low resistors and capacitors). The extracted columns come from `signoff run signoff/oneqt.toml` in the CI run of commit 4b70c26 on a clean clone, with the core simulated from its layout's extraction (capacitance only) and the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff labels such rows "on the schematic" because of those cells. The schematic columns come from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic` and `--corner tt,ss_cold,ff_hot`, started at commit 8388c08, every block from its SPICE netlist. Its circuits are those of the CI run, except the controller's hold of the LISTEN count under TRIM, which no bench with a corner exercises. Because `--corner` runs every row at all three corners, the schematic columns also hold figures at corners where a row is not judged (power at ss_cold and ff_hot, detection over 30 samples at each corner). The model rows are the model's, with its parameters fitted to block runs of the extracted core. The controller's rows have no corner and stand in the tt column: the controller bench is RTL in Icarus, and the flow's slack is the routed controller's at its slow and fast views. A range gives the least and greatest value over the mismatch samples at that corner. The table is written by scripts/datasheet_table.py from the two runs' values.csv files.
+Each row is held at the three corners of the sign-off: tt (1.8 V, 35 C), ss_cold (ss, 1.7 V, 20 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 50 C, low resistors and capacitors). The extracted columns come from `signoff run signoff/oneqt.toml` in the CI run of commit c7ab8f8 on a clean clone, with the core simulated from its layout's extraction (capacitance only, parallel fingers merged) and the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff labels such rows "on the schematic" because of those cells. The schematic columns come from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic`, started at commit c40a902, every block from its SPICE netlist. Its circuits are those of the CI run. Each row was run at its own corners only, so the schematic columns are empty where a row is not judged. The divider's output inverters are skewed for the extracted core's wiring, so the schematic, which has no wiring, shows more feedthrough than the part. The model rows are the model's, with its parameters fitted to block runs of the extracted core. The controller's rows have no corner and stand in the tt column: the controller bench is RTL in Icarus, and the flow's slack is the routed controller's at its slow and fast views. A range gives the least and greatest value over the mismatch samples at that corner. The table is written by scripts/datasheet_table.py from the two runs' values.csv files.
 
 <!-- Specification table: written by scripts/datasheet_table.py, do not edit by hand -->
 | Row | Limit | Unit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|---|
-| Lowest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 402 or more | MHz | 403.351 | 403.358 | 403.321 | 403.401 | 403.309 | 403.309 |
-| Highest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 405 or less | MHz | 403.64 | 403.61 | 403.595 | 403.654 | 403.743 | 403.665 |
-| Largest carrier step between adjacent frequency codes, from the small-signal tank resonance | 300 or less | kHz | 258.428 | 197.774 | 296.742 | 224.671 | 278.966 | 175.72 |
-| Smallest carrier step between adjacent frequency codes (a negative step is a reversal) | 0 or more | kHz | 85.2986 | 46.1778 | 74.0056 | 53.1402 | 76.9165 | 29.0371 |
-| Growth rate of the oscillator's common mode at full tail current (negative is stable) | 0 or less | 1/us | -3152.35 | -1329.2 | -3026.44 | -1230.57 | -3148.8 | -1427.71 |
-| sBB rising edge to oscillation detect | 300 or less | ns | 98.51 | 92.65 | 89.5 | 90.35 | 105.99 | 92.78 |
-| Missed starts after reference trim, fixed-seed mismatch run | 0 or less | count | 0 | 0 | 0 |  | 0 |  |
-| False detections on a quiet tank after reference trim, fixed-seed mismatch run | 0 or less | count | 0 | 0 | 0 |  | 0 |  |
-| Share of mismatch samples that miss a start with the untrimmed reference code (stretch) | no limit |  | 0 | 0 | 0 |  | 0 |  |
-| Share of mismatch samples that fire on a quiet tank with the untrimmed reference code (stretch) | no limit |  | 0 | 0 | 0 |  | 0 |  |
-| Oscillator-frequency component at the divider output, relative to the carrier | -20 or less | dBc | -37.17 | -24.39 | -34.32 | -22.04 | -37.9 | -28.57 |
-| Detection to the end of quench | 0.45 or more and 0.65 or less | us | 0.533881 | 0.53388 | 0.576938 | 0.576963 | 0.488192 | 0.488192 |
-| Quench time as a share of the timer cycle | 0.25 or more and 0.42 or less |  | 0.321685 | 0.321684 | 0.321129 | 0.321113 | 0.321831 | 0.321832 |
-| Bits of the repeated pattern sent wrongly by the whole chain, typical corner | 0 or less | count | 0 | 0 | 0 |  | 0 |  |
+| Lowest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 402 or more | MHz | 403.426 | 403.445 | 403.479 | 403.354 | 403.368 | 403.334 |
+| Highest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 405 or less | MHz | 403.682 | 403.652 | 403.706 | 403.542 | 403.762 | 403.658 |
+| Largest carrier step between adjacent frequency codes, from the small-signal tank resonance | 300 or less | kHz | 258.372 | 198.257 | 296.62 | 225.907 | 279.047 | 175.888 |
+| Smallest carrier step between adjacent frequency codes (a negative step is a reversal) | 0 or more | kHz | 85.2923 | 47.211 | 73.9743 | 53.1525 | 76.9583 | 30.2076 |
+| Growth rate of the oscillator's common mode at full tail current (negative is stable) | 0 or less | 1/us | -3208.91 | -1342.79 | -3059.99 | -1253.1 | -3179.46 | -1428.14 |
+| sBB rising edge to oscillation detect | 300 or less | ns | 90.64 | 88.84 | 82.52 | 76.37 | 100.22 | 91.58 |
+| Missed starts after reference trim, fixed-seed mismatch run | 0 or less | count | 0 | 0 |  |  |  |  |
+| False detections on a quiet tank after reference trim, fixed-seed mismatch run | 0 or less | count | 0 | 0 |  |  |  |  |
+| Share of mismatch samples that miss a start with the untrimmed reference code (stretch) | no limit |  | 0 | 0 |  |  |  |  |
+| Share of mismatch samples that fire on a quiet tank with the untrimmed reference code (stretch) | no limit |  | 0 | 0 |  |  |  |  |
+| Oscillator-frequency component at the divider output, relative to the carrier | -20 or less | dBc | -27.42 | -34.52 | -24.92 | -30.44 | -28.08 | -34.77 |
+| Detection to the end of quench | 0.45 or more and 0.65 or less | us | 0.547803 | 0.547803 | 0.613579 | 0.613579 | 0.481328 | 0.481327 |
+| Quench time as a share of the timer cycle | 0.25 or more and 0.42 or less |  | 0.31021 | 0.31021 | 0.309344 | 0.309344 | 0.311931 | 0.311928 |
+| Bits of the repeated pattern sent wrongly by the whole chain, typical corner | 0 or less | count | 0 | 0 |  |  |  |  |
 | Bits of the repeated pattern sent wrongly by the whole chain | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
-| Average supply power, repeated 8-bit pattern with four ones | 1 or less | mW | 0.8862 | 0.902 | 0.8558 |  | 0.8979 |  |
-| Average supply power, stretch target (stretch) | 0.6 or less | mW | 0.8862 | 0.902 | 0.8558 |  | 0.8979 |  |
-| Model against transistors on detection latency | 15 or less | % |  | 7.53 |  | 6.61 |  | 4.86 |
+| Average supply power, repeated 8-bit pattern with four ones | 1 or less | mW | 0.9448 | 0.9754 |  |  |  |  |
+| Average supply power, stretch target (stretch) | 0.6 or less | mW | 0.9448 | 0.9754 |  |  |  |  |
+| Model against transistors on detection latency | 15 or less | % |  | 9.1 |  | 9.21 |  | 4.6 |
 | Error-state entries in 10,000 pseudo-random bits, model (stretch) | 0 or less | count |  | 0 |  | 0 |  | 0 |
 | State-sequence mismatches against the state equations | 0 or less | count |  | 0 |  |  |  |  |
 | Outputs unknown after reset, Icarus | 0 or less | count |  | 0 |  |  |  |  |
 | Worst setup slack of the routed controller, slow and fast corners | 0 or more | ns |  | 2.931 |  |  |  |  |
 | Worst hold slack of the routed controller, slow and fast corners | 0 or more | ns |  | 0.091 |  |  |  |  |
 | Routing and design-rule violations of the routed controller | 0 or less | count |  | 0 |  |  |  |  |
-| Negative conductance of the pair over the whole tank loss at 807 MHz, trimmed code, in LISTEN | 1.4 or more |  | 1.3837 |  | 1.4988 | 1.5904 | 1.3158 |  |
-| Start-up margin as above at every corner; the fast and hot corner is the lowest (stretch) | 1.4 or more |  | 1.3837 | 1.4507 | 1.4988 | 1.5904 | 1.3158 | 1.3833 |
+| Negative conductance of the pair over the whole tank loss at 807 MHz, trimmed code, in LISTEN | 1.4 or more |  |  |  | 1.4984 | 1.5953 |  |  |
+| Start-up margin as above at every corner; the fast and hot corner is the lowest (stretch) | 1.4 or more |  | 1.3907 | 1.4548 | 1.4984 | 1.5953 | 1.3298 | 1.3876 |
 | Rests with EN_DIV low (after power-up, after a quench, at four stopping phases) in which RFOUT is not low or has an edge | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
-| Fewest full-swing RFOUT cycles in a 100 ns burst with EN_DIV high | 30 or more | cycles | 40 | 35 | 36 | 30 | 43 | 38 |
+| Fewest full-swing RFOUT cycles in a 100 ns burst with EN_DIV high | 33 or more | cycles | 41 | 36 | 37 | 33 | 44 | 39 |
+| Oscillator component at RFOUT relative to the carrier, running core at the small-signal trimmed code, with 6 dB spare to the specification's limit | -26 or less | dBc | -27.42 | -34.52 | -24.92 | -30.44 | -28.08 | -34.77 |
+| Detection to the end of quench, with a fifth of the specification's window to spare | 0.47 or more and 0.63 or less | us | 0.547803 | 0.547803 | 0.613579 | 0.613579 | 0.481328 | 0.481327 |
+| DET release level above the idle core's quiet envelope after reference trim, slow VENV ramp at the corner's supply and temperature | 8 or more | mV | 14.3 | 14.3 | 10.62 | 10.62 | 22.38 | 22.38 |
+| DET release level above the quiet envelope at the trimmed reference code, falling VENV at 1.7 V and 20 C, fixed-seed mismatch run | 8 or more | mV | 9.3 to 18.21 | 10.29 to 18.65 |  |  |  |  |
 | Intervals of the chain run with EN_DIV low in which RFOUT is not low or has an edge | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
 | Clocks of the model's 10,000-bit record at which the controller's state or outputs differ from the state equations | 0 or less | count |  | 0 |  | 0 |  | 0 |
 | Unknown controller outputs in the model's 10,000-bit record | 0 or less | count |  | 0 |  | 0 |  | 0 |
@@ -116,41 +120,41 @@ The transistor start that the model is compared with is made apart from the bloc
 
 ### Model figures
 
-The model bench of the CI run named in doc/figures.md fitted these parameters to block runs of the extracted core at each corner, at the small-signal frequency code and the trimmed reference code (230 and 15 at tt, 88 and 14 at ss_cold, 432 and 15 at ff_hot).
+The model bench of the CI run named in doc/figures.md fitted these parameters to block runs of the extracted core at each corner, at the small-signal frequency code and the trimmed reference code (231 and 14 at tt, 90 and 14 at ss_cold, 432 and 15 at ff_hot).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tail_on_delay_ns | 0 | 2.28 | 0 |
-| tail_off_delay_ns | 3.73 | 3.55 | 4.47 |
-| growth_per_us | 146.2 | 194.2 | 121.2 |
-| amplitude_steady_v | 0.244 | 0.273 | 0.223 |
-| decay_per_us | 262.3 | 259.0 | 279.7 |
+| tail_on_delay_ns | 0 | 2.78 | 0 |
+| tail_off_delay_ns | 3.82 | 3.51 | 4.47 |
+| growth_per_us | 145.8 | 193.6 | 121.4 |
+| amplitude_steady_v | 0.245 | 0.274 | 0.224 |
+| decay_per_us | 265.1 | 258.4 | 278.9 |
 | noise_amplitude_v | 34.7e-6 | 33.9e-6 | 35.4e-6 |
-| envelope_quiet_v | 0.9597 | 0.8488 | 1.0709 |
-| envelope_gain_per_v | 4.53 | 4.59 | 4.44 |
-| envelope_knee_v | 0.203 | 0.199 | 0.210 |
-| envelope_rise_ns | 4.51 | 4.52 | 4.15 |
-| envelope_fall_ns | 5.21 | 5.82 | 4.52 |
-| comparator_rise_v | 0.9933 | 0.8802 | 1.1019 |
-| comparator_fall_v | 0.9692 | 0.8507 | 1.0822 |
-| comparator_delay_ns | 13.0 | 21.0 | 7.1 |
-| timer_charge_v_per_us | 3.66 | 3.17 | 4.24 |
-| timer_high_v | 1.331 | 1.245 | 1.412 |
-| timer_discharge_v_per_us | 6.38 | 5.55 | 7.36 |
-| timer_low_v | 0.139 | 0.136 | 0.141 |
-| carrier_mhz | 396.8 | 396.5 | 396.0 |
+| envelope_quiet_v | 0.9594 | 0.8503 | 1.0686 |
+| envelope_gain_per_v | 4.58 | 4.64 | 4.54 |
+| envelope_knee_v | 0.200 | 0.196 | 0.202 |
+| envelope_rise_ns | 5.18 | 5.20 | 4.80 |
+| envelope_fall_ns | 6.52 | 7.22 | 5.86 |
+| comparator_rise_v | 0.9874 | 0.8798 | 1.1019 |
+| comparator_fall_v | 0.9741 | 0.8612 | 1.0915 |
+| comparator_delay_ns | 6.9 | 12.1 | 4.4 |
+| timer_charge_v_per_us | 3.45 | 2.88 | 4.17 |
+| timer_high_v | 1.328 | 1.241 | 1.408 |
+| timer_discharge_v_per_us | 6.64 | 5.54 | 8.00 |
+| timer_low_v | 0.146 | 0.142 | 0.150 |
+| carrier_mhz | 396.8 | 396.4 | 396.1 |
 
 A fitted start ahead of the sBB edge is taken as the edge itself (tail_on_delay_ns of 0), because the tank grows faster in the first 20 ns or so after the edge than later. carrier_mhz is the running carrier at the small-signal code, which is below 403.5 MHz because the carrier trim corrects the code by transients and this bench does not. The model uses it only to count the 50 carrier cycles that a one needs.
 
 | Figure (model bench, CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sBB edge to DET, transistor start on the extracted core, ns | 82.30 | 75.60 | 85.77 |
-| sBB edge to DET, model, ns | 76.10 | 70.60 | 81.60 |
-| Model against transistors, % (the specification's limit is 15) | 7.53 | 6.61 | 4.86 |
+| sBB edge to DET, transistor start on the extracted core, ns | 76.01 | 68.40 | 83.97 |
+| sBB edge to DET, model, ns | 69.10 | 62.10 | 80.10 |
+| Model against transistors, % (the specification's limit is 15) | 9.10 | 9.21 | 4.60 |
 | ERROR entries in 10,000 PRBS-15 bits (stretch limit 0) | 0 | 0 | 0 |
 | Bits sent wrongly in the record | 0 | 0 | 0 |
-| Average tail on-time a one, ns | 523.5 | 539.1 | 492.2 |
-| Average share of the timer cycle with TQ high | 0.339 | 0.337 | 0.341 |
+| Average tail on-time a one, ns | 539.1 | 570.3 | 492.2 |
+| Average share of the timer cycle with TQ high | 0.316 | 0.316 | 0.318 |
 | Clocks at which the controller differs from the state equations | 0 | 0 | 0 |
 
 The transistor start is one draw of the tank's noise (seed 1), while the model starts from the noise's rms envelope. No other draw was run. The model came out early at all three corners.
@@ -168,25 +172,25 @@ The controller has 113 cells of sky130_fd_sc_hd on a core of 2,233 um2 after the
 | Cells, without fill and tap cells | 113 |
 | Core area, um2 | 2,233 |
 
-These are the flow bench's figures in the CI run of commit 4b70c26 (`signoff run signoff/oneqt.toml`, bench flow). The flow's own LVS step fails as installed on sky130hd and is not run, so the routed controller is checked for routing, antenna and DRC violations and for slack only.
+These are the flow bench's figures in the CI run of commit c7ab8f8 (`signoff run signoff/oneqt.toml`, bench flow). The flow's own LVS step fails as installed on sky130hd and is not run, so the routed controller is checked for routing, antenna and DRC violations and for slack only.
 
 ## Power by block
 
-The chain bench splits the supply power over its pattern (1101 0010, four ones in eight bits) by what runs: the always-on part at the current of the rests, the tails by their excess over it whenever the controller has them on, and the NAND buffer, divider and 100 fF load by their excess over the tails while EN_DIV is high. The split comes from the CI run of commit 4b70c26 on the extracted core, and the controller's figure from the flow bench of the same run.
+The chain bench splits the supply power over its pattern (1101 0010, four ones in eight bits) by what runs: the always-on part at the current of the rests, the tails by their excess over it whenever the controller has them on, and the NAND buffer, divider and 100 fF load by their excess over the tails while EN_DIV is high. The split comes from the CI run of commit c7ab8f8 on the extracted core, and the controller's figure from the flow bench of the same run.
 
 | Part | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bias, envelope detector, comparator, timer and IREF, always on, mW | 0.107 | 0.088 | 0.141 |
-| Oscillator tails, mW | 0.716 | 0.719 | 0.688 |
-| NAND buffer, divider and load, mW | 0.079 | 0.063 | 0.096 |
-| Total on VDD, mW (the specification's limit is 1.0 at tt) | 0.902 | 0.870 | 0.926 |
+| Bias, envelope detector, comparator, timer and IREF, always on, mW | 0.149 | 0.106 | 0.231 |
+| Oscillator tails, mW | 0.726 | 0.751 | 0.685 |
+| NAND buffer, divider and load, mW | 0.101 | 0.083 | 0.132 |
+| Total on VDD, mW (the specification's limit is 1.0 at tt) | 0.975 | 0.941 | 1.048 |
 | Controller on the digital supply, flow's report at the fast view, mW | 0.064 | | |
 
-The oscillator's tails take four fifths of the power. The model's record gives an average tail on-time of 523 ns a one at tt, so a shorter timer cycle or a start-up boost that the controller removes in SAMPLE is the way toward the stretch target of 0.6 mW.
+The oscillator's tails take three quarters of the power. The comparator's sense path runs at three times its first current, for its release margin, and the NAND gate is twice its first width, for a clock at every crossing, which together cost about 0.07 mW at tt. The model's record gives an average tail on-time of 539 ns a one at tt, so a shorter timer cycle or a start-up boost that the controller removes in SAMPLE is the way toward the stretch target of 0.6 mW.
 
 ## Curves
 
-The curves below are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the run folders of the CI run of commit 4b70c26, and the layout from the GDS that the same run built. doc/figures.md lists each picture with its bench, corners and netlist.
+The curves below are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the run folders of the CI run of commit c7ab8f8, and the layout from the GDS that `make layout` builds from the same sources. doc/figures.md lists each picture with its bench, corners and netlist.
 
 | Curve | Shows |
 |---|---|
@@ -203,8 +207,6 @@ The core is 152 x 446 um (67,751 um2) and is drawn by one Magic Tcl script a cel
 
 ## Known limits
 
-- At ss, 1.7 V, 20 C with low resistors and capacitors (a crossing outside the sign-off corners), the NAND buffer does not clock the divider, so RFOUT stays low (`make crossings`, doc/crossings.md).
-- Under mismatch at tt, the timer's cycle spreads by 0.040 us one sigma about 0.540 us, and one of 200 samples gives 0.706 us (doc/mismatch_timer.md).
-- The start-up margin is 1.4 or more at ss_cold but lower at ff_hot (1.383 in the CI run).
-- Average power is above the stretch target of 0.6 mW.
-- At ss_cold the comparator releases DET only about 2 mV above the quiet envelope, so DET falls after a quench only once the envelope has settled that close.
+- The start-up margin is 1.4 or more at ss_cold but lower at ff_hot (1.388 in the CI run) and at the fast, 1.7 V, 50 C crossings (1.364 with low passives, `make crossings`, doc/crossings.md).
+- Average power is 0.975 mW at tt, within 2.5% of the specification's limit of 1.0 mW, and above the stretch target of 0.6 mW. At ff_hot, where the specification sets no limit, it is 1.048 mW.
+- divider_bursts holds exactly 33 full-swing cycles at ss_cold and at the ss, 1.7 V, 50 C crossing with high passives, with nothing to spare over the own row.
