@@ -46,7 +46,7 @@ Each figure names its run, and doc/datasheet.md gives every row at every corner.
 
 The divider's output inverters are skewed for the wiring of the extracted core, so the schematic, which has no wiring, shows a larger duty error and more feedthrough (-24.9 dBc at ss_cold) than the part. The own feedthrough row is judged on the extracted core. The timer and comparator rows agree to the last digit because they depend only on DC currents from the core, which the capacitance-only extraction leaves unchanged. The trimmed frequency codes of the carrier bench on the extracted core are 193 (tt), 56 (ss_cold) and 381 (ff_hot), inside the bank's 0 to 1023, and the small-signal codes that latency, chain and model use are 231, 90 and 432. The reference codes trim to 12 to 17 over the 30 mismatch samples. At detection the tank swings 210, 261 and 180 mV per side. In the chain, TQ is seen low by the controller (three clocks after it falls) at least 260, 207 and 324 ns before the next bit boundary, no ERROR state is entered, and RFOUT rests low in all five rests. The chain's average power is 0.975 mW at tt, within 2.5% of the specification's limit, with 0.726 mW in the tails, 0.149 mW in the always-on blocks and 0.101 mW in the divider path. At ss_cold and ff_hot, where the specification sets no power limit, it is 0.941 and 1.048 mW. The start-up margin is the negative conductance of the pair over the whole tank loss at 807 MHz, with the on-chip loss taken from the core with its tails off, and is lowest at ff_hot, not at ss_cold as the plan assumed. The model detects 69.1, 62.1 and 80.1 ns after the sBB edge against 76.0, 68.4 and 84.0 ns for a transistor start whose noise begins 30 ns before the edge. The routed controller has 113 cells on 2,233 um2 and takes 63.8 uW at 32 MHz at the fast view. The datasheet shows the main curves and the power of each block.
 
-`make crossings` runs every block's shortest bench at 14 further combinations of process, passives, supply and temperature (sweeps/crossings.toml), and doc/crossings.md is its record for commit c7ab8f8. Every locked row and every own row but the start-up margin is met there, with the timer cycle at 0.481 to 0.615 us, the feedthrough at -30.28 dBc or lower, 33 or more divider cycles in a burst and the DET release 10.63 mV or more above the quiet envelope. `make mismatch` runs detect, timer and trim_steps for 200 fixed-seed mismatch samples at tt, and doc/mismatch.md is its record.
+`make crossings` runs every block's shortest bench at 14 further combinations of process, passives, supply and temperature (sweeps/crossings.toml), and doc/crossings.md is its record for commit c7ab8f8. Every locked row and every own row but the start-up margin is met there, with the timer cycle at 0.481 to 0.615 us, the feedthrough at -30.28 dBc or lower, 33 or more divider cycles in a burst and the DET release 10.63 mV or more above the quiet envelope. `make mismatch` runs detect, timer and trim_steps for 200 fixed-seed mismatch samples at tt, and doc/mismatch.md is its record for commit 494504c, whose circuits are those of c7ab8f8. Every sample meets every row: no missed or false detection, a timer cycle of 0.499 to 0.594 us (sigma 0.0205 us, so the mean plus and minus three sigma lies within 0.486 to 0.609 us), carrier steps of 40.8 to 204.5 kHz, and a DET release 8.28 to 20.57 mV above the quiet envelope. That last figure holds its own row of 8 mV by little at its lowest sample (62).
 
 ## Layout
 
