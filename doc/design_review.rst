@@ -276,12 +276,12 @@ Tried at combinations of process, supply, temperature and passives inside the sp
      - The comparator releases DET only 1.76 mV above the quiet envelope at ss_cold after reference trim (case 8 of the previous table), measured now by its own bench. Most of the bench's 29.49 mV of hysteresis is the decision node X lagging the falling envelope (about 34 ns at ss_cold), not the hysteresis sink.
      - serious
      - The sense and replica PMOS run three times their current, with the DAC units widened alike, so X lags a third as much, and the hysteresis sink is 1 LSB. The release is 11.94 mV or more above the quiet envelope at every CI corner and crossing, at about 41 uW more at tt.
-     - comparator bench, own row ``comparator_release_margin`` (8 mV) at every CI corner and crossing; detect bench, own row ``detect_release_margin`` (8 mV) on each of the 30 mismatch samples and the 200 of ``make mismatch`` (measurement tested in tests/test_detect.py).
+     - comparator bench, own row ``comparator_release_margin`` (8 mV) at every CI corner and crossing; detect bench, own row ``detect_release_margin`` (8 mV) on each of the 30 mismatch samples (10.29 to 18.65 mV in the CI run of c7ab8f8) and the 200 of ``make mismatch`` (8.28 to 20.57 mV, doc/mismatch.md), with the measurement tested in tests/test_detect.py. The lowest of the 200 samples holds the row by only 0.28 mV, because the reference trim's one-LSB steps spread the fire level.
    * - 5
      - Sample 64 of the 200-sample trim_steps run stalled in an operating point.
      - minor
-     - The same sample (seed 64) converged in a design-time rerun at commit 1f13a7f in about 4 minutes, so the stall could not be reproduced. The benches now simulate the core with its parallel fingers merged, which changes the operating-point problem that each code solves.
-     - ``make mismatch`` (all 200 samples of trim_steps, doc/mismatch.md).
+     - The same sample (seed 64) converged in a design-time rerun at commit 1f13a7f in about 4 minutes, so the stall could not be reproduced. The benches now simulate the core with its parallel fingers merged, which changes the operating-point problem that each code solves. No initial guess was added.
+     - ``make mismatch`` at commit 494504c (doc/mismatch.md), where all 200 samples of trim_steps converged, with carrier steps of 40.8 to 204.5 kHz.
    * - 6
      - CI took 29.7 and 31.7 minutes, and a chain run about 25, against 30 minutes for the whole run and 15 for one simulation.
      - serious
