@@ -286,4 +286,4 @@ Tried at combinations of process, supply, temperature and passives inside the sp
      - CI took 29.7 and 31.7 minutes, and a chain run about 25, against 30 minutes for the whole run and 15 for one simulation.
      - serious
      - Magic's netlist carries the bank's switch and pull fingers one by one (411 transistors). The benches simulate it with the fingers that share all four nets and the length merged (122 devices, scripts/merge_parallel.py, tested in tests/test_merge_parallel.py), and the chain solves with KLU.
-     - CI runs on a clean clone, with the times of each configuration and bench printed (README).
+     - Two CI runs of commit f165e16 on clean clones took 13.2 and 13.1 minutes and 81.4 and 80.8 CPU minutes, with the longest run (chain at ff_hot) at 10.7 minutes. CI prints the time of each configuration and bench (README).

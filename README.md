@@ -43,6 +43,7 @@ Each figure names its run, and doc/datasheet.md gives every row at every corner.
 | Bits of the record sent wrongly, and clocks at which the controller leaves the state equations (own row for the clocks, 0) | | 0 and 0 | | 0 and 0 | | 0 and 0 | met (model) |
 | Controller bench failures and unknown outputs after reset (0 and 0) | | 0 and 0 | | | | | met (RTL) |
 | Controller's worst setup and hold slack at the slow and fast views, ns, and routing violations (0 or more, 0) | | 2.931, 0.091 and 0 | | | | | met (routed) |
+| Largest carrier step on the core alone, kHz (300 or less), signoff/oneqt_core.toml in the CI runs of f165e16, Magic's netlist | | 197.7 | | 224.7 | | 175.9 | met |
 
 The divider's output inverters are skewed for the wiring of the extracted core, so the schematic, which has no wiring, shows a larger duty error and more feedthrough (-24.9 dBc at ss_cold) than the part. The own feedthrough row is judged on the extracted core. The timer and comparator rows agree to the last digit because they depend only on DC currents from the core, which the capacitance-only extraction leaves unchanged. The trimmed frequency codes of the carrier bench on the extracted core are 193 (tt), 56 (ss_cold) and 381 (ff_hot), inside the bank's 0 to 1023, and the small-signal codes that latency, chain and model use are 231, 90 and 432. The reference codes trim to 12 to 17 over the 30 mismatch samples. At detection the tank swings 210, 261 and 180 mV per side. In the chain, TQ is seen low by the controller (three clocks after it falls) at least 260, 207 and 324 ns before the next bit boundary, no ERROR state is entered, and RFOUT rests low in all five rests. The chain's average power is 0.975 mW at tt, within 2.5% of the specification's limit, with 0.726 mW in the tails, 0.149 mW in the always-on blocks and 0.101 mW in the divider path. At ss_cold and ff_hot, where the specification sets no power limit, it is 0.941 and 1.048 mW. The start-up margin is the negative conductance of the pair over the whole tank loss at 807 MHz, with the on-chip loss taken from the core with its tails off, and is lowest at ff_hot, not at ss_cold as the plan assumed. The model detects 69.1, 62.1 and 80.1 ns after the sBB edge against 76.0, 68.4 and 84.0 ns for a transistor start whose noise begins 30 ns before the edge. The routed controller has 113 cells on 2,233 um2 and takes 63.8 uW at 32 MHz at the fast view. The datasheet shows the main curves and the power of each block.
 
@@ -124,24 +125,25 @@ The mismatch run, on the extracted core with the schematic timer and comparator,
 | controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
 | flow | command | The controller through the stock OpenROAD flow on sky130hd, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate at 32 MHz, then the flow's reports |
 
-The CI run on a clean clone of commit 4b70c26 took 29.7 minutes of wall time and 173.5 CPU minutes (user and system time of every process) on this 8-core machine, with nothing else running. signoff/oneqt.toml took 26.8 minutes and 166.7 CPU minutes of it, and signoff/oneqt_core.toml 2.2 minutes and 6.1 CPU minutes. A second CI run, of commit 4228674 with the same figures, took 31.7 minutes and 189.8 CPU minutes, so the aim of 30 minutes on 8 cores is met only sometimes and the CI time stands in signoff/pending. The aim of 100 minutes on 2 cores was not measured. The CPU minutes alone put it at 87 minutes at the least, and chain's three runs of about 25 minutes each would then run two at a time. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples. With more runs than cores they overstate each run's CPU time, and their sum (196 minutes) is above the 166.7 CPU minutes measured.
+Two CI runs of commit f165e16, each on its own clean clone with an empty HOME and nothing else running on this 8-core machine, took 13.2 and 13.1 minutes of wall time and 81.4 and 80.8 CPU minutes (user and system time of every process, from `/usr/bin/time` around .ci/run). Both configurations ended SIGNOFF PASS in both. In the first, signoff/oneqt.toml took 10.7 minutes and 75.5 CPU minutes, and signoff/oneqt_core.toml 1.9 minutes and 5.2 CPU minutes. The longest single run was the chain bench at ff_hot, 10.7 minutes with its trims, against 15. Before the benches simulated the merged netlist, two runs took 29.7 and 31.7 minutes and 173.5 and 189.8 CPU minutes (commits 4b70c26 and 4228674), with chain runs of about 25 minutes. The aim of 100 minutes on 2 cores was not measured, and the CPU minutes put it at about 41 minutes at the least. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples.
 
-| Bench | Runs | Run minutes in the CI run |
+| Bench | Runs | Run minutes in the first CI run |
 |---|---|---|
-| chain | 3 | 76.7 |
-| detect | 30 | 44.2 |
-| carrier | 3 | 23.9 |
-| model | 3 | 18.4 |
-| divider_rest | 3 | 8.8 |
-| latency | 3 | 7.2 |
-| feedthrough | 3 | 6.0 |
-| trim_steps | 3 | 4.6 |
-| timer | 3 | 2.3 |
-| startup | 3 | 1.6 |
-| flow | 1 | 1.3 |
-| osc_modes | 3 | 0.7 |
+| chain | 3 | 31.8 |
+| detect | 30 | 22.2 |
+| carrier | 3 | 11.5 |
+| model | 3 | 7.3 |
+| comparator | 3 | 3.7 |
+| latency | 3 | 3.5 |
+| divider_rest | 3 | 3.1 |
+| feedthrough | 3 | 3.0 |
+| trim_steps | 3 | 1.7 |
+| flow | 1 | 1.2 |
+| startup | 3 | 0.8 |
+| timer | 3 | 0.7 |
+| osc_modes | 3 | 0.3 |
 | controller | 1 | 0.2 |
-| trim_steps on the core alone | 3 | 5.4 |
+| trim_steps on the core alone, from Magic's netlist | 3 | 4.7 |
 
 The flow took 1.6 CPU minutes (85 s user and 12 s system) and 1.8 minutes of wall time in `make flow` with `/usr/bin/time` on this machine, a design-time run at commit ef75601 with other runs beside it. The model bench runs one single-threaded process at a time a corner, so its run minutes (6.1 a corner) bound its CPU minutes.
 
