@@ -53,7 +53,7 @@ First review
    * - 8
      - SAMPLE can be entered with no timer cycle to end it (re-arming timer, a narrow DET, TRIM).
      - serious
-     - The timer runs one cycle per arming and rests until CLR. SAMPLE is entered only on a rising edge of DETs, ERROR at BND in SAMPLE, TRIM holds LISTEN. The comparator has 2 LSB of hysteresis.
+     - The timer runs one cycle per arming and rests until CLR. SAMPLE is entered only on a rising edge of DETs, ERROR at BND in SAMPLE, TRIM holds LISTEN. The comparator had 2 LSB of hysteresis, 1 LSB since case 4 of the review of the margins.
      - timer bench, ``second_cycle_us`` equal to the first (0.530 us at tt), TQ stays low at rest. controller bench, ``failures`` of 0.
    * - 9
      - Trapezoidal integration lowers the simulated tank frequency by 0.19% at a 30 ps step, so the trim aims low.
@@ -96,7 +96,7 @@ Second review
    * - 1
      - If the guard covers only the quiet-level drift and not the hysteresis, DET stays high after the first quench and every later one times out into ERROR.
      - serious
-     - The guard is 5 LSB against 2 LSB of hysteresis and a measured drift within 0.21 LSB over 1.7 to 1.9 V and 20 to 50 C at tt (schematic), which leaves about 2 LSB for mismatch.
+     - The guard is 5 LSB against 2 LSB of hysteresis (1 LSB since case 4 of the review of the margins) and a measured drift within 0.21 LSB over 1.7 to 1.9 V and 20 to 50 C at tt (schematic), which leaves about 2 LSB for mismatch.
      - detect bench, in each of 30 mismatch samples, starts the oscillator at all four supply and temperature points with the trimmed code, quenches it 250 ns after the sBB edge and counts a miss if DET has not fallen 350 ns later. ``missed`` 0 in all 30 samples.
    * - 2
      - The reference trim cannot be run on a chip, because no pin shows DET on a quiet tank.

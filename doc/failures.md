@@ -60,7 +60,7 @@ A cascode gate at 0.66 V starved the wide PMOS at high codes, so GUARD weighed a
 Units with narrower fingers than the replica made the LSB ratio wrong. Every PMOS of the DAC and replica has a 3 um finger.
 
 ### Detection too late
-A guard of 12 LSB and then 8 LSB detected at about 190 and 146 mV per side. The guard is 5 LSB with 2 LSB of hysteresis.
+A guard of 12 LSB and then 8 LSB detected at about 190 and 146 mV per side. The guard is 5 LSB. The hysteresis was then 2 LSB and is now 1 LSB (see the comparator's release below).
 
 ### Comparator comes up fired
 The operating point starts the comparator in its fired state, and within the 2 LSB hysteresis band it stays there, so a trim that sets each code from power-up lands up to 2 LSB high. Every quiet run now starts at code 31, which releases DET, and steps to the candidate code 20 ns later, as the trim procedure does on a chip.
@@ -122,7 +122,7 @@ At ss, 1.7 V and 20 C with low resistors and capacitors, a crossing outside the 
 With the 2 um gate, ss_cold gave 32 full-swing cycles in a 100 ns burst against the own row's 33, because the burst rule runs at code 340, where the ss_cold carrier is only 352.6 MHz, and RFOUT's first edge came 9.29 ns after EN_DIV. Coupling MIMs of 32 fF for 50 fF and a first inverter with a 1 um NMOS for 0.5 um, which puts its trip point where the middle of the gate's swing sits, brought the first edge to 6.4 ns. Either change alone gave 33. Both together give 36, 33 and 39 cycles at tt, ss_cold and ff_hot and 33 or more at every crossing (divider_rest bench, signoff sim at commit dd03043 on the extracted core).
 
 ### Slow clock start after EN_DIV
-The buffer's input rests at VDD while disabled and settled through 46 kOhm and 98 fF, so CKB started 18 ns (tt) and 32 ns (ss_cold) after EN_DIV. The coupling capacitor is now 50 fF with about 20 kOhm of bias resistance, and CKB runs from 6.7, 11.8 and 5.3 ns after EN_DIV at tt, ss_cold and ff_hot.
+The buffer's input rests at VDD while disabled and settled through 46 kOhm and 98 fF, so CKB started 18 ns (tt) and 32 ns (ss_cold) after EN_DIV. The coupling capacitor became 50 fF with about 20 kOhm of bias resistance, and CKB then ran from 6.7, 11.8 and 5.3 ns after EN_DIV at tt, ss_cold and ff_hot. It is now 32 fF (see the burst at ss_cold above).
 
 ### Half-size replica bias
 A half-size replica inverter saved 10 uA at tt, but its trip-point offset slowed the ss_cold start to 17 ns. The full-size replica was kept.
