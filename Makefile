@@ -53,8 +53,8 @@ build/gds/oneqt_core.gds: $(LEAVES:%=layout/%.tcl) layout/leaf.tcl layout/core.t
 	cp build/layout/oneqt_core.gds $@
 
 # Extract the core and merge its parallel fingers for the benches
-# The bank's switches are drawn as one finger under each MIM unit, so Magic's netlist holds 395
-# transistors where the models need 106, and the transients run about twice as fast merged.
+# The bank's switches are drawn as one finger under each MIM unit, so Magic's netlist holds more
+# than three times the transistors that the models need, and the transients run about twice as fast merged.
 extract: build/extracted/oneqt_core.merged.spice
 
 build/extracted/oneqt_core.merged.spice: build/gds/oneqt_core.gds scripts/merge_parallel.py

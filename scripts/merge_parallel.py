@@ -49,16 +49,21 @@ def merge(lines):
 
     Fingers that share all four nets, the model and the length are one transistor to the models too, since
     the kit bins on the width of one finger (w/nf), which the sum keeps."""
-    merged, groups, found = [], {}, 0
+    merged, groups, found, cell = [], {}, 0, None
     for line in lines:
         parts = line.split()
         if line.startswith("+"):
             raise NetlistError("continuation lines are not read")
+        if parts and parts[0].lower() == ".subckt":
+            cell = parts[1] if len(parts) > 1 else None
+        elif parts and parts[0].lower() == ".ends":
+            cell = None
         if len(parts) < 6 or not parts[0][0] in "xX" or not MOSFET.match(parts[5]):
             merged.append(line)
             continue
         found += 1
         key, values = device(parts)
+        key = (cell,) + key
         if key in groups:
             total = groups[key][1]
             for name in SUMMED:
@@ -72,7 +77,7 @@ def merge(lines):
     for item in merged:
         if isinstance(item, tuple):
             name, values = groups[item]
-            drain, gate, source, bulk, model, _ = item
+            _, drain, gate, source, bulk, model, _ = item
             sizes = " ".join(f"{key}={values[key]:.6g}" for key in ("ad", "pd", "as", "ps", "w", "l", "nf"))
             text.append(f"{name} {drain} {gate} {source} {bulk} {model} {sizes}")
         else:

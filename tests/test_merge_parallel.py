@@ -43,6 +43,14 @@ def test_other_gate_or_length_stays_apart():
     assert text[-1] == "C1 A B 1f"
 
 
+def test_same_nets_in_two_subcircuits_stay_apart():
+    lines = [".subckt one A B G VSS", finger("X0", "A", "G", "B"), ".ends", ".subckt two A B G VSS", finger("X0", "A", "G", "B"), ".ends"]
+    text, found, kept = merge_parallel.merge(lines)
+    assert (found, kept) == (2, 2)
+    assert [line.split()[0] for line in text] == [".subckt", "X0", ".ends", ".subckt", "X0", ".ends"]
+    assert all(float(fields(text[index])[1]["w"]) == pytest.approx(1.0) for index in (1, 4))
+
+
 def test_garbled_values_fail():
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.merge([finger("X0", "A", "G", "B").replace("w=1.0", "w=1u")])
