@@ -6,7 +6,7 @@
 VDD VDD 0 {vdd}
 IREF VDD IREF dc 10u
 
-* Controls through kit buffers
+* Controls through kit buffers, tails at the start current as in LISTEN
 * sBB rises at 2 ns, so the tail's own step kicks the common mode before the test kicks.
 VENI ENI 0 {vdd}
 VSBBI SBBI 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -14,6 +14,7 @@ VDIVI DIVI 0 0
 XBEN ENI 0 0 VDD VDD EN_BIAS sky130_fd_sc_hd__buf_2
 XBSBB SBBI 0 0 VDD VDD SBB sky130_fd_sc_hd__buf_2
 XBDIV DIVI 0 0 VDD VDD EN_DIV sky130_fd_sc_hd__buf_2
+XBSUS DIVI 0 0 VDD VDD SUSTAIN sky130_fd_sc_hd__buf_2
 
 * Mid code 512
 VF0 FI0 0 {vdd}
@@ -38,7 +39,7 @@ XI8 FI8 0 0 VDD VDD FTRIM8 sky130_fd_sc_hd__inv_1
 XI9 FI9 0 0 VDD VDD FTRIM9 sky130_fd_sc_hd__inv_1
 
 * Core with its real loads
-Xcore IREF EN_BIAS SBB EN_DIV FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 FTRIM6 FTRIM7 FTRIM8 FTRIM9
+Xcore IREF EN_BIAS SBB SUSTAIN EN_DIV 0 FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 FTRIM6 FTRIM7 FTRIM8 FTRIM9
 + TANKP TANKN RFOUT VENV IB_CMP IB_TMR VDD 0 oneqt_core
 Xtank TANKP TANKN VDD tank
 CPA RFOUT 0 100f

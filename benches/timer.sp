@@ -12,7 +12,8 @@ Cpa RFOUT 0 100f
 XBEN 0 0 0 VDD VDD EN_BIAS sky130_fd_sc_hd__buf_2
 XBSBB 0 0 0 VDD VDD SBB sky130_fd_sc_hd__buf_2
 XBDIV 0 0 0 VDD VDD EN_DIV sky130_fd_sc_hd__buf_2
-Xcore IREF EN_BIAS SBB EN_DIV 0 0 0 0 0 0 0 0 0 0 TANKP TANKN RFOUT VENV IB_CMP IB_TMR VDD 0 oneqt_core
+XBSUS 0 0 0 VDD VDD SUSTAIN sky130_fd_sc_hd__buf_2
+Xcore IREF EN_BIAS SBB SUSTAIN EN_DIV TQ 0 0 0 0 0 0 0 0 0 0 TANKP TANKN RFOUT VENV IB_CMP IB_TMR VDD 0 oneqt_core
 
 * DET rises at 0.1 us and stays high through the rest, then a second arming after CLR
 VDS DSRC 0 PWL(0 0 100n 0 100.1n {vdd} 1100n {vdd} 1100.1n 0 1200n 0 1200.1n {vdd})

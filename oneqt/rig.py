@@ -14,7 +14,7 @@ RELEASE_TIME = 20e-9
 SOURCE_OHMS = 500
 FREQUENCY_BITS = 10
 REFERENCE_BITS = 5
-CONTROLS = ("EN_BIAS", "SBB", "EN_DIV", "CLR", "GUARD")
+CONTROLS = ("EN_BIAS", "SBB", "SUSTAIN", "EN_DIV", "CLR", "GUARD")
 
 
 def bits(code, count):
@@ -95,7 +95,7 @@ def macro(supply, temp, ftrim, rtrim, controls, noise=None, load="100f", driven=
             continue
         source = level if isinstance(level, str) else f"DC {level * supply:g}"
         lines += [f"V{pin.lower()} {pin.lower()}_in 0 {source}", f"R{pin.lower()} {pin.lower()}_in {pin} {SOURCE_OHMS}"]
-    lines.append("Xdut IREF EN_BIAS SBB EN_DIV CLR GUARD " + " ".join(f"FTRIM{index}" for index in range(FREQUENCY_BITS))
+    lines.append("Xdut IREF EN_BIAS SBB SUSTAIN EN_DIV CLR GUARD " + " ".join(f"FTRIM{index}" for index in range(FREQUENCY_BITS))
                  + " " + " ".join(f"RTRIM{index}" for index in range(REFERENCE_BITS))
                  + " TANKP TANKN RFOUT DET TQ VDD 0 oneqt")
     return "\n".join(lines)

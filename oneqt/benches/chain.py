@@ -38,8 +38,8 @@ def controller(setting):
 def deck(ftrim, rtrim, noise, supply, temp):
     stop = FIRST_BIT + len(PATTERN) * BIT_TIME + 0.1e-6
     levels = [(0, 0)] + [(FIRST_BIT + index * BIT_TIME, bit) for index, bit in enumerate(PATTERN)]
-    controls = {"SBB": rig.pwl(levels, supply), "GUARD": 0, "EN_BIAS": 0, "EN_DIV": 0, "CLR": 1}
-    body = rig.macro(supply, temp, ftrim, rtrim, controls, noise, driven=("EN_BIAS", "EN_DIV", "CLR"))
+    controls = {"SBB": rig.pwl(levels, supply), "GUARD": 0, "EN_BIAS": 0, "SUSTAIN": 0, "EN_DIV": 0, "CLR": 1}
+    body = rig.macro(supply, temp, ftrim, rtrim, controls, noise, driven=("EN_BIAS", "SUSTAIN", "EN_DIV", "CLR"))
     half = CLOCK_PERIOD / 2
     return body + f"""
 .include controller_cosim.spice
@@ -47,7 +47,7 @@ Vdigital VDIG 0 {supply}
 Vclock CLK 0 PULSE(0 {supply} {half:g} {rig.EDGE:g} {rig.EDGE:g} {half - rig.EDGE:g} {CLOCK_PERIOD:g})
 Vreset RSTN 0 {rig.pwl([(0, 0), (RESET_RELEASE, 1)], supply)}
 Vtrim TRIM 0 0
-Xcontroller CLK RSTN SBB DET TQ TRIM EN_BIAS EN_DIV CLR STATE0 STATE1 VDIG 0 controller_cosim
+Xcontroller CLK RSTN SBB DET TQ TRIM EN_BIAS EN_DIV CLR SUSTAIN STATE0 STATE1 VDIG 0 controller_cosim
 
 * Solve with KLU, about a fifth faster here than the default solver on a run this long
 .options klu

@@ -9,11 +9,12 @@ TRIM_SUPPLY = 1.8
 TRIM_TEMP = 35.0
 TARGET_HZ = 403.5e6
 BAND = (550e6, 1150e6)
-ALL_ON = {"EN_BIAS": 1, "SBB": 1, "EN_DIV": 1, "CLR": 1, "GUARD": 0}
+ALL_ON = {"EN_BIAS": 1, "SBB": 1, "SUSTAIN": 1, "EN_DIV": 1, "CLR": 1, "GUARD": 0}
 NOMINAL_REFERENCE = 16
 CROSSINGS = [(1.7, 20.0), (1.7, 50.0), (1.9, 20.0), (1.9, 50.0)]
 KICK = "Ikick TANKP TANKN PWL(0 0 5n 0 5.1n 1m 5.5n 1m 5.6n 0)"
-SETTLE = 80e-9
+SUSTAIN_AT = 40e-9
+SETTLE = 120e-9
 WINDOW = 60e-9
 QUIET_TIME = 300e-9
 PROBE_PULSE = 40e-9
@@ -65,11 +66,16 @@ def tank_noise(setting, code, starts, supply, temp):
     return rig.noise_source(sigma, starts, seed(setting))
 
 
+def started(supply):
+    """SUSTAIN as the controller drives it under TRIM: the start current first, then the sustain current."""
+    return rig.pwl([(0, 0), (SUSTAIN_AT, 1)], supply)
+
+
 def transient_carrier(setting, code, supply, temp, noise):
-    """Carrier at RFOUT after a kicked start has settled, with a fixed 10 ps step."""
+    """Carrier at RFOUT at the sustain current after a kicked start has settled, with a fixed 10 ps step."""
     name = f"tran_{code}_{supply:g}v_{temp:g}c"
     stop = SETTLE + WINDOW
-    body = rig.macro(supply, temp, code, NOMINAL_REFERENCE, ALL_ON, noise) + f"""
+    body = rig.macro(supply, temp, code, NOMINAL_REFERENCE, dict(ALL_ON, SUSTAIN=started(supply)), noise) + f"""
 {KICK}
 .control
 save v(rfout) v(tankp) v(tankn)
@@ -147,7 +153,7 @@ def start(setting, ftrim, rtrim, supply, temp, edge, quench_at=None, stop=500e-9
     name = name or f"start_{rtrim}_{supply:g}v_{temp:g}c"
     noise = tank_noise(setting, ftrim, [edge - noise_lead], supply, temp)
     on = [(0, 0), (edge, 1)] + ([(edge + quench_at, 0)] if quench_at is not None else [])
-    controls = dict(ALL_ON, SBB=rig.pwl(on, supply), EN_DIV=0, CLR=rig.pwl([(0, 1), (edge, 0)], supply))
+    controls = dict(ALL_ON, SBB=rig.pwl(on, supply), SUSTAIN=0, EN_DIV=0, CLR=rig.pwl([(0, 1), (edge, 0)], supply))
     if quench_at is not None:
         controls["EN_BIAS"] = rig.pwl([(0, 1), (edge + quench_at, 0)], supply)
     body = rig.macro(supply, temp, ftrim, rtrim, controls, noise) + f"""

@@ -7,8 +7,8 @@ from ..spice import Setting, SimulationError, run, table
 from ..trim import TrimError
 from . import common
 
-SETTLE = 80e-9
-STOP = 200e-9
+SETTLE = common.SETTLE
+STOP = SETTLE + 120e-9
 NAME = "rfout"
 NOISE = "Inoise TANKP TANKN dc 0 trrandom(2 100p 0 0.30u 0)"
 
@@ -28,9 +28,10 @@ def spur(path, supply):
 
 
 def running_core(setting, code):
-    """Kicked start of the running core, RFOUT written to a table."""
+    """Kicked start of the running core, at the sustain current once started, RFOUT written to a table."""
     # Keep the tank noise of the deck this bench replaces (4.2 pA/rtHz as 100 ps samples)
-    body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE, common.ALL_ON, NOISE) + f"""
+    body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE,
+                     dict(common.ALL_ON, SUSTAIN=common.started(setting.vdd)), NOISE) + f"""
 {common.KICK}
 .control
 save v(rfout)

@@ -46,7 +46,7 @@ def oscillator(setting, code, resonance, floor_target):
     so than later, so a start from a larger seed reaches the detect amplitude early and overstates the growth."""
     name = "block_oscillator"
     seed_amps = 2 * floor_target / TANK_DIFFERENTIAL_OHMS
-    controls = dict(common.ALL_ON, SBB=rig.pwl([(0, 0), (EDGE, 1)], setting.vdd), EN_DIV=0, CLR=1,
+    controls = dict(common.ALL_ON, SBB=rig.pwl([(0, 0), (EDGE, 1)], setting.vdd), SUSTAIN=0, EN_DIV=0, CLR=1,
                     EN_BIAS=rig.pwl([(0, 1), (EDGE + QUENCH_AT, 0)], setting.vdd))
     stop = EDGE + QUENCH_AT + 60e-9
     body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE, controls) + f"""
@@ -169,7 +169,7 @@ def detector_deck(setting, code, rtrim, quiet):
         f"Rvenv venv_in VENV {rig.SOURCE_OHMS}",
     ]
     pins = {f"FTRIM{index}": bit for index, bit in enumerate(rig.bits(code, rig.FREQUENCY_BITS))}
-    pins |= {"EN_BIAS": 1, "SBB": 0, "EN_DIV": 0, "GUARD": 0}
+    pins |= {"EN_BIAS": 1, "SBB": 0, "SUSTAIN": 0, "EN_DIV": 0, "GUARD": 0}
     for pin, level in pins.items():
         lines += [f"V{pin.lower()} {pin.lower()}_in 0 DC {level * supply:g}", f"R{pin.lower()} {pin.lower()}_in {pin} {rig.SOURCE_OHMS}"]
     timed = {f"RTRIM{index}": rig.pwl([(0, 1), (rig.RELEASE_TIME, bit)], supply)
@@ -180,7 +180,7 @@ def detector_deck(setting, code, rtrim, quiet):
     frequency_pins = " ".join(f"FTRIM{index}" for index in range(rig.FREQUENCY_BITS))
     reference_pins = " ".join(f"RTRIM{index}" for index in range(rig.REFERENCE_BITS))
     lines += [
-        f"Xcore IREF EN_BIAS SBB EN_DIV {frequency_pins} TANKP TANKN RFOUT VENV_IDLE IB_CMP IB_TMR VDD 0 oneqt_core",
+        f"Xcore IREF EN_BIAS SBB SUSTAIN EN_DIV TQ {frequency_pins} TANKP TANKN RFOUT VENV_IDLE IB_CMP IB_TMR VDD 0 oneqt_core",
         f"Xcomparator VENV IB_CMP {reference_pins} GUARD DET VDD 0 comparator",
         "Xtimer DET CLR IB_TMR TQ VDD 0 timer",
         "Cq TQ 0 10f",

@@ -11,7 +11,7 @@ from . import common
 RUNNING_HZ = 2 * common.TARGET_HZ
 TANK_HENRY = 11e-9
 TANK_OHMS = 500.0
-LISTEN = {"EN_BIAS": 1, "SBB": 1, "EN_DIV": 0, "CLR": 1, "GUARD": 0}
+LISTEN = {"EN_BIAS": 1, "SBB": 1, "SUSTAIN": 0, "EN_DIV": 0, "CLR": 1, "GUARD": 0}
 
 
 def core_conductance(setting, code, tails):
