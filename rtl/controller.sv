@@ -11,6 +11,7 @@ module controller (
     output logic       en_bias,
     output logic       en_div,
     output logic       clr,
+    output logic       sustain,
     output logic [1:0] state
 );
 
@@ -20,6 +21,7 @@ module controller (
   localparam logic [1:0] ERROR  = 2'd3;
 
   localparam int ListenClocks = 16;
+  localparam int StartClocks  = 16;
 
   logic       sbb_reg, sbb_last;
   logic       det_meta, det_sync, det_last;
@@ -27,6 +29,7 @@ module controller (
   logic [4:0] phase;
   logic       phase_valid;
   logic [3:0] listen_count;
+  logic [4:0] start_count;
   logic [1:0] next_state;
 
   logic sbb_rise, det_rise, boundary, listen_timeout;
@@ -81,6 +84,14 @@ module controller (
     else listen_count <= 4'd0;
   end
 
+  // Count clocks of a start under TRIM
+  // The count saturates, so SUSTAIN stays high for as long as TRIM and sBBr are.
+  always_ff @(posedge clk or negedge rstn) begin
+    if (!rstn) start_count <= 5'd0;
+    else if (!trim || !sbb_reg) start_count <= 5'd0;
+    else if (start_count != 5'(StartClocks)) start_count <= start_count + 5'd1;
+  end
+
   // Next state
   always_comb begin
     next_state = state;
@@ -106,19 +117,24 @@ module controller (
   // Load state and outputs from the next state
   // CLR in LISTEN follows the value that sBBr takes on this edge (sbb),
   // so it drops on the same edge as the state.
+  // Under TRIM the tails start at the start current and run at the sustain current from the
+  // 16th clock after sBBr rises, so the carrier is trimmed at the current that sends it.
   always_ff @(posedge clk or negedge rstn) begin
     if (!rstn) begin
       state   <= ERROR;
       en_bias <= 1'b0;
       en_div  <= 1'b0;
       clr     <= 1'b1;
+      sustain <= 1'b0;
     end else begin
       state <= next_state;
       if (trim) begin
         en_bias <= 1'b1;
         en_div  <= 1'b1;
         clr     <= 1'b1;
+        sustain <= sbb && start_count >= 5'(StartClocks - 1);
       end else begin
+        sustain <= (next_state == SAMPLE);
         case (next_state)
           LISTEN: begin
             en_bias <= 1'b1;
