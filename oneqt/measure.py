@@ -256,3 +256,51 @@ def idle_faults(t, v, enable, supply, settle=5e-9, low=0.1):
         intervals += 1
         faults += bool(np.max(v[window]) > low * supply)
     return faults, intervals
+
+
+def runt_pulses(t, v, supply, carrier_hz, low=0.1, high=0.9):
+    """High or low pulses of v, between mid-level crossings, narrower than a quarter carrier period
+    or short of full swing (above high * supply when high, below low * supply when low)."""
+    t, v = _check(t, v)
+    if not carrier_hz > 0:
+        raise MeasureError("the carrier frequency must be positive")
+    half = supply / 2
+    edges = np.sort(np.concatenate([crossings(t, v, half, "rise"), crossings(t, v, half, "fall")]))
+    shortest = 0.25 / carrier_hz
+    runts = 0
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (t > first) & (t < last)
+        level = v[inside]
+        if level.size == 0:
+            runts += 1
+            continue
+        is_high = np.interp(0.5 * (first + last), t, v) > half
+        swing = level.max() >= high * supply if is_high else level.min() <= low * supply
+        runts += (last - first < shortest) or not swing
+    return int(runts)
+
+
+def early_releases(t, det, tq, supply):
+    """DET falls inside each burst, from the first DET rise after the last quench to the next TQ rise."""
+    t, det, tq = _check(t, det, tq)
+    half = supply / 2
+    det_rises, det_falls = crossings(t, det, half, "rise"), crossings(t, det, half, "fall")
+    count, last_quench = 0, t[0]
+    for quench in crossings(t, tq, half, "rise"):
+        armed = det_rises[(det_rises > last_quench) & (det_rises < quench)]
+        if not armed.size:
+            raise MeasureError(f"TQ rises at {quench * 1e9:.1f} ns with no DET rise before it")
+        count += int(np.count_nonzero((det_falls > armed[0]) & (det_falls < quench)))
+        last_quench = quench
+    return count
+
+
+def power_where(t, charge, mask, volts, start, stop):
+    """Mean power over the samples of [start, stop] where mask holds."""
+    t, charge, mask = _check(t, charge, mask)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("the power window runs outside the waveform")
+    keep = (t[:-1] >= start) & (t[1:] <= stop) & (mask[:-1] > 0.5)
+    if not keep.any():
+        raise MeasureError("the window holds no stretch where the mask holds")
+    return float(volts * np.diff(charge)[keep].sum() / np.diff(t)[keep].sum())

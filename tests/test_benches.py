@@ -118,14 +118,19 @@ def test_noise_window_from_zero():
     assert np.all(np.diff(times) > 0)
 
 
-def rest_record(bursts=4, lone_edge=None, step=0.1e-9):
-    """EN_DIV high for 100 ns in each of the bench's bursts, RFOUT toggling at 403.5 MHz only then."""
+def rest_record(bursts=4, lone_edge=None, step=0.02e-9, cut=None):
+    """EN_DIV high for 100 ns in each of the bench's bursts, RFOUT sending 40 whole cycles at 403.5 MHz only then.
+
+    With cut, the first burst's RFOUT stops that long into a high pulse instead."""
     t = np.arange(0, 11.3e-6, step)
-    enable = np.zeros_like(t)
+    enable, rfout = np.zeros_like(t), np.zeros_like(t)
+    period = 1 / 403.5e6
     for index in range(bursts):
         begin = 0.65e-6 + index * 2.7e-6
         enable[(t > begin) & (t < begin + 100e-9)] = 1.8
-    rfout = np.where(enable > 0.9, 1.8 * ((t * 403.5e6) % 1 < 0.5), 0.0)
+        end = begin + (20.15 * period if cut and index == 0 else 40 * period)
+        inside = (t > begin) & (t < end)
+        rfout[inside] = 1.8 * (((t[inside] - begin) / period) % 1 < 0.5)
     if lone_edge is not None:
         rfout[(t > lone_edge) & (t < lone_edge + 1e-9)] = 1.8
     return t, rfout, enable
@@ -133,9 +138,14 @@ def rest_record(bursts=4, lone_edge=None, step=0.1e-9):
 
 def test_divider_rest_clean(tmp_path):
     write_wave(tmp_path / "rest.txt", *rest_record())
-    faults, intervals, cycles = divider_rest.rest(tmp_path / "rest.txt", 1.8)
-    assert (faults, intervals) == (0, 5)
+    faults, intervals, cycles, runts = divider_rest.rest(tmp_path / "rest.txt", 1.8)
+    assert (faults, intervals, runts) == (0, 5, 0)
     assert 39 <= cycles <= 41
+
+
+def test_divider_rest_runt_at_a_stop(tmp_path):
+    write_wave(tmp_path / "rest.txt", *rest_record(cut=True))
+    assert divider_rest.rest(tmp_path / "rest.txt", 1.8)[3] == 1
 
 
 def test_divider_rest_lone_edge(tmp_path):
@@ -168,3 +178,15 @@ def test_feedthrough_bench_without_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert feedthrough.main() == 1
+
+
+def test_sustain_ratio_known_answer_and_order():
+    assert startup.sustain_ratio(1.7e-3, 1.4e-3, 0.1e-3) == pytest.approx(1.3 / 1.6)
+    assert startup.sustain_ratio(1.4e-3, 1.7e-3, 0.1e-3) == pytest.approx(1.6 / 1.3)
+
+
+def test_sustain_ratio_needs_a_start_current():
+    with pytest.raises(MeasureError):
+        startup.sustain_ratio(0.1e-3, 0.1e-3, 0.1e-3)
+    with pytest.raises(MeasureError):
+        startup.sustain_ratio(float("nan"), 1.4e-3, 0.1e-3)

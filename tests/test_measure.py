@@ -324,3 +324,100 @@ def test_duty_cycle_garbled_fails():
     v[500] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.duty_cycle(t, v, 0.9)
+
+
+def pulse_train(widths, gap=1.24e-9, edge=0.1e-9, peak=1.8, step=10e-12):
+    """Square pulses from 0 to peak (a list, one a pulse, or one value for all) with the given widths at mid-level."""
+    peaks = peak if isinstance(peak, list) else [peak] * len(widths)
+    points, time = [(0.0, 0.0)], gap
+    for width, top in zip(widths, peaks):
+        points += [(time - edge / 2, 0.0), (time + edge / 2, top), (time + width - edge / 2, top), (time + width + edge / 2, 0.0)]
+        time += width + gap
+    points.append((time, 0.0))
+    t = np.arange(0, time, step)
+    known, values = zip(*points)
+    return t, np.interp(t, known, values)
+
+
+def test_runts_none_in_a_clean_carrier():
+    t, v = pulse_train([1.24e-9] * 20)
+    assert measure.runt_pulses(t, v, 1.8, 403.5e6) == 0
+
+
+def test_runts_narrow_pulse_counts_and_a_quarter_period_is_the_bound():
+    t, v = pulse_train([1.24e-9] * 5 + [0.5e-9] + [1.24e-9] * 5)
+    assert measure.runt_pulses(t, v, 1.8, 403.5e6) == 1
+    t, v = pulse_train([0.9e-9] * 10)
+    assert measure.runt_pulses(t, v, 1.8, 403.5e6) == 0
+
+
+def test_runts_short_of_full_swing_count():
+    t, v = pulse_train([1.24e-9] * 6, peak=[1.8, 1.8, 1.2, 1.8, 1.8, 1.8])
+    assert measure.runt_pulses(t, v, 1.8, 403.5e6) == 1
+
+
+def test_runts_garbled_input_fails():
+    t, v = pulse_train([1.24e-9] * 4)
+    with pytest.raises(MeasureError):
+        measure.runt_pulses(t, v[:-1], 1.8, 403.5e6)
+    with pytest.raises(MeasureError):
+        measure.runt_pulses(t, v, 1.8, 0.0)
+
+
+def burst_record(chatter=False, drop=False, no_det=False):
+    """Two bursts at 0 and 1 us: DET rises 90 ns after each start and TQ 380 ns after DET."""
+    t = np.arange(0, 2e-6, 1e-9)
+    det, tq = np.zeros_like(t), np.zeros_like(t)
+    for start in (0.0, 1e-6):
+        if not no_det or start == 0.0:
+            det[(t >= start + 90e-9) & (t < start + 600e-9)] = 1.8
+        tq[(t >= start + 470e-9) & (t < start + 650e-9)] = 1.8
+    if chatter:
+        det[(t >= 95e-9) & (t < 97e-9)] = 0.0
+    if drop:
+        det[(t >= 1.3e-6) & (t < 1.6e-6)] = 0.0
+    return t, det, tq
+
+
+def test_early_releases_clean_bursts():
+    assert measure.early_releases(*burst_record(), 1.8) == 0
+
+
+def test_early_releases_count_chatter_and_a_dropped_det():
+    assert measure.early_releases(*burst_record(chatter=True), 1.8) == 1
+    assert measure.early_releases(*burst_record(drop=True), 1.8) == 1
+    assert measure.early_releases(*burst_record(chatter=True, drop=True), 1.8) == 2
+
+
+def test_early_releases_swapped_signals_fail():
+    t, det, tq = burst_record()
+    with pytest.raises(MeasureError):
+        measure.early_releases(t, tq, det, 1.8)
+
+
+def test_early_releases_tq_without_det_fails():
+    with pytest.raises(MeasureError):
+        measure.early_releases(*burst_record(no_det=True), 1.8)
+    t, det, tq = burst_record()
+    with pytest.raises(MeasureError):
+        measure.early_releases(t, det[:-5], tq, 1.8)
+
+
+def test_power_where_picks_each_stretch():
+    t = np.linspace(0, 1e-6, 1001)
+    current = np.where(t < 0.4e-6, 1e-3, 2e-4)
+    charge = np.concatenate([[0.0], np.cumsum(current[:-1] * np.diff(t))])
+    early = t < 0.4e-6
+    assert measure.power_where(t, charge, early, 1.8, 0, 1e-6) == pytest.approx(1.8e-3, rel=1e-3)
+    assert measure.power_where(t, charge, ~early, 1.8, 0, 1e-6) == pytest.approx(0.36e-3, rel=1e-3)
+
+
+def test_power_where_empty_mask_and_garbled_input_fail():
+    t = np.linspace(0, 1e-6, 101)
+    charge = t * 1e-3
+    with pytest.raises(MeasureError):
+        measure.power_where(t, charge, np.zeros_like(t), 1.8, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.power_where(t, charge[:-1], np.ones_like(t), 1.8, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.power_where(t, charge, np.ones_like(t), 1.8, 0, 2e-6)

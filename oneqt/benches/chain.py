@@ -73,7 +73,11 @@ def main():
         run(setting, "chain", deck(ftrim, rtrim, noise, supply, temp), minutes=90)
         t, sbb, rfout, det, tq, state0, state1, divider, charge, _ = table(setting.folder / "chain.txt", 9)
         wrong = measure.bit_errors(t, rfout, PATTERN, FIRST_BIT, BIT_TIME, 0.1 * supply, 0.9 * supply)
-        idle_faults, idle_intervals = measure.idle_faults(t, rfout, divider, supply)
+
+        # Hold RFOUT low from each TQ rise, which stops the clock, as well as while EN_DIV is low
+        quenched = tq > supply / 2
+        clocked = (divider > supply / 2) & ~quenched
+        idle_faults, idle_intervals = measure.idle_faults(t, rfout, np.where(clocked, supply, 0.0), supply)
         if idle_intervals < sum(PATTERN) + 1:
             raise measure.MeasureError(f"EN_DIV was low in {idle_intervals} intervals, fewer than the bursts allow")
         stop = FIRST_BIT + len(PATTERN) * BIT_TIME
@@ -84,10 +88,18 @@ def main():
         errors = measure.entries(clocks, state, ERROR_STATE)
         power = measure.average_power(t, charge, supply, FIRST_BIT, stop)
 
-        # Split the power by what runs: the tails run in LISTEN and SAMPLE while sBB is high
+        # Split the power by what runs
+        # The tails run in LISTEN and SAMPLE while sBB is high, and TQ cuts them and the clock.
         running = measure.state_code(state0, state1, supply)
-        tail_on = ((running == 0) | (running == 1)) & (sbb > supply / 2)
-        static, tails, path = measure.power_split(t, charge, tail_on, divider > supply / 2, supply, FIRST_BIT, stop)
+        tail_on = ((running == 0) | (running == 1)) & (sbb > supply / 2) & ~quenched
+        static, tails, path = measure.power_split(t, charge, tail_on, clocked, supply, FIRST_BIT, stop)
+        burst = (power - static) * (stop - FIRST_BIT) / sum(PATTERN)
+        listening = measure.power_where(t, charge, tail_on & (running == 0), supply, FIRST_BIT, stop)
+        sampling = measure.power_where(t, charge, tail_on & (running == 1), supply, FIRST_BIT, stop)
+
+        # Count runts at RFOUT and DET releases before TQ
+        runts = measure.runt_pulses(t[t >= FIRST_BIT], rfout[t >= FIRST_BIT], supply, common.TARGET_HZ)
+        releases = measure.early_releases(t, det, tq, supply)
         falls = measure.crossings(t, tq, supply / 2, "fall")
         margins = []
         for index, bit in enumerate(PATTERN):
@@ -110,9 +122,14 @@ def main():
     print(f"error_entries = {errors.size}")
     print(f"bit_errors = {len(wrong) + errors.size}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"power_always_on_mw = {static * 1e3:.4f}")
     print(f"power_tails_mw = {tails * 1e3:.4f}")
     print(f"power_divider_mw = {path * 1e3:.4f}")
+    print(f"rest_power_mw = {static * 1e3:.4f}")
+    print(f"listen_power_mw = {listening * 1e3:.4f}")
+    print(f"sample_power_mw = {sampling * 1e3:.4f}")
+    print(f"burst_energy_nj = {burst * 1e9:.4f}")
+    print(f"rfout_runts = {runts}")
+    print(f"det_early_releases = {releases}")
     print(f"rfout_idle_intervals = {idle_intervals}")
     print(f"rfout_idle_faults = {idle_faults}")
     if margins:

@@ -71,11 +71,13 @@ def started(supply):
     return rig.pwl([(0, 0), (SUSTAIN_AT, 1)], supply)
 
 
-def transient_carrier(setting, code, supply, temp, noise):
-    """Carrier at RFOUT at the sustain current after a kicked start has settled, with a fixed 10 ps step."""
-    name = f"tran_{code}_{supply:g}v_{temp:g}c"
+def transient_carrier(setting, code, supply, temp, noise, sustain=True):
+    """Carrier at RFOUT after a kicked start has settled, with a fixed 10 ps step.
+
+    The tails step to the sustain current after the start, where RFOUT is sent, or stay at the start current."""
+    name = f"tran_{code}_{supply:g}v_{temp:g}c" + ("" if sustain else "_start")
     stop = SETTLE + WINDOW
-    body = rig.macro(supply, temp, code, NOMINAL_REFERENCE, dict(ALL_ON, SUSTAIN=started(supply)), noise) + f"""
+    body = rig.macro(supply, temp, code, NOMINAL_REFERENCE, dict(ALL_ON, SUSTAIN=started(supply) if sustain else 0), noise) + f"""
 {KICK}
 .control
 save v(rfout) v(tankp) v(tankn)
@@ -87,7 +89,8 @@ wrdata {name}.txt v(rfout) v(tankp)-v(tankn)
     late = t >= SETTLE
     swing = float(np.ptp(tank[late]) / 4)
     carrier = measure.frequency(t, rfout, level=supply / 2, start=SETTLE)
-    print(f"carrier: code {code} at {supply:g} V {temp:g} C gives {carrier / 1e6:.4f} MHz, "
+    print(f"carrier: code {code} at {supply:g} V {temp:g} C at the {'sustain' if sustain else 'start'} current "
+          f"gives {carrier / 1e6:.4f} MHz, "
           f"{swing * 1e3:.0f} mV per side", flush=True)
     return carrier
 

@@ -30,6 +30,27 @@ print total
     return total - tank_conductance()
 
 
+def supply_current(setting, code, tails, sustain):
+    """Supply current at the operating point of the quiet core, in LISTEN or with SUSTAIN high as in SAMPLE."""
+    name = f"current_{'sustain' if sustain else 'start'}_{'on' if tails else 'off'}"
+    body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE,
+                     dict(LISTEN, SBB=int(tails), SUSTAIN=int(sustain))) + """
+.control
+op
+let drawn = -i(vsupply)
+print drawn
+.endc"""
+    drawn, = figures(run(setting, name, body), "drawn")
+    return drawn
+
+
+def sustain_ratio(start, sustain, off):
+    """Tail current in SAMPLE over the tail current in LISTEN, each above the supply current with the tails off."""
+    if not all(math.isfinite(value) for value in (start, sustain, off)) or start - off <= 0:
+        raise measure.MeasureError("the supply currents do not give a start tail current")
+    return (sustain - off) / (start - off)
+
+
 def tank_conductance():
     """Conductance of the two 11 nH halves with 500 Ohm each, in series across the tank."""
     return 0.5 / TANK_OHMS
@@ -52,6 +73,10 @@ def main():
             on = core_conductance(setting, at, True)
             off = core_conductance(setting, at, False)
             figures_at[label] = (margin(on, off), off - on, off)
+        off = supply_current(setting, code, False, False)
+        start = supply_current(setting, code, True, False)
+        sustain = supply_current(setting, code, True, True)
+        ratio = sustain_ratio(start, sustain, off)
     except (SimulationError, TrimError, measure.MeasureError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -61,6 +86,9 @@ def main():
         print(f"onchip_loss_ms_{label} = {loss * 1e3:.4f}")
         print(f"margin_{label} = {value:.4f}")
     print(f"tank_loss_ms = {tank_conductance() * 1e3:.4f}")
+    print(f"tail_start_ma = {(start - off) * 1e3:.4f}")
+    print(f"tail_sustain_ma = {(sustain - off) * 1e3:.4f}")
+    print(f"sustain_ratio = {ratio:.4f}")
     return 0
 
 
