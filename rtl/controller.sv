@@ -119,6 +119,8 @@ module controller (
   // so it drops on the same edge as the state.
   // Under TRIM the tails start at the start current and run at the sustain current from the
   // 16th clock after sBBr rises, so the carrier is trimmed at the current that sends it.
+  // SUSTAIN also needs sBBr high, because the count keeps its old value on the clock after
+  // sBBr falls and would raise SUSTAIN at once if sBB came back after a single clock.
   always_ff @(posedge clk or negedge rstn) begin
     if (!rstn) begin
       state   <= ERROR;
@@ -132,7 +134,7 @@ module controller (
         en_bias <= 1'b1;
         en_div  <= 1'b1;
         clr     <= 1'b1;
-        sustain <= sbb && start_count >= 5'(StartClocks - 1);
+        sustain <= sbb && sbb_reg && start_count >= 5'(StartClocks - 1);
       end else begin
         sustain <= (next_state == SAMPLE);
         case (next_state)
