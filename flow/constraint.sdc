@@ -52,10 +52,10 @@ set_input_delay {*}$outside 0.0 [get_ports {det tq}]
 set_false_path -from [get_ports {det tq}] -to [get_cells {det_meta* tq_meta*}]
 
 # Time the macro's control pins
-# The macro acts on EN_BIAS, EN_DIV and CLR without a clock. Each must
-# settle within 5 ns of the edge, so that the three change together.
-set_output_delay {*}$outside -max 26.25 [get_ports {en_bias en_div clr}]
-set_output_delay {*}$outside -min 0.0 [get_ports {en_bias en_div clr}]
+# The macro acts on EN_BIAS, EN_DIV, CLR and SUSTAIN without a clock. Each
+# must settle within 5 ns of the edge, so that the four change together.
+set_output_delay {*}$outside -max 26.25 [get_ports {en_bias en_div clr sustain}]
+set_output_delay {*}$outside -min 0.0 [get_ports {en_bias en_div clr sustain}]
 
 # Time STATE to the chip's core
 # The core samples STATE on the rising edge and keeps half a period for the
