@@ -24,6 +24,7 @@ module controller_tb;
   localparam real Period = 31.25;
   localparam int BitClocks = 32;
   localparam int ListenClocks = 16;
+  localparam int StartClocks = 16;
 
   localparam real StartEdgeNs = 50.0;
   localparam real StartLimitNs = 1000.0;
@@ -42,7 +43,7 @@ module controller_tb;
   logic sbb = 1'b0;
   logic trim = 1'b0;
   logic det, tq;
-  logic en_bias, en_div, clr;
+  logic en_bias, en_div, clr, sustain;
   logic [1:0] state;
 
   controller dut (.*);
@@ -51,7 +52,9 @@ module controller_tb;
 
   // Model and its inputs
   // The start mode drives the model without the controller, and a held tank keeps the
-  // model's sBB low so that the oscillator never starts.
+  // model's sBB low so that the oscillator never starts. SUSTAIN comes from the controller
+  // in every mode. The start mode holds the controller in reset, so the model starts at the
+  // start current there.
   logic drive_model = 1'b0;
   logic forced_en_bias = 1'b0;
   logic forced_clr = 1'b1;
@@ -67,6 +70,7 @@ module controller_tb;
   oneqt_model model (
       .sbb(model_sbb),
       .en_bias(model_en_bias),
+      .sustain(sustain),
       .clr(model_clr),
       .det,
       .tq,
@@ -94,8 +98,9 @@ module controller_tb;
   int         ref_phase;
   logic       ref_rise_seen;
   int         ref_listen_clocks;
+  int         ref_start_clocks;
   logic [1:0] ref_state;
-  logic       ref_en_bias, ref_en_div, ref_clr;
+  logic       ref_en_bias, ref_en_div, ref_clr, ref_sustain;
 
   always @(posedge clk or negedge rstn) begin : reference
     logic [1:0] next;
@@ -113,10 +118,12 @@ module controller_tb;
       ref_phase         = 0;
       ref_rise_seen     = 1'b0;
       ref_listen_clocks = 0;
+      ref_start_clocks  = 0;
       ref_state         = ERROR;
       ref_en_bias       = 1'b0;
       ref_en_div        = 1'b0;
       ref_clr           = 1'b1;
+      ref_sustain       = 1'b0;
     end else begin
       // Bit boundary and detection edge
       boundary = ref_phase == BitClocks - 1;
@@ -156,6 +163,14 @@ module controller_tb;
           QUENCH: {ref_en_bias, ref_en_div, ref_clr} = {2'b00, ~ref_tq_meta};
           default: {ref_en_bias, ref_en_div, ref_clr} = 3'b001;
         endcase
+
+      // Start under TRIM
+      // The count holds the clocks in a row that saw TRIM and sBBr high, this one included.
+      // SUSTAIN needs the full count and sBBr still high after this clock.
+      if (trim && ref_sbbr) ref_start_clocks = (ref_start_clocks < StartClocks) ? ref_start_clocks + 1 : StartClocks;
+      else ref_start_clocks = 0;
+      if (trim) ref_sustain = sbb && ref_start_clocks == StartClocks;
+      else ref_sustain = next == SAMPLE;
       ref_state = next;
 
       // Phase counter, restarted by a rise of sBBr
@@ -183,18 +198,19 @@ module controller_tb;
   int unknown_outputs = 0;
 
   always @(negedge clk) begin
-    if (checking && {state, en_bias, en_div, clr} !== {ref_state, ref_en_bias, ref_en_div, ref_clr}) begin
+    if (checking && {state, en_bias, en_div, clr, sustain}
+        !== {ref_state, ref_en_bias, ref_en_div, ref_clr, ref_sustain}) begin
       mismatches++;
       if (mismatches <= PrintedMismatches)
-        $display("check: at %.2f ns the controller gives %s, en_bias %b, en_div %b, clr %b and the table %s, %b, %b, %b",
-                 $realtime, state_name(state), en_bias, en_div, clr, state_name(ref_state), ref_en_bias,
-                 ref_en_div, ref_clr);
+        $display("check: at %.2f ns the controller gives %s, en_bias %b, en_div %b, clr %b, sustain %b and the table %s, %b, %b, %b, %b",
+                 $realtime, state_name(state), en_bias, en_div, clr, sustain, state_name(ref_state), ref_en_bias,
+                 ref_en_div, ref_clr, ref_sustain);
       if (mismatches == PrintedMismatches) $display("check: further mismatches are counted, not printed");
     end
-    if ((^{en_bias, en_div, clr, state}) === 1'bx) begin
+    if ((^{en_bias, en_div, clr, sustain, state}) === 1'bx) begin
       unknown_outputs++;
-      $display("unknown output at %.2f ns: en_bias %b, en_div %b, clr %b, state %b", $realtime, en_bias,
-               en_div, clr, state);
+      $display("unknown output at %.2f ns: en_bias %b, en_div %b, clr %b, sustain %b, state %b", $realtime,
+               en_bias, en_div, clr, sustain, state);
     end
   end
 
@@ -211,9 +227,20 @@ module controller_tb;
     last_state = state;
   end
 
+  // Record SUSTAIN edges
+  realtime sustain_rises[$];
+  realtime sustain_falls[$];
+
+  always @(sustain) begin
+    if (sustain === 1'b1) sustain_rises.push_back($realtime);
+    else if (sustain === 1'b0) sustain_falls.push_back($realtime);
+  end
+
   task automatic clear_trace();
     trace.delete();
     trace_time.delete();
+    sustain_rises.delete();
+    sustain_falls.delete();
   endtask
 
   task automatic send(input logic value);
@@ -427,7 +454,7 @@ module controller_tb;
   endfunction
 
   task automatic run_directed();
-    realtime bit_edge, cut, released;
+    realtime bit_edge, cut, released, entered, gap;
     int waited;
 
     checking = 1'b1;
@@ -436,7 +463,7 @@ module controller_tb;
     // Reset with sBB low
     $display("reset with sBB low");
     repeat (3) @(negedge clk);
-    check("reset enters ERROR", state == ERROR && !en_bias && !en_div && clr);
+    check("reset enters ERROR", state == ERROR && !en_bias && !en_div && clr && !sustain);
     rstn = 1'b1;
     send(1'b0);
     check("ERROR leaves for LISTEN on a low sBB", state == LISTEN && clr);
@@ -450,6 +477,10 @@ module controller_tb;
     send(1'b0);
     expect_trace("two ones", " SAMPLE QUENCH LISTEN SAMPLE QUENCH LISTEN");
     check("LISTEN half a clock after the bit edge", trace.size() > 2 && between(trace_time[2] - bit_edge, 0.4, 0.6));
+    check("SUSTAIN rises on entry to SAMPLE in two ones", trace.size() > 4 && sustain_rises.size() == 2
+          && sustain_rises[0] == trace_time[0] && sustain_rises[1] == trace_time[3]);
+    check("SUSTAIN falls on entry to QUENCH in two ones", trace.size() > 4 && sustain_falls.size() == 2
+          && sustain_falls[0] == trace_time[1] && sustain_falls[1] == trace_time[4]);
 
     // Missed detection, with the model's sBB held low
     $display("missed detection");
@@ -459,6 +490,7 @@ module controller_tb;
     bit_edge = $realtime - (BitClocks - 1) * Period;
     expect_trace("missed detection", " ERROR");
     check("ERROR 16 clocks after sBBr rises", trace.size() > 0 && between(trace_time[0] - bit_edge, 16.4, 16.6));
+    check("SUSTAIN low through a missed detection", sustain_rises.size() == 0 && !sustain);
     tank_held = 1'b0;
     send(1'b0);
     check("back to LISTEN after a zero", state == LISTEN);
@@ -474,13 +506,15 @@ module controller_tb;
     rstn = 1'b1;
     repeat (BitClocks - 8) @(negedge clk);
     send(1'b1);
-    check("ERROR held while sBB stays high", trace.size() == 0 && state == ERROR && !en_bias);
+    check("ERROR held while sBB stays high", trace.size() == 0 && state == ERROR && !en_bias && !sustain);
     send(1'b0);
     send(1'b1);
     bit_edge = $realtime - (BitClocks - 1) * Period;
     send(1'b0);
     expect_trace("after reset", " LISTEN SAMPLE QUENCH LISTEN");
     check("boundary in phase after reset", trace.size() > 3 && between(trace_time[3] - bit_edge, 32.4, 32.6));
+    check("SUSTAIN follows SAMPLE after reset", trace.size() > 2 && sustain_rises.size() == 1
+          && sustain_falls.size() == 1 && sustain_rises[0] == trace_time[1] && sustain_falls[0] == trace_time[2]);
 
     // One cut short while in SAMPLE
     $display("sBB falls in SAMPLE");
@@ -500,16 +534,26 @@ module controller_tb;
     expect_trace("one cut short", " SAMPLE ERROR LISTEN");
     check("ERROR one clock after sBBr falls", trace.size() > 1 && between(trace_time[1] - cut, 1.4, 1.6));
     check("LISTEN once ERROR sees sBBr low", trace.size() > 2 && between(trace_time[2] - cut, 2.4, 2.6));
+    check("SUSTAIN falls on entry to ERROR", trace.size() > 1 && sustain_rises.size() == 1
+          && sustain_falls.size() == 1 && sustain_rises[0] == trace_time[0] && sustain_falls[0] == trace_time[1]);
 
     // Trim holds LISTEN with everything enabled
     $display("trim");
+    clear_trace();
     trim = 1'b1;
     send(1'b1);
+    bit_edge = $realtime - (BitClocks - 1) * Period;
     check("TRIM holds LISTEN", state == LISTEN && en_bias && en_div && clr);
+    check("SUSTAIN 16 clocks after sBBr rises under TRIM", sustain_rises.size() == 1
+          && between(sustain_rises[0] - bit_edge, 16.4, 16.6));
+    check("SUSTAIN held past 16 clocks under TRIM", sustain && sustain_falls.size() == 0);
     trim = 1'b0;
+    released = $realtime;
     send(1'b0);
     send(1'b0);
     check("LISTEN after TRIM", state == LISTEN && clr);
+    check("SUSTAIN falls as TRIM is released", sustain_falls.size() == 1
+          && between(sustain_falls[0] - released, 0.4, 0.6) && !sustain);
 
     // TRIM released inside a long one with no detection
     // The one outlasts the 16-clock count, so a count that ran under TRIM would expire early.
@@ -519,17 +563,122 @@ module controller_tb;
     @(negedge clk);
     sbb = 1'b1;
     repeat (40) @(negedge clk);
+    check("SUSTAIN high in a long one under TRIM", sustain);
     clear_trace();
     trim = 1'b0;
     released = $realtime;
     repeat (20) @(negedge clk);
     expect_trace("trim released in a one", " ERROR");
     check("ERROR 16 clocks after TRIM falls", trace.size() > 0 && between(trace_time[0] - released, 15.4, 15.6));
+    check("SUSTAIN falls as TRIM is released in a one", sustain_rises.size() == 0 && sustain_falls.size() == 1
+          && between(sustain_falls[0] - released, 0.4, 0.6));
     tank_held = 1'b0;
     sbb = 1'b0;
     send(1'b0);
     send(1'b0);
     check("LISTEN after the released one", state == LISTEN);
+
+    // Ones under TRIM at and below the start count
+    // A one of 16 clocks ends on the clock that would raise SUSTAIN, and a one of 17 holds it
+    // for a single clock.
+    $display("short ones under TRIM");
+    trim = 1'b1;
+    send(1'b0);
+    clear_trace();
+    @(negedge clk);
+    sbb = 1'b1;
+    repeat (10) @(negedge clk);
+    sbb = 1'b0;
+    repeat (BitClocks - 11) @(negedge clk);
+    check("SUSTAIN low in a one of 10 clocks under TRIM", sustain_rises.size() == 0 && !sustain);
+    @(negedge clk);
+    sbb = 1'b1;
+    repeat (StartClocks) @(negedge clk);
+    sbb = 1'b0;
+    repeat (BitClocks - StartClocks - 1) @(negedge clk);
+    check("SUSTAIN low in a one of 16 clocks under TRIM", sustain_rises.size() == 0 && !sustain);
+    @(negedge clk);
+    sbb = 1'b1;
+    bit_edge = $realtime;
+    repeat (StartClocks + 1) @(negedge clk);
+    sbb = 1'b0;
+    repeat (BitClocks - StartClocks - 2) @(negedge clk);
+    check("SUSTAIN for one clock in a one of 17 clocks under TRIM", sustain_rises.size() == 1
+          && sustain_falls.size() == 1 && between(sustain_rises[0] - bit_edge, 16.4, 16.6)
+          && between(sustain_falls[0] - sustain_rises[0], 0.9, 1.1));
+
+    // sBB low for one clock under TRIM
+    // The start count restarts from the new rise of sBBr.
+    $display("one clock low under TRIM");
+    @(negedge clk);
+    sbb = 1'b1;
+    repeat (24) @(negedge clk);
+    clear_trace();
+    sbb = 1'b0;
+    gap = $realtime;
+    @(negedge clk);
+    sbb = 1'b1;
+    repeat (24) @(negedge clk);
+    check("SUSTAIN falls as sBBr falls under TRIM", sustain_falls.size() == 1
+          && between(sustain_falls[0] - gap, 0.4, 0.6));
+    check("SUSTAIN 16 clocks after sBBr rises again", sustain_rises.size() == 1
+          && between(sustain_rises[0] - gap, 17.4, 17.6) && sustain);
+    sbb = 1'b0;
+    trim = 1'b0;
+    send(1'b0);
+    send(1'b0);
+    check("LISTEN after the ones under TRIM", state == LISTEN && !sustain);
+
+    // TRIM raised in SAMPLE
+    // The count starts on the first clock that sees TRIM, so SUSTAIN returns on the 16th.
+    $display("trim raised in a one");
+    clear_trace();
+    @(negedge clk);
+    sbb = 1'b1;
+    waited = 1;
+    while (state != SAMPLE && waited < BitClocks - 2) begin
+      @(negedge clk);
+      waited++;
+    end
+    check("SUSTAIN high in SAMPLE", state == SAMPLE && sustain);
+    trim = 1'b1;
+    entered = $realtime;
+    repeat (20) @(negedge clk);
+    check("SUSTAIN falls as TRIM is raised in SAMPLE", sustain_falls.size() == 1
+          && between(sustain_falls[0] - entered, 0.4, 0.6));
+    check("SUSTAIN on the 16th clock of TRIM raised in a one", sustain_rises.size() == 2
+          && between(sustain_rises[1] - entered, 15.4, 15.6) && sustain);
+    sbb = 1'b0;
+    @(negedge clk);
+    trim = 1'b0;
+    send(1'b0);
+    send(1'b0);
+    check("LISTEN after TRIM raised in a one", state == LISTEN && !sustain);
+
+    // Reset in a one under TRIM
+    // Reset drops SUSTAIN at once, and the count starts again on the first clock after release.
+    $display("reset in a one under TRIM");
+    trim = 1'b1;
+    @(negedge clk);
+    sbb = 1'b1;
+    repeat (20) @(negedge clk);
+    check("SUSTAIN high before reset under TRIM", sustain);
+    clear_trace();
+    rstn = 1'b0;
+    #1;
+    check("reset drops SUSTAIN at once", !sustain && state == ERROR);
+    repeat (2) @(negedge clk);
+    rstn = 1'b1;
+    released = $realtime;
+    repeat (20) @(negedge clk);
+    check("SUSTAIN on the 16th clock after reset under TRIM", sustain_rises.size() == 1
+          && between(sustain_rises[0] - released, 15.4, 15.6) && sustain && state == LISTEN);
+    sbb = 1'b0;
+    @(negedge clk);
+    trim = 1'b0;
+    send(1'b0);
+    send(1'b0);
+    check("LISTEN after reset under TRIM", state == LISTEN && !sustain);
 
     $display("failures = %0d", failures + mismatches);
     $display("unknown_outputs = %0d", unknown_outputs);
