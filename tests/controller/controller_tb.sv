@@ -53,8 +53,8 @@ module controller_tb;
   // Model and its inputs
   // The start mode drives the model without the controller, and a held tank keeps the
   // model's sBB low so that the oscillator never starts. SUSTAIN comes from the controller
-  // in every mode. The start mode holds the controller in reset, so the model starts at the
-  // start current there.
+  // in every mode. The start mode holds the controller in reset, so SUSTAIN is low from the
+  // first clock, well ahead of the sBB edge, and the model starts at the start current.
   logic drive_model = 1'b0;
   logic forced_en_bias = 1'b0;
   logic forced_clr = 1'b1;
