@@ -4,6 +4,7 @@
 module oneqt_model (
     input  logic sbb,
     input  logic en_bias,
+    input  logic sustain,
     input  logic clr,
     output logic det,
     output logic tq,
@@ -31,7 +32,7 @@ module oneqt_model (
   localparam real RefreshNs = 1.0;
   localparam real RefreshV = 1e-5;
 
-  localparam int ParameterCount = 19;
+  localparam int ParameterCount = 21;
 
   string parameter_names[ParameterCount] = '{
       "tail_on_delay_ns",
@@ -39,6 +40,8 @@ module oneqt_model (
       "growth_per_us",
       "decay_per_us",
       "amplitude_steady_v",
+      "amplitude_sustain_v",
+      "sustain_delay_ns",
       "noise_amplitude_v",
       "envelope_quiet_v",
       "envelope_gain_per_v",
@@ -59,6 +62,7 @@ module oneqt_model (
 
   real tail_on_delay_ns, tail_off_delay_ns;
   real growth_per_us, decay_per_us, amplitude_steady_v, noise_amplitude_v;
+  real amplitude_sustain_v, sustain_delay_ns;
   real envelope_quiet_v, envelope_gain_per_v, envelope_knee_v, envelope_rise_ns, envelope_fall_ns;
   real comparator_rise_v, comparator_fall_v, comparator_delay_ns;
   real timer_charge_v_per_us, timer_high_v, timer_discharge_v_per_us, timer_low_v;
@@ -142,8 +146,8 @@ module oneqt_model (
   // Delays and the Schmitt trigger's low level may be zero, envelope and comparator levels
   // have any sign, and everything else must be positive
   function automatic int sign_rule(input string name);
-    if (name == "tail_on_delay_ns" || name == "tail_off_delay_ns" || name == "comparator_delay_ns"
-        || name == "timer_low_v")
+    if (name == "tail_on_delay_ns" || name == "tail_off_delay_ns" || name == "sustain_delay_ns"
+        || name == "comparator_delay_ns" || name == "timer_low_v")
       return 1;
     if (name == "envelope_quiet_v" || name == "comparator_rise_v" || name == "comparator_fall_v")
       return 2;
@@ -199,6 +203,8 @@ module oneqt_model (
     growth_per_us            = parameter_value("growth_per_us");
     decay_per_us             = parameter_value("decay_per_us");
     amplitude_steady_v       = parameter_value("amplitude_steady_v");
+    amplitude_sustain_v      = parameter_value("amplitude_sustain_v");
+    sustain_delay_ns         = parameter_value("sustain_delay_ns");
     noise_amplitude_v        = parameter_value("noise_amplitude_v");
     envelope_quiet_v         = parameter_value("envelope_quiet_v");
     envelope_gain_per_v      = parameter_value("envelope_gain_per_v");
@@ -217,19 +223,22 @@ module oneqt_model (
     if (comparator_fall_v >= comparator_rise_v)
       $fatal(1, "model: %s: comparator_fall_v must be below comparator_rise_v", path);
     if (timer_low_v >= timer_high_v) $fatal(1, "model: %s: timer_low_v must be below timer_high_v", path);
-    if (noise_amplitude_v >= amplitude_steady_v)
-      $fatal(1, "model: %s: noise_amplitude_v must be below amplitude_steady_v", path);
+    if (noise_amplitude_v >= amplitude_sustain_v)
+      $fatal(1, "model: %s: noise_amplitude_v must be below amplitude_sustain_v", path);
+    if (amplitude_sustain_v > amplitude_steady_v)
+      $fatal(1, "model: %s: amplitude_sustain_v must not be above amplitude_steady_v", path);
   endtask
 
-  // Changes of the tail and CLR, which wake the integration
+  // Changes of the tail, the sustain select and CLR, which wake the integration
   int changes = 0;
 
   // Tail switch
+  // TQ cuts the tail through the same gate ramp as EN_BIAS and sBB, so it takes the same delay.
   // A request shorter than its delay never reaches the tail.
   logic tail_request;
   logic tail = 1'b0;
 
-  assign tail_request = sbb & en_bias;
+  assign tail_request = sbb & en_bias & ~tq;
 
   always begin
     wait (parameters_ready);
@@ -240,6 +249,24 @@ module oneqt_model (
         changes++;
       end
       @(tail_request);
+    join_any
+    disable fork;
+  end
+
+  // Sustain select
+  // The bias block ramps between the start and the sustain current, which the model takes as a
+  // step of the steady amplitude after the fitted delay, in both directions.
+  logic sustained = 1'b0;
+
+  always begin
+    wait (parameters_ready);
+    wait (sustain !== sustained && (sustain === 1'b1 || sustain === 1'b0));
+    fork
+      #(sustain_delay_ns) begin
+        sustained = sustain;
+        changes++;
+      end
+      @(sustain);
     join_any
     disable fork;
   end
@@ -279,13 +306,16 @@ module oneqt_model (
   endfunction
 
   // Advance every mechanism to now
-  // The interval runs with the tail state that held through it. The amplitude follows its law
-  // exactly (logistic with the tail on, da/dt = growth a (1 - a/steady)), the envelope follows
-  // its static level taken as a ramp over the interval, and the timer is linear. The comparator switches at the crossing,
-  // found exactly when the amplitude stayed at rest and by interpolation otherwise, and DET
-  // follows after the delay, so a decision that returns within the delay never reaches DET.
-  // Everything is inline because a function call costs Icarus as much as the arithmetic.
+  // The interval runs with the tail state and the steady level that held through it. The
+  // amplitude follows its law exactly (logistic with the tail on, da/dt = growth a (1 - a/level),
+  // where the level is the start or the sustain amplitude, so an amplitude above the sustain level
+  // falls to it at the small-signal rate). The envelope follows its static level taken as a ramp
+  // over the interval, and the timer is linear. The comparator switches at the crossing, found
+  // exactly when the amplitude stayed at rest and by interpolation otherwise, and DET follows
+  // after the delay, so a decision that returns within the delay never reaches DET. Everything is
+  // inline because a function call costs Icarus as much as the arithmetic.
   logic tail_used = 1'b0;
+  real steady_level;
   logic decision = 1'b0;
   real decision_ns = 0.0;
   real last_ns;
@@ -293,13 +323,14 @@ module oneqt_model (
 
   function automatic void advance(input real now_ns);
     real interval_ns, start_amplitude, start_venv;
-    real target_start, tau, factor, lag, level, excess_us;
+    real target_start, tau, factor, lag, threshold, excess_us;
     bit odd_interval;
 
     interval_ns = now_ns - last_ns;
     last_ns = now_ns;
     if (interval_ns <= 0.0) begin
       tail_used = tail;
+      steady_level = sustained ? amplitude_sustain_v : amplitude_steady_v;
       return;
     end
     odd_interval = interval_ns > StepNs + 1e-6 || interval_ns < StepNs - 1e-6;
@@ -309,14 +340,14 @@ module oneqt_model (
     // Amplitude
     if (tail_used) begin
       factor = odd_interval ? $exp(-1e-3 * growth_per_us * interval_ns) : growth_step;
-      amplitude = amplitude_steady_v / (1.0 + (amplitude_steady_v / amplitude - 1.0) * factor);
-      if (amplitude - amplitude_steady_v < SettledV && amplitude_steady_v - amplitude < SettledV)
-        amplitude = amplitude_steady_v;
+      amplitude = steady_level / (1.0 + (steady_level / amplitude - 1.0) * factor);
+      if (amplitude - steady_level < SettledV && steady_level - amplitude < SettledV) amplitude = steady_level;
     end else begin
       amplitude = amplitude * (odd_interval ? $exp(-1e-3 * decay_per_us * interval_ns) : decay_step);
       if (amplitude < noise_amplitude_v) amplitude = noise_amplitude_v;
     end
     tail_used = tail;
+    steady_level = sustained ? amplitude_sustain_v : amplitude_steady_v;
 
     // Envelope
     target_start = target;
@@ -351,11 +382,11 @@ module oneqt_model (
     // Comparator
     if (!decision && venv > comparator_rise_v || decision && venv < comparator_fall_v) begin
       decision = !decision;
-      level = decision ? comparator_rise_v : comparator_fall_v;
+      threshold = decision ? comparator_rise_v : comparator_fall_v;
       if (amplitude == start_amplitude)
-        decision_ns = now_ns - interval_ns + tau * $ln((start_venv - target) / (level - target));
+        decision_ns = now_ns - interval_ns + tau * $ln((start_venv - target) / (threshold - target));
       else
-        decision_ns = now_ns - interval_ns * (venv - level) / (venv - start_venv);
+        decision_ns = now_ns - interval_ns * (venv - threshold) / (venv - start_venv);
     end
     if (det !== decision && now_ns >= decision_ns + comparator_delay_ns - 1e-6) begin
       det = decision;
@@ -382,10 +413,10 @@ module oneqt_model (
   endfunction
 
   // Integration loop
-  // A settled amplitude (the floor with the tail off, the steady level with it on) leaves only
-  // an exponential envelope and a linear timer, whose next event is known. Until then the loop
-  // only moves those two outputs along the step grid, and once they rest it sleeps until the
-  // event or a change of the tail or CLR.
+  // A settled amplitude (the floor with the tail off, the start or sustain level with it on)
+  // leaves only an exponential envelope and a linear timer, whose next event is known. Until then
+  // the loop only moves those two outputs along the step grid, and once they rest it sleeps until
+  // the event or a change of the tail, the sustain select or CLR.
   int seen_changes;
   real wake_ns, deviation, factor, vcap_step, rise_refresh, fall_refresh;
   bit on_grid;
@@ -399,6 +430,7 @@ module oneqt_model (
     rise_refresh = $exp(-RefreshNs / envelope_rise_ns);
     fall_refresh = $exp(-RefreshNs / envelope_fall_ns);
     amplitude = noise_amplitude_v;
+    steady_level = amplitude_steady_v;
     target = venv_static(amplitude);
     venv = target;
     vcap = 0.0;
@@ -410,7 +442,7 @@ module oneqt_model (
     last_ns = $realtime;
     on_grid = 1'b1;
     forever begin
-      if (!(tail ? amplitude == amplitude_steady_v : amplitude == noise_amplitude_v)) begin
+      if (!(tail ? amplitude == steady_level : amplitude == noise_amplitude_v)) begin
         // Step the moving amplitude
         if (!on_grid) #(grid_at_or_after($realtime + 0.5 * StepNs) - $realtime);
         else #(StepNs);

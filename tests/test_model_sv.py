@@ -18,6 +18,8 @@ SOURCES = [
     ROOT / "tests" / "controller" / "controller_tb.sv",
 ]
 
+DRIVE_SOURCES = [ROOT / "model" / "oneqt_model.sv", ROOT / "tests" / "model" / "drive_tb.sv"]
+
 spec = importlib.util.spec_from_file_location("controller_bench", ROOT / "tests" / "controller" / "bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
@@ -28,6 +30,14 @@ def testbench(tmp_path_factory):
     print("model: compiling the controller testbench")
     vvp = tmp_path_factory.mktemp("model") / "controller_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), *map(str, SOURCES)], check=True)
+    return vvp
+
+
+@pytest.fixture(scope="module")
+def drive(tmp_path_factory):
+    print("model: compiling the drive testbench")
+    vvp = tmp_path_factory.mktemp("drive") / "drive_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), *map(str, DRIVE_SOURCES)], check=True)
     return vvp
 
 
@@ -63,6 +73,30 @@ def hand_latency_ns(p):
     steady, noise = p["amplitude_steady_v"], p["noise_amplitude_v"]
     growth_us = math.log((steady / noise - 1) / (steady / firing - 1)) / p["growth_per_us"]
     return p["tail_on_delay_ns"] + 1e3 * growth_us + p["comparator_delay_ns"]
+
+
+def driven(vvp, tmp_path, params, stop_ns, **times):
+    """Trace of the model under direct drive, one column list a signal name."""
+    trace = tmp_path / "drive.txt"
+    plusargs = [f"+params={params}", f"+trace={trace}", f"+stop_ns={stop_ns}"]
+    plusargs += [f"+{name}={value}" for name, value in times.items()]
+    result = simulate(vvp, *plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = trace.read_text().splitlines()
+    names = lines[0].split()
+    rows = [[float(field) for field in line.split()] for line in lines[1:]]
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def at(trace, name, time_ns):
+    return trace[name][trace["t_ns"].index(time_ns)]
+
+
+def law_time_ns(p, start, end, level):
+    """Time of the logistic law from start to end, either side of its level."""
+    def primitive(a):
+        return math.log(a) - math.log(abs(1 - a / level))
+    return 1e3 * (primitive(end) - primitive(start)) / p["growth_per_us"]
 
 
 # Start-up latency
@@ -119,6 +153,91 @@ def test_start_without_detection_fails(testbench, tmp_path):
     assert "latency_ns" not in result.stdout
 
 
+# Sustain current
+
+
+def test_sustain_settles_at_its_amplitude(drive, tmp_path):
+    path = CASES / "typical.params"
+    p = read_params(path)
+    trace = driven(drive, tmp_path, path, 600, sbb_rise_ns=50, sustain_rise_ns=300)
+    start, sustain = at(trace, "amplitude_v", 299.5), at(trace, "amplitude_v", 599.5)
+    print(f"model: {start * 1e3:.1f} mV at the start current, {sustain * 1e3:.1f} mV at the sustain current")
+    assert start == pytest.approx(p["amplitude_steady_v"], abs=1e-5)
+    assert sustain == pytest.approx(p["amplitude_sustain_v"], abs=1e-5)
+    assert sustain == pytest.approx(0.82 * start, rel=1e-3)
+
+
+def test_sustain_fall_follows_the_law_after_its_delay(drive, tmp_path):
+    path = CASES / "instant_envelope.params"
+    p = read_params(path)
+    start, level = p["amplitude_steady_v"], p["amplitude_sustain_v"]
+    edge = 400
+    trace = driven(drive, tmp_path, path, 600, sbb_rise_ns=50, sustain_rise_ns=edge)
+    middle = 0.5 * (start + level)
+    expected = edge + p["sustain_delay_ns"] + law_time_ns(p, start, middle, level)
+    times, amplitudes = trace["t_ns"], trace["amplitude_v"]
+    index = next(i for i, t in enumerate(times) if t > edge and amplitudes[i] < middle)
+    crossing = times[index - 1] + (amplitudes[index - 1] - middle) / (amplitudes[index - 1] - amplitudes[index]) * 0.5
+    print(f"model: sustain midpoint at {crossing:.2f} ns, law {expected:.2f} ns")
+    assert expected - edge == pytest.approx(5 + 7.5, abs=0.1)
+    assert crossing == pytest.approx(expected, abs=0.6)
+    assert at(trace, "amplitude_v", edge + p["sustain_delay_ns"] - 0.5) == start
+
+
+def test_sustain_returns_to_the_start_amplitude(drive, tmp_path):
+    path = CASES / "typical.params"
+    p = read_params(path)
+    trace = driven(drive, tmp_path, path, 700, sbb_rise_ns=50, sustain_rise_ns=250, sustain_fall_ns=450)
+    assert at(trace, "amplitude_v", 449.5) == pytest.approx(p["amplitude_sustain_v"], abs=1e-5)
+    assert at(trace, "amplitude_v", 699.5) == pytest.approx(p["amplitude_steady_v"], abs=1e-5)
+
+
+def test_sustain_pulse_shorter_than_its_delay_is_lost(drive, tmp_path):
+    path = CASES / "slow.params"
+    p = read_params(path)
+    trace = driven(drive, tmp_path, path, 800, sbb_rise_ns=50, sustain_rise_ns=600, sustain_fall_ns=606)
+    assert p["sustain_delay_ns"] > 6
+    assert set(trace["amplitude_v"][trace["t_ns"].index(600):]) == {p["amplitude_steady_v"]}
+
+
+def test_sustain_from_the_sbb_edge_sets_the_steady_level(drive, tmp_path):
+    path = CASES / "typical.params"
+    p = read_params(path)
+    trace = driven(drive, tmp_path, path, 400, sbb_rise_ns=50, sustain_rise_ns=0)
+    assert max(trace["amplitude_v"]) == pytest.approx(p["amplitude_sustain_v"], abs=1e-5)
+
+
+def test_tq_cuts_the_tail(drive, tmp_path):
+    path = CASES / "typical.params"
+    p = read_params(path)
+    trace = driven(drive, tmp_path, path, 800, clr_fall_ns=40, sbb_rise_ns=50, sustain_rise_ns=250)
+    times = trace["t_ns"]
+    tq_rise = next(t for t, tq in zip(times, trace["tq"]) if tq == 1)
+    det_rise = next(t for t, det in zip(times, trace["det"]) if det == 1)
+    print(f"model: DET at {det_rise:.1f} ns, TQ at {tq_rise:.1f} ns")
+    assert tq_rise - det_rise == pytest.approx(1e3 * p["timer_high_v"] / p["timer_charge_v_per_us"], abs=1.5)
+    later = tq_rise + p["tail_off_delay_ns"] + 10
+    expected = p["amplitude_sustain_v"] * math.exp(-p["decay_per_us"] * 1e-2)
+    assert at(trace, "amplitude_v", later) == pytest.approx(expected, rel=0.05)
+    assert at(trace, "sbb", later) == 1 and at(trace, "en_bias", later) == 1
+
+
+@pytest.mark.parametrize("name", ["typical", "slow"])
+def test_det_holds_through_the_sustain_fall(drive, tmp_path, name):
+    # Sustain rises three clocks after DET, as the controller raises it with SAMPLE
+    path = CASES / f"{name}.params"
+    first = driven(drive, tmp_path, path, 600, sbb_rise_ns=50)
+    det_rise = next(t for t, det in zip(first["t_ns"], first["det"]) if det == 1)
+    trace = driven(drive, tmp_path, path, 1200, clr_fall_ns=40, sbb_rise_ns=50, sustain_rise_ns=det_rise + 94)
+    times, det, tq = trace["t_ns"], trace["det"], trace["tq"]
+    tq_rise = next(t for t, value in zip(times, tq) if value == 1)
+    held = [value for t, value in zip(times, det) if det_rise + 1 <= t <= tq_rise]
+    low_venv = min(v for t, v in zip(times, trace["venv_v"]) if det_rise + 1 <= t <= tq_rise)
+    print(f"model: {name} DET from {det_rise:.1f} to TQ at {tq_rise:.1f} ns, lowest envelope {low_venv:.4f} V")
+    assert set(held) == {1}
+    assert low_venv > read_params(path)["comparator_fall_v"]
+
+
 # Parameter file
 
 
@@ -141,9 +260,19 @@ def test_start_without_detection_fails(testbench, tmp_path):
          "must be positive"),
         (lambda lines: [line.replace("1.01", "1.05") if line.startswith("comparator_fall") else line
                         for line in lines], "must be below comparator_rise_v"),
+        (lambda lines: [line for line in lines if not line.startswith("amplitude_sustain_v")],
+         "lacks amplitude_sustain_v"),
+        (lambda lines: [line for line in lines if not line.startswith("sustain_delay_ns")], "lacks sustain_delay_ns"),
+        (lambda lines: [line.replace("0.328", "0.45") if line.startswith("amplitude_sustain") else line
+                        for line in lines], "must not be above amplitude_steady_v"),
+        (lambda lines: [line.replace("5", "-5") if line.startswith("sustain_delay") else line for line in lines],
+         "must not be negative"),
+        (lambda lines: [line.replace("0.328", "0") if line.startswith("amplitude_sustain") else line
+                        for line in lines], "must be positive"),
     ],
     ids=["missing", "unknown", "letter", "two_points", "inf", "overflow", "duplicate", "no_value", "negative",
-         "hysteresis"],
+         "hysteresis", "no_sustain", "no_sustain_delay", "sustain_above_start", "sustain_delay_negative",
+         "sustain_zero"],
 )
 def test_bad_parameter_file_fails(testbench, tmp_path, change, message):
     lines = (CASES / "instant_envelope.params").read_text().splitlines()
