@@ -67,6 +67,7 @@ module controller_tb;
   oneqt_model model (
       .sbb(model_sbb),
       .en_bias(model_en_bias),
+      .sustain(sustain),
       .clr(model_clr),
       .det,
       .tq,
