@@ -90,6 +90,37 @@ def settled(t, v, begin, end):
     return float(np.mean(v[window]))
 
 
+def steady(t, v, end, window=40e-9, gap=20e-9, tolerance=0.03):
+    """Mean of v over the window before end, which must agree within tolerance with a window gap earlier still."""
+    level = settled(t, v, end - window, end)
+    earlier = settled(t, v, end - 2 * window - gap, end - window - gap)
+    if abs(earlier - level) > tolerance * abs(level):
+        raise MeasureError(f"the amplitude had not settled before {end * 1e9:.0f} ns ({earlier:.3f} and {level:.3f} V)")
+    return level
+
+
+def sustain_delay(t, amplitude, start, sustain, step, rate):
+    """Delay (s after step) after which the logistic law, falling from start to sustain at rate, retraces the envelope.
+
+    The delay puts the law's crossing of the midpoint between the two amplitudes on the envelope's own."""
+    t, amplitude = _check(t, amplitude)
+    if not 0 < sustain < 0.99 * start:
+        raise MeasureError(f"the sustain amplitude {sustain:.4f} V is not between zero and 0.99 of the start amplitude "
+                           f"{start:.4f} V")
+    if not rate > 0:
+        raise MeasureError("the growth rate must be positive")
+    middle = 0.5 * (start + sustain)
+    after = t > step
+    falls = crossings(t[after], amplitude[after], middle, "fall")
+    if falls.size == 0:
+        raise MeasureError("the envelope never falls half way to the sustain amplitude")
+
+    def primitive(a):
+        return math.log(a) - math.log(a / sustain - 1)
+
+    return float(falls[0] - step - (primitive(middle) - primitive(start)) / rate)
+
+
 def detector_law(amplitude, gain, knee):
     """Static rise of the envelope detector: square law at small amplitude, linear beyond the knee."""
     amplitude = np.asarray(amplitude, dtype=float)

@@ -160,3 +160,108 @@ def test_threshold_needs_an_edge():
     t, ramp, output = comparator_on_ramp(0.2e6, 1.3, 20e-9)
     with pytest.raises(MeasureError):
         fit.threshold(t, ramp, output, 0.9, "fall", 0.0, 0.2e6, 20e-9)
+
+
+# Sustain step
+
+
+def sustain_envelope(start, sustain, rate, delay, step=100e-9, stop=300e-9):
+    """Envelope at the start amplitude that follows the logistic law to the sustain amplitude from step + delay."""
+    t = np.arange(0, stop, 0.25e-9)
+    falling = fit.growth_law(np.clip(t - step - delay, 0, None), start, sustain, rate)
+    return t, np.where(t < step + delay, start, falling)
+
+
+@pytest.mark.parametrize("rate, delay", [(150e6, 8e-9), (75e6, 8e-9), (150e6, 3e-9)])
+def test_sustain_delay_of_the_law(rate, delay):
+    t, amplitude = sustain_envelope(0.3, 0.246, rate, delay)
+    assert fit.sustain_delay(t, amplitude, 0.3, 0.246, 100e-9, rate) == pytest.approx(delay, abs=0.1e-9)
+
+
+def test_sustain_delay_counts_the_law_time():
+    # A plain step half way at 10 ns holds the law's 0.6 time constants from start to midpoint
+    t = np.arange(0, 300e-9, 0.25e-9)
+    amplitude = np.where(t < 110e-9, 0.3, 0.246)
+    law = (math.log(0.273 / 0.3) - math.log((0.273 / 0.246 - 1) / (0.3 / 0.246 - 1))) / 100e6
+    assert law == pytest.approx(5.99e-9, abs=0.01e-9)
+    assert fit.sustain_delay(t, amplitude, 0.3, 0.246, 100e-9, 100e6) == pytest.approx(10e-9 - law, abs=0.3e-9)
+
+
+def test_sustain_delay_refuses_a_rise_and_swapped_levels():
+    t, amplitude = sustain_envelope(0.246, 0.3, 150e6, 8e-9)
+    with pytest.raises(MeasureError):
+        fit.sustain_delay(t, amplitude, 0.246, 0.3, 100e-9, 150e6)
+    t, amplitude = sustain_envelope(0.3, 0.246, 150e6, 8e-9)
+    with pytest.raises(MeasureError):
+        fit.sustain_delay(t, amplitude, 0.246, 0.3, 100e-9, 150e6)
+    with pytest.raises(MeasureError):
+        fit.sustain_delay(t, amplitude, 0.3, 0.246, 100e-9, -150e6)
+
+
+def test_sustain_delay_needs_a_fall():
+    t = np.arange(0, 300e-9, 0.25e-9)
+    with pytest.raises(MeasureError):
+        fit.sustain_delay(t, np.full_like(t, 0.3), 0.3, 0.246, 100e-9, 150e6)
+    with pytest.raises(MeasureError):
+        fit.sustain_delay(t[:2], np.full(2, 0.3), 0.3, 0.246, 100e-9, 150e6)
+
+
+def test_steady_level_and_its_settling():
+    t = np.arange(0, 300e-9, 0.5e-9)
+    assert fit.steady(t, np.where(t < 150e-9, 0.1, 0.25), 300e-9) == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        fit.steady(t, 0.25 * (1 - np.exp(-t / 80e-9)), 300e-9)
+    with pytest.raises(MeasureError):
+        fit.steady(t, np.full_like(t, 0.25), 500e-9)
+
+
+# Oscillator block run
+
+
+def block_run(rate=150e6, steady=0.24, sustain=0.197, sustain_delay=8e-9, on_delay=20e-9, off_delay=4e-9,
+              decay=280e6, floor=40e-6):
+    """Differential tank voltage of the oscillator block run whose per-side amplitude follows the model's laws."""
+    edge, step, quench = model.EDGE, model.EDGE + model.SUSTAIN_AT, model.EDGE + model.QUENCH_AT
+    t = np.arange(0, quench + 60e-9, 25e-12)
+    amplitude = np.where(t < edge + on_delay, floor, fit.growth_law(np.clip(t - edge - on_delay, 0, None), floor, steady,
+                                                                  rate))
+    at_step = float(fit.growth_law(step + sustain_delay - edge - on_delay, floor, steady, rate))
+    falling = fit.growth_law(np.clip(t - step - sustain_delay, 0, None), at_step, sustain, rate)
+    amplitude = np.where(t < step + sustain_delay, amplitude, falling)
+    at_quench = float(fit.growth_law(quench + off_delay - step - sustain_delay, at_step, sustain, rate))
+    amplitude = np.where(t < quench + off_delay, amplitude, at_quench * np.exp(-decay * (t - quench - off_delay)))
+    return t, 2 * amplitude * np.sin(2 * np.pi * TANK_HZ * t)
+
+
+@pytest.mark.parametrize("rate, sustain_delay", [(150e6, 8e-9), (75e6, 8e-9), (150e6, 3e-9)])
+def test_block_run_fit_recovers_the_laws(rate, sustain_delay):
+    t, tank = block_run(rate=rate, sustain_delay=sustain_delay)
+    found = model.oscillator_fit(t, tank, TANK_HZ, 40e-6)
+    assert found["growth_per_us"] == pytest.approx(rate * 1e-6, rel=0.03)
+    assert found["tail_on_delay_ns"] == pytest.approx(20, abs=1.5)
+    assert found["amplitude_steady_v"] == pytest.approx(0.24, rel=0.01)
+    assert found["amplitude_sustain_v"] == pytest.approx(0.197, rel=0.01)
+    assert found["sustain_delay_ns"] == pytest.approx(sustain_delay * 1e9, abs=1.0)
+    assert found["decay_per_us"] == pytest.approx(280, rel=0.02)
+    assert found["tail_off_delay_ns"] == pytest.approx(4, abs=1.0)
+    assert found["carrier_mhz"] == pytest.approx(TANK_HZ / 2e6, rel=1e-3)
+
+
+def test_block_run_without_a_sustain_step_fails():
+    t, tank = block_run(sustain=0.24)
+    with pytest.raises(MeasureError, match="0.99 of the start amplitude"):
+        model.oscillator_fit(t, tank, TANK_HZ, 40e-6)
+
+
+def test_block_run_with_the_fall_ahead_of_sustain_fails():
+    t, tank = block_run(sustain_delay=-2e-9)
+    with pytest.raises(MeasureError, match="sooner after SUSTAIN"):
+        model.oscillator_fit(t, tank, TANK_HZ, 40e-6)
+
+
+def test_block_run_with_a_gap_fails():
+    t, tank = block_run()
+    with pytest.raises(MeasureError):
+        model.oscillator_fit(t, np.where(t > 400e-9, np.nan, tank), TANK_HZ, 40e-6)
+    with pytest.raises(MeasureError):
+        model.oscillator_fit(t[t < 450e-9], tank[t < 450e-9], TANK_HZ, 40e-6)

@@ -14,7 +14,8 @@ from ..trim import TrimError
 from . import common, startup
 
 EDGE = 50e-9
-QUENCH_AT = 300e-9
+SUSTAIN_AT = 300e-9
+QUENCH_AT = 500e-9
 TANK_DIFFERENTIAL_OHMS = 1000.0
 NOISE_LEAD = 30e-9
 DRIVE_AMPS = [0.33e-3, 0.08e-3, 0.16e-3, 0.5e-3, 0.75e-3]
@@ -39,14 +40,15 @@ def tank_frequency(setting, code):
 
 
 def oscillator(setting, code, resonance, floor_target):
-    """Start from a seed sine, settle, then quench: growth, steady amplitude, decay and their delays.
+    """Start from a seed sine, settle, step to the sustain current, settle, then quench.
 
     The seed holds the quiet tank near its thermal amplitude, so that the start spends as long in each
     stretch after the sBB edge as a start from noise does. The tank grows faster in the first 20 ns or
     so than later, so a start from a larger seed reaches the detect amplitude early and overstates the growth."""
     name = "block_oscillator"
     seed_amps = 2 * floor_target / TANK_DIFFERENTIAL_OHMS
-    controls = dict(common.ALL_ON, SBB=rig.pwl([(0, 0), (EDGE, 1)], setting.vdd), SUSTAIN=0, EN_DIV=0, CLR=1,
+    controls = dict(common.ALL_ON, SBB=rig.pwl([(0, 0), (EDGE, 1)], setting.vdd),
+                    SUSTAIN=rig.pwl([(0, 0), (EDGE + SUSTAIN_AT, 1)], setting.vdd), EN_DIV=0, CLR=1,
                     EN_BIAS=rig.pwl([(0, 1), (EDGE + QUENCH_AT, 0)], setting.vdd))
     stop = EDGE + QUENCH_AT + 60e-9
     body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE, controls) + f"""
@@ -58,32 +60,48 @@ wrdata {name}.txt v(tankp)-v(tankn) v(xdut.venv)
 .endc"""
     run(setting, name, body)
     t, tank, _ = table(setting.folder / f"{name}.txt", 2)
+    return oscillator_fit(t, tank, resonance, floor_target)
+
+
+def oscillator_fit(t, tank, resonance, floor_target):
+    """Model parameters of the oscillator block run from its differential tank voltage."""
     period = 1 / resonance
     middles, swing = fit.envelope(t, tank, period)
     amplitude = swing / 2
 
+    # Fit the start at the start current
     floor = fit.settled(middles, amplitude, EDGE - 20e-9, EDGE)
-    quench = EDGE + QUENCH_AT
-    steady = fit.settled(middles, amplitude, quench - 40e-9, quench)
-    earlier = fit.settled(middles, amplitude, quench - 100e-9, quench - 60e-9)
-    if abs(earlier - steady) > 0.03 * steady:
-        raise measure.MeasureError(f"the amplitude had not settled before the quench ({earlier:.3f} and {steady:.3f} V)")
+    step = EDGE + SUSTAIN_AT
+    steady = fit.steady(middles, amplitude, step)
     rate, on_delay = fit.growth(middles, amplitude, floor, steady, EDGE)
 
     # Refer the start to the thermal amplitude that the model starts from
     # The tail's first nanoseconds grow faster than the law, so a start fitted ahead of the edge
     # is taken as the edge itself.
     on_delay = max(on_delay + fit.growth_time(floor_target, floor, steady, rate), 0.0)
-    decay, off_delay = fit.decay(middles, amplitude, steady, quench)
+
+    # Fit the step to the sustain current
+    # The model falls to the sustain amplitude at the small-signal rate, so only its delay is fitted.
+    quench = EDGE + QUENCH_AT
+    sustain = fit.steady(middles, amplitude, quench)
+    sustain_delay = fit.sustain_delay(middles, amplitude, steady, sustain, step, rate)
+    if sustain_delay < 0:
+        raise measure.MeasureError(f"the amplitude falls {-sustain_delay * 1e9:.1f} ns sooner after SUSTAIN than the "
+                                   "model's law can")
+
+    # Fit the quench from the sustain current, as in SAMPLE
+    decay, off_delay = fit.decay(middles, amplitude, sustain, quench)
     carrier = measure.frequency(t, tank, level=0.0, start=quench - 60e-9, stop=quench) / 2
     print(f"oscillator: seed {floor * 1e3:.2f} mV, growth {rate * 1e-6:.1f} per us from {on_delay * 1e9:.1f} ns, "
-          
-          f"steady {steady * 1e3:.0f} mV, decay {decay * 1e-6:.0f} per us from {off_delay * 1e9:.1f} ns", flush=True)
+          f"steady {steady * 1e3:.0f} mV, sustain {sustain * 1e3:.0f} mV ({sustain / steady:.3f} of it) from "
+          f"{sustain_delay * 1e9:.1f} ns, decay {decay * 1e-6:.0f} per us from {off_delay * 1e9:.1f} ns", flush=True)
     return {
         "tail_on_delay_ns": on_delay * 1e9,
         "tail_off_delay_ns": max(off_delay, 0.0) * 1e9,
         "growth_per_us": rate * 1e-6,
         "amplitude_steady_v": steady,
+        "amplitude_sustain_v": sustain,
+        "sustain_delay_ns": sustain_delay * 1e9,
         "decay_per_us": decay * 1e-6,
         "carrier_mhz": carrier * 1e-6,
     }
