@@ -121,7 +121,7 @@ The mismatch run, on the extracted core with the schematic timer and comparator,
 | divider_rest | deck with post | Four bursts stopped a quarter carrier cycle apart, each followed by 2.45 us of rest, and the rest after power-up |
 | timer | deck | Timer fed from the core's IB_TMR sink, DET through a kit buffer, two armings |
 | chain | command | Reference trim, then the whole circuit with the controller in d_cosim, 1 us quiet and the pattern 1101 0010 once |
-| model | command | Trims, block runs of the oscillator start, the envelope detector, and the comparator with the timer, a fit of the model's parameters, one transistor start with its noise from 30 ns before the edge, then the model's start and a 10,000-bit PRBS-15 record with the controller's RTL and a checker of the state equations in Icarus |
+| model | command | Trims, block runs of the oscillator start with its step to the sustain current, the envelope detector, and the comparator with the timer, a fit of the model's parameters, one transistor start with its noise from 30 ns before the edge, then the model's start and a 10,000-bit PRBS-15 record with the controller's RTL and a checker of the state equations in Icarus |
 | controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
 | flow | command | The controller through the stock OpenROAD flow on sky130hd, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate at 32 MHz, then the flow's reports |
 

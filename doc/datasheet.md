@@ -109,12 +109,14 @@ model/oneqt_model.sv is a real-number SystemVerilog model of the analog part tha
 
 | Mechanism | Law | Parameters, from the block run |
 |---|---|---|
-| Tail | On `tail_on_delay_ns` after SBB and EN_BIAS are both high, off `tail_off_delay_ns` after either falls | Start of the fitted growth, start of the fitted decay |
-| Oscillator | da/dt = `growth_per_us` a (1 - a/`amplitude_steady_v`) with the tail on, da/dt = -`decay_per_us` a with it off, never below `noise_amplitude_v` | A start from a seed sine at the thermal amplitude, held and then quenched |
+| Tail | On `tail_on_delay_ns` after SBB and EN_BIAS are both high with TQ low, off `tail_off_delay_ns` after SBB or EN_BIAS falls or TQ rises | Start of the fitted growth, start of the fitted decay |
+| Oscillator | da/dt = `growth_per_us` a (1 - a/L) with the tail on, da/dt = -`decay_per_us` a with it off, never below `noise_amplitude_v`. L is `amplitude_steady_v` at the start current and `amplitude_sustain_v` from `sustain_delay_ns` after SUSTAIN rises until the same delay after it falls | A start from a seed sine at the thermal amplitude, held, stepped to the sustain current, held and then quenched |
 | Thermal floor | `noise_amplitude_v` = sqrt(kT/C), C of one tank side from the resonance and its 11 nH | .ac of the tank |
 | Envelope detector | Static level `envelope_quiet_v` + `envelope_gain_per_v` a^2 / (1 + a/`envelope_knee_v`), followed with `envelope_rise_ns` upward and `envelope_fall_ns` downward | The quiet tank driven by a sine of five stepped amplitudes |
 | Comparator | DET rises `comparator_delay_ns` after the envelope passes `comparator_rise_v` and falls after it drops below `comparator_fall_v` | Ramps and steps of VENV into the comparator at the trimmed reference code |
 | Timer | Charges at `timer_charge_v_per_us` from DET to `timer_high_v`, where TQ rises, then discharges at `timer_discharge_v_per_us` to `timer_low_v`, where TQ falls, and rests until CLR | The same run, the timer fed from the idle core's IB_TMR sink |
+
+The step to the sustain current is fitted only by its settled amplitude and its delay, which puts the law's midpoint between the two amplitudes on the block run's own. The law then falls at the growth rate, while the tank falls over the bias block's 10 ns ramp and undershoots the sustain amplitude by a few percent before it settles.
 
 The transistor start that the model is compared with is made apart from the block runs, at the trimmed codes, with the tank's seeded noise starting 30 ns before the sBB edge so that the tank holds its thermal noise when the tail turns on.
 
