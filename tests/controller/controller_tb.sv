@@ -65,7 +65,7 @@ module controller_tb;
   assign model_sbb     = sbb & ~tank_held;
   assign model_en_bias = drive_model ? forced_en_bias : en_bias;
   assign model_clr     = drive_model ? forced_clr : clr;
-  assign tail_request  = model_sbb & model_en_bias;
+  assign tail_request  = model_sbb & model_en_bias & ~tq;
 
   oneqt_model model (
       .sbb(model_sbb),
@@ -304,14 +304,15 @@ module controller_tb;
   logic recording = 1'b0;
   real needed_ns;
 
-  // Time of a one with en_div high and the tank at half its steady amplitude
+  // Time of a one with the clock running and the tank at half its sustain amplitude
+  // TQ stops the clock in the macro before the controller drops en_div.
   logic above_half, sending;
   real good_ns = 0.0;
   real good_since_ns = 0.0;
   logic div_seen = 1'b0;
 
-  assign above_half = amplitude >= 0.5 * model.amplitude_steady_v;
-  assign sending = en_div & above_half;
+  assign above_half = amplitude >= 0.5 * model.amplitude_sustain_v;
+  assign sending = en_div & ~tq & above_half;
 
   always @(sending) begin
     if (sending) good_since_ns = $realtime;
