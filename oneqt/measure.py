@@ -137,31 +137,36 @@ def average_power(t, charge, volts, start, stop):
     return float(volts * delivered / (stop - start))
 
 
-def power_split(t, charge, tail_on, divider_on, volts, start, stop):
-    """Mean power over [start, stop] split into the always-on part, the tails and the divider path.
+def power_by_state(t, charge, states, volts, start, stop):
+    """Mean power over [start, stop] of the rest and of each state, and each state's part of the average.
 
-    Each sample counts as a rest, a tail-on stretch or a divider-on stretch (the divider runs only
-    with the tails on). The rest current flows all the time, the tails add their excess over it
-    whenever they run, and the divider path adds its excess over the tails while it runs."""
-    t, charge, tail_on, divider_on = _check(t, charge, tail_on, divider_on)
+    states maps names to masks that must not overlap, and the rest is every sample outside them.
+    The rest power flows all the time, and each state adds its excess over it for its share of
+    the window, so the parts add up to the average power."""
+    t, charge = _check(t, charge)
+    masks = {name: _check(t, mask)[1] > 0.5 for name, mask in states.items()}
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError("the power window runs outside the waveform")
     keep = (t[:-1] >= start) & (t[1:] <= stop)
     step = np.diff(t)[keep]
     delivered = np.diff(charge)[keep]
-    tail = tail_on[:-1][keep] > 0.5
-    divider = divider_on[:-1][keep] > 0.5
-    classes = {"rest": ~tail & ~divider, "tail": tail & ~divider, "divider": divider}
-    current, share = {}, {}
-    for name, mask in classes.items():
+    inside = {name: mask[:-1][keep] for name, mask in masks.items()}
+    covered = np.zeros(step.size, dtype=int)
+    for mask in inside.values():
+        covered += mask
+    if np.any(covered > 1):
+        raise MeasureError("two states overlap")
+    rest = covered == 0
+    if not rest.any():
+        raise MeasureError("the window holds no rest")
+    rest_power = volts * delivered[rest].sum() / step[rest].sum()
+    parts = {}
+    for name, mask in inside.items():
         if not mask.any():
             raise MeasureError(f"the window holds no {name} stretch")
-        current[name] = delivered[mask].sum() / step[mask].sum()
-        share[name] = step[mask].sum() / step.sum()
-    static = volts * current["rest"]
-    tails = volts * (current["tail"] - current["rest"]) * (share["tail"] + share["divider"])
-    path = volts * (current["divider"] - current["tail"]) * share["divider"]
-    return float(static), float(tails), float(path)
+        mean = volts * delivered[mask].sum() / step[mask].sum()
+        parts[name] = (float(mean), float((mean - rest_power) * step[mask].sum() / step.sum()))
+    return float(rest_power), parts
 
 
 def full_swing_cycles(t, v, low, high, start, stop):
@@ -293,14 +298,3 @@ def early_releases(t, det, tq, supply):
         count += int(np.count_nonzero((det_falls > armed[0]) & (det_falls < quench)))
         last_quench = quench
     return count
-
-
-def power_where(t, charge, mask, volts, start, stop):
-    """Mean power over the samples of [start, stop] where mask holds."""
-    t, charge, mask = _check(t, charge, mask)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise MeasureError("the power window runs outside the waveform")
-    keep = (t[:-1] >= start) & (t[1:] <= stop) & (mask[:-1] > 0.5)
-    if not keep.any():
-        raise MeasureError("the window holds no stretch where the mask holds")
-    return float(volts * np.diff(charge)[keep].sum() / np.diff(t)[keep].sum())

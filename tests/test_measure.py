@@ -256,39 +256,46 @@ def test_idle_garbled_record_fails():
         measure.idle_faults(t, rfout[:-1], enable, 1.8)
 
 
-def split_case(tail_start=100e-9, tail_stop=600e-9, divider_start=300e-9):
-    """1 us at 1.8 V: 40 uA always, 1.4 mA more with the tails on, 0.15 mA more with the divider on."""
+def state_case(listen=(100e-9, 300e-9), sample=(300e-9, 600e-9)):
+    """1 us at 1.8 V: 40 uA always, 1.6 mA more in LISTEN, 1.3 mA more in SAMPLE."""
     t = np.arange(0, 1e-6 + 1e-12, 1e-9)
-    tail_on = (t >= tail_start) & (t < tail_stop)
-    divider_on = (t >= divider_start) & (t < tail_stop)
-    current = 40e-6 + 1.4e-3 * tail_on + 0.15e-3 * divider_on
+    listening = (t >= listen[0]) & (t < listen[1])
+    sampling = (t >= sample[0]) & (t < sample[1])
+    current = 40e-6 + 1.6e-3 * listening + 1.3e-3 * sampling
     charge = np.concatenate([[0.0], np.cumsum(current[:-1] * np.diff(t))])
-    return t, charge, tail_on.astype(float), divider_on.astype(float)
+    return t, charge, {"listen": listening.astype(float), "sample": sampling.astype(float)}
 
 
-def test_power_split_known_case():
-    t, charge, tail_on, divider_on = split_case()
-    static, tails, path = measure.power_split(t, charge, tail_on, divider_on, 1.8, 0.0, 1e-6)
-    assert static == pytest.approx(1.8 * 40e-6, rel=5e-3)
-    assert tails == pytest.approx(1.8 * 1.4e-3 * 0.5, rel=5e-3)
-    assert path == pytest.approx(1.8 * 0.15e-3 * 0.3, rel=5e-3)
-    assert static + tails + path == pytest.approx(measure.average_power(t, charge, 1.8, 0.0, 1e-6), rel=2e-3)
+def test_power_by_state_known_case():
+    t, charge, states = state_case()
+    rest, parts = measure.power_by_state(t, charge, states, 1.8, 0.0, 1e-6)
+    assert rest == pytest.approx(1.8 * 40e-6, rel=5e-3)
+    assert parts["listen"][0] == pytest.approx(1.8 * 1.64e-3, rel=5e-3)
+    assert parts["sample"][0] == pytest.approx(1.8 * 1.34e-3, rel=5e-3)
+    assert parts["listen"][1] == pytest.approx(1.8 * 1.6e-3 * 0.2, rel=5e-3)
+    assert parts["sample"][1] == pytest.approx(1.8 * 1.3e-3 * 0.3, rel=5e-3)
+    total = rest + parts["listen"][1] + parts["sample"][1]
+    assert total == pytest.approx(measure.average_power(t, charge, 1.8, 0.0, 1e-6), rel=2e-3)
 
 
-def test_power_split_gives_each_stretch_its_own_share():
-    # A longer divider stretch moves the divider's share and leaves the tails' alone
-    t, charge, tail_on, divider_on = split_case(divider_start=200e-9)
-    static, tails, path = measure.power_split(t, charge, tail_on, divider_on, 1.8, 0.0, 1e-6)
-    assert tails == pytest.approx(1.8 * 1.4e-3 * 0.5, rel=5e-3)
-    assert path == pytest.approx(1.8 * 0.15e-3 * 0.4, rel=5e-3)
+def test_power_by_state_keeps_each_state_apart():
+    # A longer SAMPLE moves its own part and leaves LISTEN's alone
+    t, charge, states = state_case(sample=(300e-9, 700e-9))
+    _, parts = measure.power_by_state(t, charge, states, 1.8, 0.0, 1e-6)
+    assert parts["listen"][1] == pytest.approx(1.8 * 1.6e-3 * 0.2, rel=5e-3)
+    assert parts["sample"][1] == pytest.approx(1.8 * 1.3e-3 * 0.4, rel=5e-3)
 
 
-def test_power_split_needs_every_stretch():
-    t, charge, tail_on, divider_on = split_case()
+def test_power_by_state_needs_every_stretch_and_no_overlap():
+    t, charge, states = state_case()
     with pytest.raises(measure.MeasureError):
-        measure.power_split(t, charge, tail_on, np.zeros_like(t), 1.8, 0.0, 1e-6)
+        measure.power_by_state(t, charge, dict(states, sample=np.zeros_like(t)), 1.8, 0.0, 1e-6)
     with pytest.raises(measure.MeasureError):
-        measure.power_split(t, charge, tail_on, divider_on, 1.8, 0.0, 2e-6)
+        measure.power_by_state(t, charge, dict(states, sample=states["listen"]), 1.8, 0.0, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.power_by_state(t, charge, states, 1.8, 0.0, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.power_by_state(t, charge, {"listen": states["listen"][:-1]}, 1.8, 0.0, 1e-6)
 
 
 def square(duty, carrier=403.5e6, stop=100e-9, step=1e-12, supply=1.8):
@@ -401,23 +408,3 @@ def test_early_releases_tq_without_det_fails():
     t, det, tq = burst_record()
     with pytest.raises(MeasureError):
         measure.early_releases(t, det[:-5], tq, 1.8)
-
-
-def test_power_where_picks_each_stretch():
-    t = np.linspace(0, 1e-6, 1001)
-    current = np.where(t < 0.4e-6, 1e-3, 2e-4)
-    charge = np.concatenate([[0.0], np.cumsum(current[:-1] * np.diff(t))])
-    early = t < 0.4e-6
-    assert measure.power_where(t, charge, early, 1.8, 0, 1e-6) == pytest.approx(1.8e-3, rel=1e-3)
-    assert measure.power_where(t, charge, ~early, 1.8, 0, 1e-6) == pytest.approx(0.36e-3, rel=1e-3)
-
-
-def test_power_where_empty_mask_and_garbled_input_fail():
-    t = np.linspace(0, 1e-6, 101)
-    charge = t * 1e-3
-    with pytest.raises(MeasureError):
-        measure.power_where(t, charge, np.zeros_like(t), 1.8, 0, 1e-6)
-    with pytest.raises(MeasureError):
-        measure.power_where(t, charge[:-1], np.ones_like(t), 1.8, 0, 1e-6)
-    with pytest.raises(MeasureError):
-        measure.power_where(t, charge, np.ones_like(t), 1.8, 0, 2e-6)

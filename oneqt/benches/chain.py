@@ -88,14 +88,14 @@ def main():
         errors = measure.entries(clocks, state, ERROR_STATE)
         power = measure.average_power(t, charge, supply, FIRST_BIT, stop)
 
-        # Split the power by what runs
-        # The tails run in LISTEN and SAMPLE while sBB is high, and TQ cuts them and the clock.
+        # Split the power by state
+        # The tails run at the start current in LISTEN and at the sustain current with the clock in
+        # SAMPLE, both while sBB is high, and TQ cuts them and the clock.
         running = measure.state_code(state0, state1, supply)
-        tail_on = ((running == 0) | (running == 1)) & (sbb > supply / 2) & ~quenched
-        static, tails, path = measure.power_split(t, charge, tail_on, clocked, supply, FIRST_BIT, stop)
-        burst = (power - static) * (stop - FIRST_BIT) / sum(PATTERN)
-        listening = measure.power_where(t, charge, tail_on & (running == 0), supply, FIRST_BIT, stop)
-        sampling = measure.power_where(t, charge, tail_on & (running == 1), supply, FIRST_BIT, stop)
+        tail_on = (sbb > supply / 2) & ~quenched
+        states = {"listen": tail_on & (running == 0), "sample": tail_on & (running == 1)}
+        rest, parts = measure.power_by_state(t, charge, states, supply, FIRST_BIT, stop)
+        burst = (power - rest) * (stop - FIRST_BIT) / sum(PATTERN)
 
         # Count runts at RFOUT and DET releases before TQ
         runts = measure.runt_pulses(t[t >= FIRST_BIT], rfout[t >= FIRST_BIT], supply, common.TARGET_HZ)
@@ -122,11 +122,10 @@ def main():
     print(f"error_entries = {errors.size}")
     print(f"bit_errors = {len(wrong) + errors.size}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"power_tails_mw = {tails * 1e3:.4f}")
-    print(f"power_divider_mw = {path * 1e3:.4f}")
-    print(f"rest_power_mw = {static * 1e3:.4f}")
-    print(f"listen_power_mw = {listening * 1e3:.4f}")
-    print(f"sample_power_mw = {sampling * 1e3:.4f}")
+    print(f"rest_power_mw = {rest * 1e3:.4f}")
+    for name, (mean, part) in parts.items():
+        print(f"{name}_power_mw = {mean * 1e3:.4f}")
+        print(f"{name}_part_mw = {part * 1e3:.4f}")
     print(f"burst_energy_nj = {burst * 1e9:.4f}")
     print(f"rfout_runts = {runts}")
     print(f"det_early_releases = {releases}")
