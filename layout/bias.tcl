@@ -57,6 +57,14 @@ proc tap_bar {x1 y1 x2 y2 {kind p}} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# Stack vias from metal1 to metal4
+proc stack {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    foreach layer {m2contact m3contact via3} {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
 # Set the floorplan
 set c 48.5
 set width 97.0
@@ -71,11 +79,16 @@ set yc0 [expr {$yb + 2.25}]
 
 # Place the tail sinks and the always-on sinks
 # Each device is raised by half its width's shortfall so that its gate contacts stay on the shared bar
+# Each row holds the 18 sustain and 4 start fingers of one side. The start fingers are taken in
+# pairs from drains 2 and 8 of the 11, so both legs share one centroid and the rows mirror about the axis.
 set tail_w 5.75
+set tail_fingers 22
+set tail_x 15.29
+set start_drains {2 8}
 set tail_y [expr {$yb + (6.5 - $tail_w) / 2.0}]
 set tail_bottom [expr {$yb + 3.25 - $tail_w}]
-device nfet_01v8 XM1 [expr {$c - 14.5}] $tail_y w $tail_w l 0.5 nf 20 botc 0
-device nfet_01v8 XM2 [expr {$c + 14.5}] $tail_y w $tail_w l 0.5 nf 20 botc 0
+device nfet_01v8 XM1 [expr {$c - $tail_x}] $tail_y w $tail_w l 0.5 nf $tail_fingers botc 0
+device nfet_01v8 XM2 [expr {$c + $tail_x}] $tail_y w $tail_w l 0.5 nf $tail_fingers botc 0
 set sink_w 1.76
 set sink_bottom [expr {$yc0 + 1.0 - $sink_w}]
 set centre_devices {XM12 -2.6 IB_CMP XM11 2.6 IB_ED}
@@ -83,31 +96,44 @@ foreach {name dx net} $centre_devices {
     device nfet_01v8 $name [expr {$c + $dx}] [expr {$yc0 + (2.0 - $sink_w) / 2.0}] w $sink_w l 0.5 nf 1 botc 0
 }
 
-# Tie the sink sources to the tap
+# Tie the sink sources to the tap and take the drains to their buses
+# The sustain drains rise on metal2 into the bus under the switches, the start drains stop short
+# of it and change to the metal3 bus below.
 set tap_low [expr {$yb - 4.2}]
 set tap_high [expr {$yb - 3.6}]
-tap_bar [expr {$c - 23}] $tap_low [expr {$c + 23}] $tap_high
+set start_low [expr {$yb + 3.35}]
+set start_high [expr {$yb + 3.9}]
+set half_span [expr {0.395 * $tail_fingers}]
+tap_bar [expr {$c - 24.5}] $tap_low [expr {$c + 24.5}] $tap_high
 rect metal1 2.0 $tap_low [expr {$width - 2.0}] $tap_high
 foreach side {-1 1} {
-    set xd [expr {$c + $side * 14.5}]
-    for {set k 0} {$k <= 20} {incr k} {
-        set xs [expr {$xd - 7.9 + 0.79 * $k}]
+    set xd [expr {$c + $side * $tail_x}]
+    for {set k 0} {$k <= $tail_fingers} {incr k} {
+        set xs [expr {$xd - $half_span + 0.79 * $k}]
         if {$k % 2 == 0} {
             rect metal1 [expr {$xs - 0.115}] $tap_high [expr {$xs + 0.115}] [expr {$tail_bottom + 0.1}]
+            continue
+        }
+        strip_via $xs [expr {$tail_bottom + 0.1}] [expr {$yb + 3.15}]
+        if {[lsearch $start_drains [expr {($k - 1) / 2}]] >= 0} {
+            rect metal2 [expr {$xs - 0.25}] [expr {$yb + 3.15}] [expr {$xs + 0.25}] $start_high
+            rect m3contact [expr {$xs - 0.25}] [expr {$start_low + 0.05}] [expr {$xs + 0.25}] $start_high
         } else {
-            strip_via $xs [expr {$tail_bottom + 0.1}] [expr {$yb + 3.15}]
             rect metal2 [expr {$xs - 0.25}] [expr {$yb + 3.15}] [expr {$xs + 0.25}] [expr {$yb + 6.1}]
         }
     }
+    set first [expr {$xd - $half_span + 0.79 * (2 * [lindex $start_drains 0] + 1)}]
+    set last [expr {$xd - $half_span + 0.79 * (2 * [lindex $start_drains end] + 1)}]
+    rect metal3 [expr {$first - 0.25}] $start_low [expr {$last + 0.25}] $start_high
 }
 
-# Join the drains to the switches
-rect metal2 [expr {$c - 22.5}] [expr {$yb + 4.1}] [expr {$c - 6.2}] [expr {$yb + 6.1}]
-rect metal2 [expr {$c + 6.2}] [expr {$yb + 4.1}] [expr {$c + 22.5}] [expr {$yb + 6.1}]
+# Join the sustain drains to the switches
+rect metal2 [expr {$c - 24.3}] [expr {$yb + 4.1}] [expr {$c - 6.2}] [expr {$yb + 6.1}]
+rect metal2 [expr {$c + 6.2}] [expr {$yb + 4.1}] [expr {$c + 24.3}] [expr {$yb + 6.1}]
 
 # Join the mirror gates
 set bar_low [expr {$yb + 3.41}]
-rect metal1 [expr {$c - 22.3}] $bar_low [expr {$c + 22.3}] [expr {$bar_low + 0.23}]
+rect metal1 [expr {$c - 24.2}] $bar_low [expr {$c + 24.2}] [expr {$bar_low + 0.23}]
 
 # Wire the always-on sinks
 foreach {name dx net} $centre_devices {
@@ -177,65 +203,113 @@ rect m3contact [expr {$xtmr - 0.25}] [expr {$tmr_low + 0.15}] [expr {$xtmr + 0.2
 rect metal2 [expr {$xtmr - 0.5}] 0 [expr {$xtmr + 0.5}] 2.0
 
 # Place the switches
-device nfet_01v8 XM3 [expr {$c - 7}] $yc w 8 l 0.15 nf 2
-device nfet_01v8 XM4 [expr {$c + 7}] $yc w 8 l 0.15 nf 2
+# Every switch finger of a side is raised or lowered so that its ENS or STS contact meets the top bar.
+set sw_w 7.2
+set start_w 6.4
+set start_y [expr {$yc + ($sw_w - $start_w) / 2.0}]
+set bar_top [expr {$yc + $sw_w / 2.0 + 0.16}]
+set bar_bottom [expr {$yc - $sw_w / 2.0 - 0.39}]
+set strip_half [expr {$sw_w / 2.0 - 0.2}]
+device nfet_01v8 XM3 [expr {$c - 7}] $yc w $sw_w l 0.15 nf 2
+device nfet_01v8 XM4 [expr {$c + 7}] $yc w $sw_w l 0.15 nf 2
+device nfet_01v8 XM3B [expr {$c - 10.4}] $start_y w $start_w l 0.15 nf 1 botc 0
+device nfet_01v8 XM4B [expr {$c + 10.4}] $start_y w $start_w l 0.15 nf 1 botc 0
+device nfet_01v8 XM3C [expr {$c - 12.4}] $start_y w $start_w l 0.15 nf 1 botc 0
+device nfet_01v8 XM4C [expr {$c + 12.4}] $start_y w $start_w l 0.15 nf 1 botc 0
+set start_bottom [expr {$yc + $sw_w / 2.0 - $start_w}]
 foreach side {-1 1} {
     set xd [expr {$c + $side * 7}]
     foreach dx {-0.48 0.48} {
         set xs [expr {$xd + $dx}]
-        strip_via $xs [expr {$yc - 3.9}] [expr {$yc + 3.9}]
-        rect metal2 [expr {$xs - 0.18}] [expr {$yb + 4.5}] [expr {$xs + 0.18}] [expr {$yc - 3.8}]
+        strip_via $xs [expr {$yc - $strip_half}] [expr {$yc + $strip_half}]
+        rect metal2 [expr {$xs - 0.18}] [expr {$yb + 4.5}] [expr {$xs + 0.18}] [expr {$yc - $strip_half + 0.1}]
     }
-    strip_via $xd [expr {$yc - 3.9}] [expr {$yc + 3.9}]
+    strip_via $xd [expr {$yc - $strip_half}] [expr {$yc + $strip_half}]
     rect metal2 [expr {$xd - 0.5}] [expr {$yc + 4.1}] [expr {$xd + 0.5}] $height
-    rect metal2 [expr {$xd - 0.13}] [expr {$yc + 3.9}] [expr {$xd + 0.13}] [expr {$yc + 4.1}]
-    rect metal3 [expr {$xd - 2}] [expr {$height - 2.2}] [expr {$xd + 2}] $height
+    rect metal2 [expr {$xd - 0.13}] [expr {$yc + $strip_half}] [expr {$xd + 0.13}] [expr {$yc + 4.1}]
+    rect metal3 [expr {min($c + $side * 10.7, $xd - $side * 2)}] [expr {$height - 2.2}] [expr {max($c + $side * 10.7, $xd - $side * 2)}] $height
     rect m3contact [expr {$xd - 0.45}] [expr {$height - 2.1}] [expr {$xd + 0.45}] [expr {$height - 0.1}]
+
+    # Start leg: the outer switch meets the tail, the inner one's drain meets the start bus
+    set xtail [expr {$c + $side * 10.18}]
+    set xinner [expr {$c + $side * 10.62}]
+    set xouter [expr {$c + $side * 12.18}]
+    set xbus [expr {$c + $side * 12.62}]
+    strip_via $xtail [expr {$start_bottom + 0.1}] [expr {$yc + $strip_half}]
+    rect metal2 [expr {$xtail - 0.13}] [expr {$yc + $strip_half}] [expr {$xtail + 0.13}] [expr {$height - 2.3}]
+    rect metal2 [expr {min($xtail, $xd) - 0.13}] [expr {$height - 2.7}] [expr {max($xtail, $xd) + 0.13}] [expr {$height - 2.3}]
+    rect metal1 [expr {min($xinner, $xouter)}] [expr {$yc - 0.15}] [expr {max($xinner, $xouter)}] [expr {$yc + 0.15}]
+    set xdrop [expr {$xbus + $side * 0.55}]
+    strip_via $xbus [expr {$start_bottom + 0.1}] [expr {$start_bottom + 1.12}]
+    rect metal2 [expr {min($xbus, $xdrop) - 0.25}] [expr {$start_bottom + 0.1}] [expr {max($xbus, $xdrop) + 0.25}] [expr {$start_bottom + 1.12}]
+    rect m3contact [expr {$xdrop - 0.25}] [expr {$start_bottom + 0.36}] [expr {$xdrop + 0.25}] [expr {$start_bottom + 0.86}]
+    rect metal3 [expr {$xdrop - 0.25}] $start_low [expr {$xdrop + 0.25}] [expr {$start_bottom + 0.86}]
 }
 
 # Tap the substrate beside the switches
 foreach side {-1 1} {
     set xt [expr {$c + $side * 4.3}]
-    tap_bar [expr {$xt - 0.3}] [expr {$yc - 4.0}] [expr {$xt + 0.3}] [expr {$yc + 4.0}]
+    tap_bar [expr {$xt - 0.3}] [expr {$yc - 3.4}] [expr {$xt + 0.3}] [expr {$yc + 3.4}]
     rect m2contact [expr {$xt - 0.13}] [expr {$yc - 0.5}] [expr {$xt + 0.13}] [expr {$yc + 0.5}]
     rect m2contact [expr {$xt - 0.13}] [expr {$tap_low + 0.1}] [expr {$xt + 0.13}] [expr {$tap_high - 0.1}]
     rect metal2 [expr {$xt - 0.15}] [expr {$tap_low + 0.1}] [expr {$xt + 0.15}] [expr {$yc + 0.5}]
 }
 
 # Join the switch gates
-foreach ybar [list [expr {$yc - 4.39}] [expr {$yc + 4.16}]] {
-    rect metal1 [expr {$c - 9.5}] $ybar [expr {$c + 9.5}] [expr {$ybar + 0.23}]
+# The two fingers of each sustain switch have their contacts at opposite ends, so the bars are linked.
+foreach ybar [list $bar_bottom $bar_top] reach {9.5 10.6} {
+    rect metal1 [expr {$c - $reach}] $ybar [expr {$c + $reach}] [expr {$ybar + 0.23}]
     foreach xv [list [expr {$c - 9.2}] [expr {$c + 9.2}]] {
         rect m2contact [expr {$xv - 0.16}] [expr {$ybar - 0.015}] [expr {$xv + 0.16}] [expr {$ybar + 0.245}]
     }
 }
 foreach xv [list [expr {$c - 9.2}] [expr {$c + 9.2}]] {
-    rect metal2 [expr {$xv - 0.15}] [expr {$yc - 4.39}] [expr {$xv + 0.15}] [expr {$yc + 4.39}]
+    rect metal2 [expr {$xv - 0.15}] $bar_bottom [expr {$xv + 0.15}] [expr {$bar_top + 0.23}]
 }
 
-# Place the enable gate
-set xa [expr {$c - 19}]
-set xb [expr {$c - 17}]
+# Join the start gates over metal4
+set sts_low [expr {$yc + 4.1}]
+set sts_high [expr {$yc + 4.6}]
+foreach side {-1 1} {
+    set xg [expr {$c + $side * 12.4}]
+    rect metal1 [expr {$xg - 0.2}] $bar_top [expr {$xg + 0.2}] $sts_high
+    stack $xg [expr {($sts_low + $sts_high) / 2.0}]
+}
+
+# Place the enable gate and the input inverters
+# The NAND's stack runs from VSS at XM6B on the left to ENB at XM5, next to the inverter that it drives.
+set xs_inv [expr {$c - 27}]
+set xt_inv [expr {$c - 21.5}]
+set x6b [expr {$c - 19}]
+set x6 [expr {$c - 17}]
+set x5 [expr {$c - 15}]
 set xi [expr {$c - 13}]
-device nfet_01v8 XM5 $xa $yn w 1 l 0.15 nf 1
-device nfet_01v8 XM6 $xb $yn w 1 l 0.15 nf 1 botc 0
+device nfet_01v8 XM17 $xs_inv [expr {$yn - 0.28}] w 0.42 l 0.15 nf 1 botc 0
+device nfet_01v8 XM15 $xt_inv [expr {$yn - 0.28}] w 0.42 l 0.15 nf 1 botc 0
+device nfet_01v8 XM6B $x6b $yn w 1 l 0.15 nf 1 botc 0
+device nfet_01v8 XM6 $x6 $yn w 1 l 0.15 nf 1
+device nfet_01v8 XM5 $x5 $yn w 1 l 0.15 nf 1
 device nfet_01v8 XM9 $xi [expr {$yn + 0.5}] w 2 l 0.15 nf 1 botc 0
-device pfet_01v8 XM7 $xa $yp w 1 l 0.15 nf 1 topc 0
-device pfet_01v8 XM8 $xb $yp w 1 l 0.15 nf 1 topc 0
+device pfet_01v8 XM18 $xs_inv [expr {$yp - 0.08}] w 0.84 l 0.15 nf 1 topc 0
+device pfet_01v8 XM16 $xt_inv [expr {$yp - 0.08}] w 0.84 l 0.15 nf 1 topc 0
+device pfet_01v8 XM8B $x6b $yp w 1 l 0.15 nf 1 topc 0
+device pfet_01v8 XM8 $x6 $yp w 1 l 0.15 nf 1 topc 0
+device pfet_01v8 XM7 $x5 $yp w 1 l 0.15 nf 1 topc 0
 device pfet_01v8 XM10 $xi [expr {$yp + 1.5}] w 4 l 0.15 nf 1 topc 0
 
 # Tie the gate to the supplies
+set gate_left [expr {$xs_inv - 0.7}]
 set ptap_low [expr {$yn - 1.7}]
-tap_bar [expr {$c - 20}] $ptap_low [expr {$c - 12.1}] [expr {$yn - 1.1}]
-rect metal1 2.0 $ptap_low [expr {$c - 20}] [expr {$yn - 1.1}]
-foreach xs [list [expr {$xb + 0.22}] [expr {$xi - 0.22}]] {
-    rect metal1 [expr {$xs - 0.115}] [expr {$yn - 1.1}] [expr {$xs + 0.115}] [expr {$yn - 0.5}]
+tap_bar $gate_left $ptap_low [expr {$c - 12.1}] [expr {$yn - 1.1}]
+rect metal1 2.0 $ptap_low $gate_left [expr {$yn - 1.1}]
+foreach xs [list [expr {$xs_inv - 0.22}] [expr {$xt_inv - 0.22}] [expr {$x6b - 0.22}] [expr {$xi - 0.22}]] {
+    rect metal1 [expr {$xs - 0.115}] [expr {$yn - 1.1}] [expr {$xs + 0.115}] [expr {$yn - 0.4}]
 }
 set ntap_low [expr {$yp + 3.9}]
-rect nwell [expr {$c - 20.2}] [expr {$yp - 1.4}] [expr {$c - 11.9}] [expr {$ntap_low + 1.0}]
-tap_bar [expr {$c - 20}] $ntap_low [expr {$c - 12.1}] [expr {$ntap_low + 0.6}] n
-foreach xs [list [expr {$xa - 0.22}] [expr {$xb + 0.22}]] {
-    rect metal1 [expr {$xs - 0.115}] [expr {$yp + 0.5}] [expr {$xs + 0.115}] $ntap_low
+rect nwell [expr {$gate_left - 0.2}] [expr {$yp - 1.4}] [expr {$c - 11.9}] [expr {$ntap_low + 1.0}]
+tap_bar $gate_left $ntap_low [expr {$c - 12.1}] [expr {$ntap_low + 0.6}] n
+foreach xs [list [expr {$xs_inv - 0.22}] [expr {$xt_inv - 0.22}] [expr {$x6b - 0.22}] [expr {$x6 + 0.22}] [expr {$x5 - 0.22}]] {
+    rect metal1 [expr {$xs - 0.115}] [expr {$yp + 0.2}] [expr {$xs + 0.115}] $ntap_low
 }
 rect metal1 [expr {$xi - 0.335}] [expr {$yp + 3.5}] [expr {$xi - 0.105}] $ntap_low
 foreach xv [list [expr {$c - 19.9}] [expr {$c - 15.6}]] {
@@ -245,22 +319,30 @@ foreach xv [list [expr {$c - 19.9}] [expr {$c - 15.6}]] {
 rect metal3 0 [expr {$ntap_low - 0.1}] $width [expr {$ntap_low + 1.9}]
 
 # Join the gate inputs across the rows
-rect metal1 [expr {$xa - 0.145}] [expr {$yn + 0.66}] [expr {$xa + 0.145}] [expr {$yp - 0.705}]
-rect metal1 [expr {$xb - 0.145}] [expr {$yn + 0.66}] [expr {$xb + 0.145}] [expr {$yp - 0.705}]
+foreach xg [list $xs_inv $xt_inv] {
+    rect metal1 [expr {$xg - 0.145}] [expr {$yn + 0.1}] [expr {$xg + 0.145}] [expr {$yp - 0.705}]
+}
+foreach xg [list $x6b $x6 $x5] {
+    rect metal1 [expr {$xg - 0.145}] [expr {$yn + 0.66}] [expr {$xg + 0.145}] [expr {$yp - 0.705}]
+}
 rect metal1 [expr {$xi - 0.145}] [expr {$yn + 1.66}] [expr {$xi + 0.145}] [expr {$yp - 0.705}]
 
 # Wire the internal nodes
-strip_via [expr {$xa + 0.22}] [expr {$yn - 0.4}] [expr {$yn + 0.4}]
-strip_via [expr {$xb - 0.22}] [expr {$yn - 0.4}] [expr {$yn + 0.4}]
-rect metal2 [expr {$xa + 0.09}] [expr {$yn - 0.15}] [expr {$xb - 0.09}] [expr {$yn + 0.15}]
+foreach {from to} [list $x6b $x6 $x6 $x5] {
+    strip_via [expr {$from + 0.22}] [expr {$yn - 0.4}] [expr {$yn + 0.4}]
+    strip_via [expr {$to - 0.22}] [expr {$yn - 0.4}] [expr {$yn + 0.4}]
+    rect metal2 [expr {$from + 0.09}] [expr {$yn - 0.15}] [expr {$to - 0.09}] [expr {$yn + 0.15}]
+}
 set ye [expr {$yn + 2.6}]
-strip_via [expr {$xa - 0.22}] [expr {$yn - 0.4}] [expr {$yn + 0.4}]
-rect metal2 [expr {$xa - 0.35}] [expr {$yn - 0.4}] [expr {$xa - 0.09}] [expr {$ye + 0.15}]
-foreach xs [list [expr {$xa + 0.22}] [expr {$xb - 0.22}]] {
+set xenb [expr {$x5 + 0.22}]
+strip_via $xenb [expr {$yn - 0.4}] [expr {$yn + 0.4}]
+strip_via $xenb [expr {$yp - 0.4}] [expr {$yp + 0.4}]
+rect metal2 [expr {$xenb - 0.13}] [expr {$yn - 0.4}] [expr {$xenb + 0.13}] [expr {$yp + 0.4}]
+foreach xs [list [expr {$x6b + 0.22}] [expr {$x6 - 0.22}]] {
     strip_via $xs [expr {$yp - 0.4}] [expr {$yp + 0.4}]
     rect metal2 [expr {$xs - 0.13}] [expr {$ye - 0.15}] [expr {$xs + 0.13}] [expr {$yp - 0.4}]
 }
-rect metal2 [expr {$xa - 0.35}] [expr {$ye - 0.15}] [expr {$xi - 0.87}] [expr {$ye + 0.15}]
+rect metal2 [expr {$x6b + 0.09}] [expr {$ye - 0.15}] [expr {$xi - 0.87}] [expr {$ye + 0.15}]
 rect m2contact [expr {$xi - 1.16}] [expr {$ye - 0.13}] [expr {$xi - 0.84}] [expr {$ye + 0.13}]
 rect metal1 [expr {$xi - 1.16}] [expr {$ye - 0.15}] [expr {$xi}] [expr {$ye + 0.15}]
 set xen [expr {$xi + 0.22}]
@@ -268,15 +350,33 @@ strip_via $xen [expr {$yn - 0.4}] [expr {$yn + 1.4}]
 strip_via $xen [expr {$yp - 0.3}] [expr {$yp + 3.3}]
 rect metal2 [expr {$xen - 0.13}] [expr {$yn - 0.4}] [expr {$xen + 0.13}] [expr {$yp + 3.4}]
 
+# Take the inverter outputs out on metal2
+set yjoin [expr {$yn + 1.05}]
+foreach xg [list $xs_inv $xt_inv] {
+    set xo [expr {$xg + 0.22}]
+    strip_via $xo [expr {$yn - 0.47}] [expr {$yn - 0.11}]
+    strip_via $xo [expr {$yp - 0.45}] [expr {$yp + 0.3}]
+    rect metal2 [expr {$xo - 0.13}] [expr {$yn - 0.47}] [expr {$xo + 0.13}] [expr {$yp + 0.3}]
+}
+set xtqb [expr {$xt_inv + 0.22}]
+rect metal2 [expr {$xtqb - 0.13}] $yjoin [expr {$x6b + 0.16}] [expr {$yjoin + 0.3}]
+rect m2contact [expr {$x6b - 0.16}] [expr {$yjoin + 0.02}] [expr {$x6b + 0.16}] [expr {$yjoin + 0.28}]
+
 # Bring in the enable inputs
-rect m2contact [expr {$xa - 0.16}] [expr {$yn - 0.905}] [expr {$xa + 0.16}] [expr {$yn - 0.645}]
-rect metal2 [expr {$xa - 0.15}] 0 [expr {$xa + 0.15}] [expr {$yn - 0.645}]
-rect metal2 [expr {$xa - 0.5}] 0 [expr {$xa + 0.5}] 2.0
-set xsbb [expr {$c - 15.8}]
-rect metal2 [expr {$xsbb - 0.15}] 0 [expr {$xsbb + 0.15}] [expr {$yn + 1.58}]
-rect m2contact [expr {$xsbb - 0.16}] [expr {$yn + 1.32}] [expr {$xsbb + 0.16}] [expr {$yn + 1.58}]
-rect metal1 $xb [expr {$yn + 1.3}] [expr {$xsbb + 0.16}] [expr {$yn + 1.6}]
-rect metal2 [expr {$xsbb - 0.5}] 0 [expr {$xsbb + 0.5}] 2.0
+foreach xg [list $x5 $x6] {
+    rect m2contact [expr {$xg - 0.16}] [expr {$yn - 0.905}] [expr {$xg + 0.16}] [expr {$yn - 0.645}]
+    rect metal2 [expr {$xg - 0.15}] 0 [expr {$xg + 0.15}] [expr {$yn - 0.645}]
+    rect metal2 [expr {$xg - 0.5}] 0 [expr {$xg + 0.5}] 2.0
+}
+foreach xg [list $xs_inv $xt_inv] {
+    set xpin [expr {$xg - 1.0}]
+    rect metal1 [expr {$xpin - 0.16}] $yjoin $xg [expr {$yjoin + 0.3}]
+    rect m2contact [expr {$xpin - 0.16}] [expr {$yjoin + 0.02}] [expr {$xpin + 0.16}] [expr {$yjoin + 0.28}]
+    rect metal2 [expr {$xpin - 0.15}] 0 [expr {$xpin + 0.15}] [expr {$yjoin + 0.28}]
+    rect metal2 [expr {$xpin - 0.5}] 0 [expr {$xpin + 0.5}] 2.0
+}
+set xsustain [expr {$xs_inv - 1.0}]
+set xtq [expr {$xt_inv - 1.0}]
 
 # Place the switch gate resistor
 set count 0
@@ -293,8 +393,43 @@ foreach {from to} {-9.1 -7.7 -6.3 -4.9} {
 }
 set xens [expr {$c - 3.5}]
 strip_via $xens [expr {$yr - 9.4}] [expr {$yr - 7.6}]
-rect metal2 [expr {$xens - 0.15}] [expr {$yr - 9.4}] [expr {$xens + 0.15}] [expr {$yc - 4.16}]
-rect m2contact [expr {$xens - 0.16}] [expr {$yc - 4.405}] [expr {$xens + 0.16}] [expr {$yc - 4.145}]
+rect metal2 [expr {$xens - 0.15}] [expr {$yr - 9.4}] [expr {$xens + 0.15}] [expr {$bar_bottom + 0.23}]
+rect m2contact [expr {$xens - 0.16}] [expr {$bar_bottom - 0.015}] [expr {$xens + 0.16}] [expr {$bar_bottom + 0.245}]
+
+# Place the start gate resistor beside the gate
+set count 0
+set rt_x {13.0 11.6 10.2 8.8 7.4 6.0}
+foreach x $rt_x {
+    incr count
+    device res_high_po_0p35 XRT$count $x $yr l 15
+}
+foreach {from to} [lrange $rt_x 1 end-1] {
+    rect metal1 $to [expr {$yr + 8.35}] $from [expr {$yr + 8.65}]
+}
+foreach {from to} $rt_x {
+    rect metal1 $to [expr {$yr - 8.65}] $from [expr {$yr - 8.35}]
+}
+set xst [lindex $rt_x 0]
+set xsts [lindex $rt_x end]
+set xso [expr {$xs_inv + 0.22}]
+strip_via $xst [expr {$yr + 7.6}] [expr {$yr + 9.4}]
+rect metal2 [expr {$xso - 0.13}] [expr {$yp + 0.3}] [expr {$xso + 0.13}] [expr {$yr + 9.4}]
+rect metal2 [expr {$xst - 0.13}] [expr {$yr + 8.9}] [expr {$xso + 0.13}] [expr {$yr + 9.4}]
+strip_via $xsts [expr {$yr + 7.6}] [expr {$yr + 9.4}]
+rect metal2 [expr {$xsts - 0.15}] [expr {$yr + 7.6}] [expr {$xsts + 0.15}] $sts_high
+stack $xsts [expr {($sts_low + $sts_high) / 2.0}]
+rect metal4 [expr {$xsts - 0.3}] $sts_low [expr {$c + 12.7}] $sts_high
+
+# Place the start gate capacitor under the STS bar
+set xct 12.0
+set yct [expr {$yc - 0.5}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCT w 6 l 6
+place XCT $xct $yct
+rect metal4 [expr {$xct - 3.0}] [expr {$yct + 2.5}] [expr {$xct + 1.0}] $sts_high
+rect metal3 [expr {$xct - 2.0}] $tap_low [expr {$xct + 2.0}] [expr {$yct - 2.9}]
+rect m2contact [expr {$xct - 1.8}] [expr {$tap_low + 0.05}] [expr {$xct + 1.8}] [expr {$tap_high - 0.05}]
+rect m3contact [expr {$xct - 1.8}] [expr {$tap_low + 0.05}] [expr {$xct + 1.8}] [expr {$tap_high - 0.05}]
 
 # Place the reference resistors
 device res_high_po_0p35 XRG [expr {$c + 1.15}] $yg l 4
@@ -362,8 +497,10 @@ label_port TAILP metal3 [expr {$c - 9}] [expr {$height - 2.0}] [expr {$c - 5}] $
 label_port TAILN metal3 [expr {$c + 5}] [expr {$height - 2.0}] [expr {$c + 9}] $height
 label_port VG metal2 [expr {$c - 0.5}] [expr {$height - 2.0}] [expr {$c + 0.5}] $height
 label_port IREF metal2 [expr {$xiref - 0.5}] 0 [expr {$xiref + 0.5}] 2.0
-label_port EN_BIAS metal2 [expr {$xa - 0.5}] 0 [expr {$xa + 0.5}] 2.0
-label_port SBB metal2 [expr {$xsbb - 0.5}] 0 [expr {$xsbb + 0.5}] 2.0
+label_port EN_BIAS metal2 [expr {$x5 - 0.5}] 0 [expr {$x5 + 0.5}] 2.0
+label_port SBB metal2 [expr {$x6 - 0.5}] 0 [expr {$x6 + 0.5}] 2.0
+label_port SUSTAIN metal2 [expr {$xsustain - 0.5}] 0 [expr {$xsustain + 0.5}] 2.0
+label_port TQ metal2 [expr {$xtq - 0.5}] 0 [expr {$xtq + 0.5}] 2.0
 label_port IB_TMR metal2 [expr {$xtmr - 0.5}] 0 [expr {$xtmr + 0.5}] 2.0
 label_port IB_CMP metal2 [expr {$c - 2.995 - 0.5}] 0 [expr {$c - 2.995 + 0.5}] 2.0
 label_port IB_ED metal2 [expr {$c + 2.205 - 0.5}] 0 [expr {$c + 2.205 + 0.5}] 2.0
