@@ -23,6 +23,14 @@ proc via2 {x1 y1 x2 y2} {
         [expr {max($x1, $x2) - 0.1}] [expr {max($y1, $y2) - 0.1}]
 }
 
+# Paint a via3 array with both metals over a rectangle
+proc via3 {x1 y1 x2 y2} {
+    rect metal3 $x1 $y1 $x2 $y2
+    rect metal4 $x1 $y1 $x2 $y2
+    rect via3 [expr {min($x1, $x2) + 0.1}] [expr {min($y1, $y2) + 0.1}] \
+        [expr {max($x1, $x2) - 0.1}] [expr {max($y1, $y2) - 0.1}]
+}
+
 proc port_label {name layer x1 y1 x2 y2 index} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.5 0 0 0 c $layer
@@ -235,10 +243,16 @@ set cell_gap 3.0
 set divider_gap 3.0
 set bottom 4.5
 set half 0.0
-foreach cell {bias osc envdet trimbank nandbuf} {
+foreach cell {bias osc envdet trimbank} {
     set half [expr {max($half, [leaf_width $cell] / 2.0)}]
 }
-set half [expr {max($half, [leaf_width nandbuf] / 2.0 + $divider_gap + [leaf_width divider])}]
+
+# Find the buffer's centre line from its tank pads, because its enable logic widens it on the left
+lassign [leaf_pin nandbuf TANKP] layer x1 y1 x2 y2
+lassign [leaf_pin nandbuf TANKN] layer x3 y3 x4 y4
+set nand_centre [expr {($x1 + $x4) / 2.0 - [lindex $leaf(nandbuf) 0]}]
+set nand_right [expr {[leaf_width nandbuf] - $nand_centre}]
+set half [expr {max($half, $nand_centre, $nand_right + $divider_gap + [leaf_width divider])}]
 set axis [expr {2 * $rail_w + $rail_gap + $clear + $half}]
 set left_vss [list 0.0 $rail_w]
 set left_vdd [list [expr {$rail_w + $rail_gap}] [expr {2 * $rail_w + $rail_gap}]]
@@ -246,6 +260,7 @@ set right_vdd [list [expr {$axis + $half + $clear}] [expr {$axis + $half + $clea
 set right_vss [list [expr {[lindex $right_vdd 1] + $rail_gap}] [expr {[lindex $right_vdd 1] + $rail_gap + $rail_w}]]
 set ib_track [list [expr {[lindex $right_vss 1] + $rail_gap}] [expr {[lindex $right_vss 1] + $rail_gap + 1.0}]]
 set core_right [lindex $ib_track 1]
+set tq_track [list [expr {[lindex $left_vdd 1] + 1.2}] [expr {[lindex $left_vdd 1] + 1.8}]]
 puts "core: axis at [format %.3f $axis] um"
 
 # Stack the cells on the axis
@@ -261,7 +276,7 @@ set nand_ckb [expr {($y1 + $y2) / 2.0 - [lindex $leaf(nandbuf) 1]}]
 lassign [leaf_pin divider CKB left] layer x1 y1 x2 y2
 set divider_ckb [expr {($y1 + $y2) / 2.0 - [lindex $leaf(divider) 1]}]
 set nand_y [expr {$row + max(0.0, $divider_ckb - $nand_ckb)}]
-place Xnand nandbuf [centred nandbuf] $nand_y
+place Xnand nandbuf [expr {$axis - $nand_centre}] $nand_y
 place Xdivider divider [expr {[lindex $bbox(Xnand) 2] + $divider_gap}] [expr {$nand_y + $nand_ckb - $divider_ckb}]
 set row_top [expr {max([top_of Xnand], [top_of Xdivider])}]
 set bus_low [expr {$row_top + 1.5}]
@@ -296,7 +311,7 @@ foreach inst {Xbias Xosc Xenvelope Xbank Xdivider} {
 }
 
 # Bring the bias ports to the bottom edge
-foreach name {IREF EN_BIAS SBB IB_CMP IB_TMR} index {1 2 3 19 20} {
+foreach name {IREF EN_BIAS SBB SUSTAIN TQ IB_CMP IB_TMR} index {1 2 3 4 6 21 22} {
     lassign [pin Xbias $name bottom] layer x1 y1 x2 y2
     rect $layer $x1 0 $x2 $y1
     port_label $name $layer $x1 0 $x2 1.0 $index
@@ -318,17 +333,31 @@ if {$layer eq "metal3"} {via2 $x1 $gap_low $x2 $gap_high}
 rect metal2 $x1 $gap_low $core_right $gap_high
 via2 [lindex $ib_track 0] $gap_low [lindex $ib_track 1] $gap_high
 
+# Run TQ from under bias up the left side on metal4 and in to nandbuf
+# It crosses every lead on the left, so it keeps to metal4 between the VDD rail and the bank.
+lassign [pin Xbias TQ bottom] layer x1 y1 x2 y2
+via2 $x1 $ib_low $x2 $ib_high
+rect metal3 [lindex $tq_track 0] $ib_low $x2 $ib_high
+lassign [pin Xnand TQ left] layer nx1 ny1 nx2 ny2
+set tq_low [expr {($ny1 + $ny2) / 2.0 - 0.5}]
+set tq_high [expr {$tq_low + 1.0}]
+via3 [lindex $tq_track 0] $ib_low [lindex $tq_track 1] $ib_high
+rect metal4 [lindex $tq_track 0] $ib_low [lindex $tq_track 1] $tq_high
+via3 [lindex $tq_track 0] $tq_low [lindex $tq_track 1] $tq_high
+via2 [lindex $tq_track 0] $tq_low [lindex $tq_track 1] $tq_high
+rect metal2 [lindex $tq_track 0] $ny1 $nx1 $ny2
+
 # Take the trim inputs out to the left edge
 for {set bit 0} {$bit <= 9} {incr bit} {
     set layer [lead Xbank FTRIM$bit left 0.0 1]
     lassign [pin Xbank FTRIM$bit left] pin_layer x1 y1 x2 y2
-    port_label FTRIM$bit $layer 0.0 $y1 1.0 $y2 [expr {$bit + 5}]
+    port_label FTRIM$bit $layer 0.0 $y1 1.0 $y2 [expr {$bit + 7}]
 }
 
 # Take VENV out to the right edge
 set layer [lead Xenvelope VENV right $core_right 1]
 lassign [pin Xenvelope VENV right] pin_layer x1 y1 x2 y2
-port_label VENV $layer [expr {$core_right - 1.0}] $y1 $core_right $y2 18
+port_label VENV $layer [expr {$core_right - 1.0}] $y1 $core_right $y2 20
 
 # Join CKB across the gap
 lassign [pin Xnand CKB right] layer nx1 ny1 nx2 ny2
@@ -336,21 +365,22 @@ lassign [pin Xdivider CKB left] divider_layer dx1 dy1 dx2 dy2
 if {$layer ne $divider_layer} {error "core: CKB is on $layer in nandbuf and $divider_layer in divider"}
 rect $layer $nx2 [expr {max($ny1, $dy1)}] $dx1 [expr {min($ny2, $dy2)}]
 
-# Join EN_DIV over the row and take it and RFOUT to the top edge
-lassign [riser Xnand EN_DIV $top] nand_layer nx1 nx2
+# Join ENC over the row to the divider's enable, and take EN_DIV and RFOUT to the top edge
+lassign [riser Xnand ENC $bus_high] nand_layer nx1 nx2
 lassign [riser Xdivider EN_DIV $bus_high] divider_layer dx1 dx2
 rect metal2 $nx1 $bus_low $dx2 $bus_high
 foreach layer [list $nand_layer $divider_layer] x1 [list $nx1 $dx1] x2 [list $nx2 $dx2] {
     if {$layer eq "metal3"} {via2 $x1 $bus_low $x2 $bus_high}
 }
-port_label EN_DIV $nand_layer $nx1 [expr {$top - 1.0}] $nx2 $top 4
+lassign [riser Xnand EN_DIV $top] layer x1 x2
+port_label EN_DIV $layer $x1 [expr {$top - 1.0}] $x2 $top 5
 lassign [riser Xdivider RFOUT $top] layer x1 x2
-port_label RFOUT $layer $x1 [expr {$top - 1.0}] $x2 $top 17
+port_label RFOUT $layer $x1 [expr {$top - 1.0}] $x2 $top 19
 
 # Run the tank straps from osc up to nandbuf
 select top cell
 expand
-foreach name {TANKP TANKN} side {-1 1} index {15 16} {
+foreach name {TANKP TANKN} side {-1 1} index {17 18} {
     set x1 [expr {$axis + $side * 14.0}]
     set x2 [expr {$axis + $side * 6.0}]
     set strap [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]]
@@ -372,8 +402,8 @@ foreach name {TANKP TANKN} side {-1 1} index {15 16} {
 }
 
 # Label the supplies on the rails
-port_label VDD metal3 [lindex $left_vdd 0] [expr {$top - 2.0}] [lindex $left_vdd 1] $top 21
-port_label VSS metal3 0.0 $rail_low $rail_w [expr {$rail_low + 2.0}] 22
+port_label VDD metal3 [lindex $left_vdd 0] [expr {$top - 2.0}] [lindex $left_vdd 1] $top 23
+port_label VSS metal3 0.0 $rail_low $rail_w [expr {$rail_low + 2.0}] 24
 
 # Save and write
 select top cell
