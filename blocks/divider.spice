@@ -1,5 +1,5 @@
 * TSPC divide-by-two
-.subckt divider CKB EN_DIV TQ RFOUT ENG VDD VSS
+.subckt divider CKB EN_DIV RFOUT VDD VSS
 
 * Input p-latch
 XMP1 X1 Q VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,49 +29,13 @@ XMN5 Q1 Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 XMK1 Y Q YK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMK2 YK VDD Y1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Clock enable, EN_DIV AND NOT TQ
-* TQ stops the clock on the same edge that cuts the tails in the bias block, while the tank still
-* swings fully, so the NAND buffer sends no runt as the tank decays.
-XMTP TQB TQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMTN TQB TQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMCP1 ECB EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMCP2 ECB TQB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMCN1 ECB EN_DIV CX VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMCN2 CX TQB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* Stop after the last whole RFOUT pulse
-* The enable falls at an arbitrary phase of the carrier, and the rest devices would then cut an
-* RFOUT pulse short or catch Q rising. ENG therefore stays high after the enable falls until
-* Q and X are both low, which happens only in the clock phase just after Q has fallen, or
-* until the enable delayed by about 3 ns has fallen too. The tank still swings for that long,
-* so the clock always reaches that phase first. At power-up the delayed enable is low, so the
-* divider rests at once.
-XRD ECB ED VSS sky130_fd_pr__res_high_po_0p35 L=36
-XCD ED VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-XMDP END ED VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMDN END ED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Q and X get minimum devices to keep their load small. RFOUT would lag Q by the output
-* buffer's delay, which at ss_cold left too little of the phase to stop in.
-XMHP1 HP Q VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMHP2 HB X HP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMHP3 HB END VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMHN1 HB Q HX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMHN2 HB X HX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMHN3 HX END VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* ENG driver for the NAND buffer's enable gates, about 30 fF with its wiring
-XMGP1 ENG ECB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGP2 ENG HB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGN1 ENG ECB GX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGN2 GX HB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Rest state while ENG is low
+* Rest state while EN_DIV is low
 * CKB is then held high, which leaves X and Y dynamic. Y is held high and X low, so
 * the output latch drives Q low and RFOUT rests low for any length of rest, with no
 * node left to leak. The burst then always starts from the same state.
-XMEI ENB ENG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMEP ENB ENG VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMRY Y ENG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMEI ENB EN_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMEP ENB EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRY Y EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRX X ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Output buffer for the 100 fF load
