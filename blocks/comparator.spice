@@ -57,9 +57,11 @@ XMPCR NREF VB RSUM VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 p
 * Threshold sink of 24 LSB, which puts the quiet level near code 9 and the trimmed code near 15
 XMO X NREF VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=2 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
 
-* Guard sink of 5 LSB, on only during the reference trim
+* Guard sink of 6 LSB, on only during the reference trim
+* At 5 LSB a fixed-seed mismatch sample released DET only 7.94 mV above the quiet envelope, so the
+* trimmed code sits one LSB higher.
 XSG X GUARD G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XUG G NREF VSS VSS sky130_fd_pr__nfet_01v8 W=1.875 L=2 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+XUG G NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 nf=1 ad=0.653 as=0.653 pd=4.83 ps=4.83
 
 * Hysteresis sink of 1 LSB while fired
 * L=4 keeps it to 1 LSB, because the lag of X on a falling envelope already adds to the hysteresis

@@ -112,7 +112,7 @@ Second review
      - With sBBr reset to 0, a reset released in mid-bit with sBB high arms the controller at once with a false bit phase.
      - serious
      - sBBr and its edge-detect copy reset to 1.
-     - controller bench, reset released in mid-bit with sBB high stays in ERROR until sBB falls. Planted fault ``sbb_reset_low`` turns the bench's failures from 0 to 3.
+     - controller bench, reset released in mid-bit with sBB high stays in ERROR until sBB falls. Planted fault ``sbb_reset_low`` turns the bench's failures from 0 to 137 (design-time run of the bench that checks SUSTAIN too).
 
 Review of the first landed design
 ---------------------------------
@@ -287,3 +287,76 @@ Tried at combinations of process, supply, temperature and passives inside the sp
      - serious
      - Magic's netlist carries the bank's switch and pull fingers one by one (411 transistors). The benches simulate it with the fingers that share all four nets and the length merged (122 devices, scripts/merge_parallel.py, tested in tests/test_merge_parallel.py), and the chain solves with KLU.
      - Two CI runs of commit f165e16 on clean clones took 13.2 and 13.1 minutes and 81.4 and 80.8 CPU minutes, with the longest run (chain at ff_hot) at 10.7 minutes. CI prints the time of each configuration and bench (README).
+
+
+Review of the start and sustain current
+---------------------------------------
+
+The plan's sections on the start and sustain current and on its power budget were reviewed by reading and arithmetic before the tails were split (cases 1 to 5 of this table keep the plan's own review of them). Cases 6 to 10 were found while the split tails were built and tried. Each case names its run. Where a figure names three corners, they are tt, ss_cold and ff_hot in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - TRIM held LISTEN at the start current while RFOUT is sent at the sustain current, and the carrier moves with the pair's transconductance, so the carrier would be trimmed where it is not sent.
+     - serious
+     - Under TRIM the controller raises SUSTAIN 16 clocks after sBBr rises. The carrier bench starts each transient at the start current and measures it at the sustain current, and prints the carrier at the start current beside it.
+     - carrier bench, ``carrier_start_mhz`` beside ``trimmed_mhz``; controller bench, directed TRIM cases.
+   * - 2
+     - By the plan's own law (negative conductance as the tail current to the power 0.8), a sustain current of 0.7 of the start current leaves a sustain margin of about 1.06, so a one that drops to it on an early DET grows too slowly and is lost, and the settled amplitude can release DET.
+     - serious
+     - Sustain at 0.82 of the start current (18 of 22 sink fingers a side). The select is the controller's SUSTAIN, loaded from the entry into SAMPLE, which comes 62 to 94 ns after DET through DET's synchronizer, so the current steps down no sooner after DET than the 30 to 50 ns that the plan asks of a latch set by DET. The plan's latch, which would save about 0.014 nJ a one, is not built.
+     - startup bench, own row ``sustain_ratio`` (0.76 to 0.88); chain bench, own row ``chain_det_held`` (no DET fall between detection and TQ) and ``bit_errors`` at every CI corner; divider_rest, ``divider_bursts``.
+   * - 3
+     - With the tails cut at TQ inside the macro while EN_DIV waits 62 to 94 ns for the controller, the tank decays with the NAND buffer at its trip point and RFOUT sends runts.
+     - serious
+     - TQ stops the clock in the NAND buffer (EN_DIV AND NOT TQ) on the same edge that cuts the tails in the bias block, whose 6 ns gate ramp keeps the tank at full swing while the clock stops.
+     - chain bench, own rows ``chain_rfout_rest`` and ``chain_rfout_runts``; divider_rest, ``divider_runts``. The stop can still cut the last pulse short (case 6).
+   * - 4
+     - In TRIM the controller holds CLR high, so a select cleared by CLR would stay at the start current.
+     - serious
+     - The select is the controller's SUSTAIN, which TRIM raises after its 16-clock start (case 1).
+     - controller bench, directed TRIM cases, every clock checked against the state equations.
+   * - 5
+     - The power budget used 0.7 of the start current and a flat 80 ns of synchronizer, and was older than the measured power.
+     - minor
+     - The chain prints the energy of a burst, the rest power, the power of LISTEN and SAMPLE and their parts of the average, at every CI corner.
+     - chain bench, ``burst_energy_nj``, ``rest_power_mw``, ``listen_power_mw``, ``sample_power_mw``.
+   * - 6
+     - The divider's rest devices stop RFOUT at whatever phase the enable falls, so the last pulse of a burst can be cut short. The chain on the schematic at tt sent one 432 ps pulse just after TQ (design-time run). EN_DIV falling in QUENCH did the same before TQ gated the clock.
+     - serious
+     - Not mended. Two stops that wait for a whole pulse were tried (doc/failures.md). The second held on the schematic but missed its phase at ss_cold on the extracted core.
+     - chain bench ``rfout_runts`` and divider_rest ``rfout_runts``, own rows ``chain_rfout_runts`` and ``divider_runts``, listed in signoff/pending where they miss.
+   * - 7
+     - At 0.75 of the former tail current DET fell at ff_hot, and at 0.70 it fell at tt, because the amplitude falls faster than the current near the oscillation's threshold (design-time runs on the extracted core of the earlier design).
+     - serious
+     - The sustain sinks carry 0.90 of the former tail and the start adds 0.20 more, so the start current is 1.10 of the former tail and the sustain current 0.82 of the start current.
+     - startup bench ``tail_start_ma``, ``tail_sustain_ma`` and ``sustain_ratio``; chain bench ``det_early_releases``.
+   * - 8
+     - The start-up margin fell to 1.39 at ff_hot and 1.36 at ff, 1.7 V, 50 C with low passives.
+     - serious
+     - The start current is 10% above the former tail current, and the start-up margin is held at 1.4 or more at every corner.
+     - startup bench, row ``startup_margin_corners``, now binding; ``make crossings`` (doc/crossings.md).
+   * - 9
+     - The chain's power split took the tails' current as the same whenever they ran, and gave the divider path -0.02 mW at tt once the tails ran at two currents.
+     - minor
+     - The power is split by state (``oneqt.measure.power_by_state``, tested on a known split).
+     - chain bench figures; tests/test_measure.py.
+   * - 10
+     - Under TRIM a one-clock gap in sBB raised SUSTAIN for one clock when sBB returned.
+     - minor
+     - SUSTAIN under TRIM also needs sBBr high.
+     - controller bench, directed case with a one-clock gap, which the former RTL fails with 3 failures.
+   * - 11
+     - A planted circuit fault must cover the new path.
+     - serious
+     - ``start_gate_on_ens`` wires the start leg's switches to the tail gate line ENS instead of STS in the extracted core, so the start current never steps down.
+     - [[fault]] ``start_gate_on_ens``, caught by ``sustain_ratio``.
+
+Cases 15 to 20 of the plan's review (the FSK mode and the drawn macro) belong to parts that are not built. The drawn macro's locked row stands in signoff/pending.

@@ -1,16 +1,16 @@
 # ONEQT
 
-ONEQT is a quenched on-off-keying transmitter macro on SKY130 for medical-implant radios. It sends 1 Mbps data on a carrier trimmed to 403.5 MHz, inside the 402 to 405 MHz MICS band, from a 1.7 to 1.9 V supply at 20 to 50 C. A differential common-gate Colpitts oscillator runs at 807 MHz and a TSPC divider halves it. The oscillator's tail current flows only while the data bit sBB is high and the controller allows it. An envelope detector and a current comparator sense that the oscillation has started, a quench timer then runs one cycle, and the controller removes the bias so that every burst ends before the next bit edge.
+ONEQT is a quenched on-off-keying transmitter macro on SKY130 for medical-implant radios. It sends 1 Mbps data on a carrier trimmed to 403.5 MHz, inside the 402 to 405 MHz MICS band, from a 1.7 to 1.9 V supply at 20 to 50 C. A differential common-gate Colpitts oscillator runs at 807 MHz and a TSPC divider halves it. The oscillator's tail current flows only while the data bit sBB is high and the controller allows it. It starts at a start current, which the controller lowers to a sustain current (0.82 of it) once it has seen the detection. An envelope detector and a current comparator sense that the oscillation has started, and a quench timer then runs one cycle. The timer's quench output TQ cuts the tails and stops the divider's clock inside the macro, and the controller then removes the bias, so every burst ends before the next bit edge.
 
 ```
  IREF ──► bias ──tail──► osc ◄──► TANKP/TANKN ◄── 2 x 11 nH, 500 Ohm each (off-chip)
-  SBB ──►(AND)            │   ◄── trimbank ◄── FTRIM[9:0]
- EN_BIAS ┘                ├──► nandbuf ──► divider ──► RFOUT (100 fF PA input)
-                          │       ▲ EN_DIV
+  SBB ──►(AND)  ▲ SUSTAIN │   ◄── trimbank ◄── FTRIM[9:0]
+ EN_BIAS ┘      ▲ TQ      ├──► nandbuf ──CKB, ENC──► divider ──► RFOUT (100 fF PA input)
+                          │       ▲ EN_DIV, TQ
                           └──► envdet ──► comparator ──DET──► timer ──TQ──┐
                                      RTRIM[4:0], GUARD ▲       ▲ CLR      │
    CLK 32 MHz, SBB, RSTN, TRIM ──► controller (SystemVerilog) ◄─DET,TQ────┘
-                                    └─► EN_BIAS, EN_DIV, CLR, STATE[1:0]
+                                    └─► EN_BIAS, EN_DIV, CLR, SUSTAIN, STATE[1:0]
 ```
 
 The core (bias, osc, trimbank, nandbuf, divider and envdet) is drawn in Magic and extracted, and every bench that holds it simulates its extraction. The comparator and the timer stay schematic. A real-number SystemVerilog model (model/oneqt_model.sv) of the start-up, the envelope detector, the comparator and the timer takes its parameters from block runs of the extracted core at each corner and carries 10,000-bit pseudo-random records through the controller's RTL. The controller goes through the kit's stock OpenROAD flow (flow/). doc/datasheet.md is the user guide, with the specification table at every corner and the main curves.
@@ -62,22 +62,31 @@ The core passes the kit's KLayout DRC deck and Magic's full rules with no error,
 | VDD, VSS | supply | 1.7 to 1.9 V analog supply and ground |
 | IREF | input | 10 uA reference current, sunk by the macro |
 | SBB | input | Data bit, high for a one |
-| EN_BIAS | input | Bias enable from the controller; the tails run only while EN_BIAS and SBB are high |
-| EN_DIV | input | Enables the NAND buffer and so the divider |
+| EN_BIAS | input | Bias enable from the controller. The tails run only while EN_BIAS and SBB are high and TQ is low |
+| SUSTAIN | input | Tail current select from the controller, low for the start current and high for the sustain current (0.82 of it) |
+| EN_DIV | input | Enables the NAND buffer and so the divider, while TQ is low |
 | CLR | input | Clears the quench timer, active high |
-| GUARD | input | Adds 5 LSB toward firing during the reference trim |
+| GUARD | input | Adds 6 LSB toward firing during the reference trim |
 | FTRIM[9:0] | input | Frequency code; the carrier falls by 29 to 225 kHz a step as the code rises (extracted core) |
 | RTRIM[4:0] | input | Comparator reference code, higher is harder to fire |
 | TANKP, TANKN | analog | Tank nodes for the off-chip 2 x 11 nH inductor to VDD |
-| RFOUT | output | Carrier at 403.5 MHz for the power amplifier's input (100 fF). It rests low, with no edge, whenever EN_DIV is low |
+| RFOUT | output | Carrier at 403.5 MHz for the power amplifier's input (100 fF). It rests low, with no edge, whenever EN_DIV is low or TQ is high. The stop can cut the last pulse of a burst short |
 | DET | output | Oscillation detected |
-| TQ | output | Quench, high from the end of the timer's charge to the end of its cycle |
+| TQ | output | Quench, high from the end of the timer's charge to the end of its cycle. It also cuts the tails and stops the clock inside the macro |
 
-The controller (rtl/controller.sv) runs on the digital supply at 32 MHz and drives EN_BIAS, EN_DIV and CLR. Its states are LISTEN (0), SAMPLE (1), QUENCH (2) and ERROR (3), and they appear on STATE[1:0].
+The controller (rtl/controller.sv) runs on the digital supply at 32 MHz and drives EN_BIAS, EN_DIV, CLR and SUSTAIN. Its states are LISTEN (0), SAMPLE (1), QUENCH (2) and ERROR (3), and they appear on STATE[1:0]. SUSTAIN is loaded from the next state like every output, so it changes on the same clock edge as STATE.
+
+| Condition | SUSTAIN |
+|---|---|
+| Reset (RSTN low) | Low |
+| LISTEN, QUENCH, ERROR | Low |
+| SAMPLE | High, from the edge that enters SAMPLE to the edge that leaves it |
+| TRIM high | Low until 16 clocks after the edge that registers SBB high, then high until the edge that registers SBB low. A one of 16 clocks or fewer never raises it |
+| TRIM released | Follows the state from the next edge |
 
 ## Trim
 
-Trim runs at 35 C and 1.8 V. You first force EN_BIAS, EN_DIV and CLR high (TRIM high on the controller) with SBB high, and search FTRIM for 403.5 MHz at RFOUT. Then you set SBB low and GUARD high, and take the lowest RTRIM code at which DET stays low on the quiet tank. Because the comparator can come up fired, every candidate code must be reached from code 31, which always releases DET. Finally you set GUARD low and confirm that a start raises DET. The benches do the same through `oneqt.trim` and `oneqt.benches.common`.
+Trim runs at 35 C and 1.8 V. You first force EN_BIAS, EN_DIV and CLR high (TRIM high on the controller) with SBB high, and search FTRIM for 403.5 MHz at RFOUT. Under TRIM the controller raises SUSTAIN 16 clocks after SBB rises, so the oscillator starts at the start current and the carrier is trimmed at the sustain current, where RFOUT is sent. Then you set SBB low and GUARD high, and take the lowest RTRIM code at which DET stays low on the quiet tank. Because the comparator can come up fired, every candidate code must be reached from code 31, which always releases DET. Finally you set GUARD low and confirm that a start raises DET. The benches do the same through `oneqt.trim` and `oneqt.benches.common`.
 
 ## Set-up and use
 

@@ -27,7 +27,7 @@ Reset puts the controller in ERROR without counting an entry, so it arms only on
 | EN_BIAS | input | Bias enable from the controller; the tails run only while EN_BIAS and SBB are high |
 | EN_DIV | input | Enables the NAND buffer and so the divider |
 | CLR | input | Clears the quench timer, active high |
-| GUARD | input | Adds 5 LSB toward firing during the reference trim |
+| GUARD | input | Adds 6 LSB toward firing during the reference trim |
 | FTRIM[9:0] | input | Frequency code; the carrier falls as the code rises |
 | RTRIM[4:0] | input | Comparator reference code, higher is harder to fire |
 | TANKP, TANKN | analog | Tank nodes for the off-chip 2 x 11 nH inductor to VDD |

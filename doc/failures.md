@@ -185,6 +185,31 @@ The feedthrough bench held the frequency code at 340, where the carrier lies bet
 ### Comparator release close to the quiet envelope
 The comparator bench gave a release level only 1.76 mV above the quiet envelope at ss_cold, with the fire level 31.25 mV above it and 29.49 mV of hysteresis (signoff sim at commit 3936906). On a 40 us ramp (a design-time deck with the code held) the fire and release levels were 29.44 and 18.92 mV at tt and 24.63 and 15.80 mV at ss_cold, so the static hysteresis was only about 9 to 10 mV. Most of the bench's hysteresis was the decision node X lagging the falling ramp. An .ac run at ss_cold gave X 2.5 MOhm and 13.5 fF, about 34 ns, which is about 17 mV at the bench's 0.5 mV/ns. The correction for the comparator's delay takes that delay from a 200 mV step, which decides in 5 to 10 ns and so does not cover the lag near the threshold. A clamp on X's fired level did nothing, a lower trip point in the first inverter moved both levels together (an offset that the trim removes), and twice the sense current with a 1 LSB hysteresis sink reached only 9.57 mV at ss_cold. The sense and replica PMOS now run three times their current (W=144 for 48, with the DAC units widened alike), and the hysteresis sink is 1 LSB (L=4 for 2). The release is 11.94 mV or more above the quiet envelope at every CI corner and crossing, and the fire level stays 28 to 33 mV above it (comparator bench, signoff sim at commit 146ab95 on the extracted core with the comparator's schematic). The comparator then draws about 23 uA more at tt (operating point of the block deck), about 41 uW.
 
+## Start and sustain current
+
+### Sustain below 0.8 of the former tail lost DET
+A design-time sweep on the extracted core of the earlier design cut part of each tail sink away 150 ns after a kicked start (tails of 740 uA a side before the cut). At tt the tank settled at 248, 167 and 93 mV a side with 1.0, 0.82 and 0.70 of the tail, and at 0.60 and below the oscillation died. At 0.70 DET fell at tt, and at 0.75 it fell at ff_hot (106 mV a side), while 0.82 held it there at 148 mV. The amplitude falls faster than the current, because the pair's negative conductance only just exceeds the tank's loss there. The sustain sinks are therefore 18 fingers, 0.90 of the former tail, and the start adds 4 more (1.10 of it), so the sustain current is 0.82 of the start current. On the schematic the sustained tank then holds 191, 216 and 173 mV a side at tt, ss_cold and ff_hot, and 165 mV at ff with low passives, 1.7 V and 50 C, with DET high throughout.
+
+### Last RFOUT pulse cut short at a stop
+With TQ stopping the clock, the chain on the schematic at tt sent one RFOUT pulse of 432 ps, which reached 1.71 V, just after a TQ rise. The divider's rest devices force Q low as soon as the enable falls, at any phase of the carrier, so a stop has always been able to cut the last pulse short (EN_DIV falling in QUENCH did the same before TQ gated it). Two fixes were tried and neither is in the design, so the runt rows of the chain and divider_rest stand in signoff/pending.
+
+1. The divider kept its enable high after EN_DIV AND NOT TQ fell until RFOUT was low, with a 3 ns delayed copy of the enable to end the wait and to rest after power-up, and the NAND buffer took that enable too. At ss_cold the output buffer's delay left too little of the clock phase after Q's fall, so the divider ran on for 3.9 to 5.4 ns and the divider_rest bench found RFOUT high 5 ns into a rest. At tt the enable fell once just as CKB rose, Q began to rise, and the rest devices cut it to a 160 ps pulse of 1.08 V (schematic, design-time runs).
+2. The wait then ended only when Q and X were both low, which holds only in the clock phase right after Q has fallen. On the schematic the divider stopped within 1.8 ns at all four stopping phases of divider_rest at the three CI corners, with no runt. On the extracted core at ss_cold it missed that phase at all four stops (four rests with RFOUT high 5 ns after EN_DIV fell, design-time run). The OAI's output HB has only two series 0.42 um PMOS to pull it up against the enable driver's two 2 um gates and about 6 fF of wiring, so it reached about 1.05 V in the 0.7 ns phase, against 1.6 V on the schematic, and the stop waited for the delayed enable. In design-time edits of the extracted netlist, 0.84 um PMOS or 30% less wiring on HB cleared every fault, but the wider devices load Q and X further, and the drawn stop logic had already cost the feedthrough 1.6 and 2.1 dB at tt and ss_cold (-32.87 and -28.3 dBc).
+
+A stop that latches its decision once the phase has been seen, and holds X low while the clock runs on, would not need the decision to finish inside the phase. It is not built.
+
+### Power split gave the divider path a negative share
+The chain split the power into an always-on part, the tails and the divider path, taking the tails' current as the same whenever they ran. With the sustain current in SAMPLE the tails draw less while the divider runs, and the divider path came out at -0.02 mW at tt (schematic). The chain now gives the mean power of the rest, of LISTEN with the tails at the start current and of SAMPLE until TQ, and each state's part of the average (`oneqt.measure.power_by_state`, tested on a known split).
+
+### SUSTAIN rose for one clock after a short gap under TRIM
+Under TRIM the start count still held its saturated value on the clock after sBBr fell, so a one-clock gap in sBB raised SUSTAIN for one clock when sBB returned, instead of after 16 clocks of start current. SUSTAIN under TRIM now also needs sBBr high. The controller bench catches the former RTL with 3 failures.
+
+### Controller bench counted the tail until QUENCH
+The testbench's tail time ran from the tail's request to EN_BIAS falling, and its sent-bit time used EN_DIV. TQ now cuts both inside the macro two to three clocks earlier, so both figures read high. The bench now takes TQ into both, and a one counts as sent at half the sustain amplitude.
+
+### Power stretch target out of reach with this oscillator
+The sustain current cannot fall below about 0.8 of the start current (above), and the start current cannot fall, since the start-up margin is held at 1.4 at every corner and crossing. The tail's negative conductance is about a quarter of the pair's gm, because equal C1 and C2 give the most and omega(C1 + C2) is about three times gm, so a wider pair in weaker inversion gives only about 14% more negative conductance for the same current once C1 and C2 shrink to make room for its drain capacitance (hand estimate, not simulated). The always-on blocks take 0.149 mW at tt, of which the comparator draws 46 of 79 uA on the schematic, and its sense current is what holds its release margin. With those, 0.6 mW would need the tail energy of a one to fall by more than a third below that of the split tails.
+
 ## CI time
 
 ### Extracted bank fingers slowed every transient
