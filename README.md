@@ -119,19 +119,19 @@ The mismatch run, on the extracted core with the schematic timer and comparator,
 
 | Bench | Kind | What it does |
 |---|---|---|
-| osc_modes | deck | Common- and differential-mode growth of the oscillator at full tail current |
-| startup | command | Negative conductance of the pair over the whole tank loss at 807 MHz, with the tails on and off, at the trimmed code and at code 1023 |
-| trim_steps | deck | .ac of the tank for all 1024 codes, carrier steps and carry steps |
-| carrier | command | Frequency trim (bisection on .ac, then up to three transients at a 10 ps step) at 1.8 V and 35 C, then the carrier at 1.7 and 1.9 V, 20 and 50 C |
+| osc_modes | deck | Common- and differential-mode growth of the oscillator at the start current |
+| startup | command | Negative conductance of the pair over the whole tank loss at 807 MHz in LISTEN, with the tails on and off, at the trimmed code and at code 1023, and the tail currents at the start and the sustain current with their ratio |
+| trim_steps | deck | .ac of the tank for all 1024 codes at the sustain current, carrier steps and carry steps |
+| carrier | command | Frequency trim (bisection on .ac, then up to three transients at a 10 ps step, each started at the start current and measured at the sustain current) at 1.8 V and 35 C, then the carrier at 1.7 and 1.9 V, 20 and 50 C, and at 1.8 V and 35 C with the tails held at the start current |
 | latency | command | Reference trim, quiet check with a 40 ns sBB pulse, one start from noise |
 | detect | command | For each of 30 mismatch samples, in one ngspice process: reference trim, then at each of the four supply and temperature points a quiet hold with a 40 ns sBB probe followed by a start that is quenched 200 ns after the edge (trimmed code), and the same with the untrimmed code (starts at the two diagonal points), then at 1.7 V and 20 C, where it is lowest, the DET release level above the quiet envelope on a VENV ramp at the trimmed code |
-| feedthrough | command | Small-signal frequency trim, then the running core at that code, coherent DFT of RFOUT over whole carrier cycles and RFOUT's duty cycle |
+| feedthrough | command | Small-signal frequency trim, then the running core at that code and at the sustain current, coherent DFT of RFOUT over whole carrier cycles and RFOUT's duty cycle |
 | comparator | command | Frequency and reference trim at 1.8 V and 35 C, the idle core's quiet envelope at the corner, then a slow VENV ramp up and down, with the fire and release levels above the quiet envelope |
-| divider_rest | deck with post | Four bursts stopped a quarter carrier cycle apart, each followed by 2.45 us of rest, and the rest after power-up |
+| divider_rest | deck with post | Four bursts stopped a quarter carrier cycle apart, each followed by 2.45 us of rest, and the rest after power-up, with the RFOUT pulses cut short at each stop |
 | timer | deck | Timer fed from the core's IB_TMR sink, DET through a kit buffer, two armings |
-| chain | command | Reference trim, then the whole circuit with the controller in d_cosim, 1 us quiet and the pattern 1101 0010 once |
+| chain | command | Reference trim, then the whole circuit with the controller in d_cosim, 1 us quiet and the pattern 1101 0010 once, with the power by state, the energy of a burst, RFOUT's runts and any DET fall before TQ |
 | model | command | Trims, block runs of the oscillator start with its step to the sustain current, the envelope detector, and the comparator with the timer, a fit of the model's parameters, one transistor start with its noise from 30 ns before the edge, then the model's start and a 10,000-bit PRBS-15 record with the controller's RTL and a checker of the state equations in Icarus |
-| controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
+| controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one, SUSTAIN in SAMPLE and under TRIM with ones of 10 to 17 clocks and a one-clock gap) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
 | flow | command | The controller through the stock OpenROAD flow on sky130hd, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate at 32 MHz, then the flow's reports |
 
 Two CI runs of commit f165e16, each on its own clean clone with an empty HOME and nothing else running on this 8-core machine, took 13.2 and 13.1 minutes of wall time and 81.4 and 80.8 CPU minutes (user and system time of every process, from `/usr/bin/time` around .ci/run). Both configurations ended SIGNOFF PASS in both. In the first, signoff/oneqt.toml took 10.7 minutes and 75.5 CPU minutes, and signoff/oneqt_core.toml 1.9 minutes and 5.2 CPU minutes. The longest single run was the chain bench at ff_hot, 10.7 minutes with its trims, against 15. Before the benches simulated the merged netlist, two runs took 29.7 and 31.7 minutes and 173.5 and 189.8 CPU minutes (commits 4b70c26 and 4228674), with chain runs of about 25 minutes. The aim of 100 minutes on 2 cores was not measured, and the CPU minutes put it at about 41 minutes at the least. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples.

@@ -2,20 +2,20 @@
 
 ONEQT is a quenched on-off-keying transmitter macro on SKY130 for an implant's radio. You give it a data bit (SBB) at 1 Mbps, a 10 uA reference current and a 32 MHz clock for its controller, and it gives you a carrier trimmed to 403.5 MHz at RFOUT, inside the 402 to 405 MHz MICS band, for each one and nothing for each zero. It runs from 1.7 to 1.9 V at 20 to 50 C.
 
-A differential common-gate Colpitts oscillator runs at twice the carrier on an off-chip tank of 2 x 11 nH, and a TSPC divider halves it. The oscillator's tail current flows only while SBB is high and the controller allows it. An envelope detector and a current comparator raise DET once the oscillation has started. DET starts a quench timer, and the controller removes the bias when the timer's quench phase begins (TQ), so every burst dies out before the next bit edge. The oscillator therefore starts from the tank's noise at every one, and the average power follows the data.
+A differential common-gate Colpitts oscillator runs at twice the carrier on an off-chip tank of 2 x 11 nH, and a TSPC divider halves it. The oscillator's tail current flows only while SBB is high and the controller allows it. It starts at a start current, and from the controller's entry into SAMPLE it runs at a sustain current of 0.82 of it, because only the start from noise needs the full current. An envelope detector and a current comparator raise DET once the oscillation has started. DET starts a quench timer, and when the timer's quench phase begins (TQ) the macro itself cuts the tails and stops the divider's clock, so every burst dies out before the next bit edge. The controller then removes the bias. The oscillator therefore starts from the tank's noise at every one, and the average power follows the data.
 
 ## Operation
 
 The controller (rtl/controller.sv) registers SBB on each rising clock edge, passes DET and TQ through two-flop synchronizers and counts 32 clocks a bit from each rising edge of the registered SBB. It has four states, shown on STATE[1:0].
 
-| State | STATE | EN_BIAS | EN_DIV | CLR | Leaves for |
-|---|---|---|---|---|---|
-| LISTEN | 0 | 1 | 0 | 1 while SBB is low | SAMPLE on a DET rise with SBB high, ERROR if SBB stays high for 16 clocks with no DET |
-| SAMPLE | 1 | 1 | 1 | 0 | QUENCH on TQ, ERROR if SBB falls or the bit ends first |
-| QUENCH | 2 | 0 | 0 | 1 once TQ is low | LISTEN once TQ is low and the bit has ended or SBB is low, ERROR if the bit ends with TQ and SBB high |
-| ERROR | 3 | 0 | 0 | 1 | LISTEN when SBB is low, or at a bit boundary once a rising SBB has been seen since reset |
+| State | STATE | EN_BIAS | EN_DIV | CLR | SUSTAIN | Leaves for |
+|---|---|---|---|---|---|---|
+| LISTEN | 0 | 1 | 0 | 1 while SBB is low | 0 | SAMPLE on a DET rise with SBB high, ERROR if SBB stays high for 16 clocks with no DET |
+| SAMPLE | 1 | 1 | 1 | 0 | 1 | QUENCH on TQ, ERROR if SBB falls or the bit ends first |
+| QUENCH | 2 | 0 | 0 | 1 once TQ is low | 0 | LISTEN once TQ is low and the bit has ended or SBB is low, ERROR if the bit ends with TQ and SBB high |
+| ERROR | 3 | 0 | 0 | 1 | 0 | LISTEN when SBB is low, or at a bit boundary once a rising SBB has been seen since reset |
 
-Reset puts the controller in ERROR without counting an entry, so it arms only once SBB has been low or a valid bit boundary has come. With TRIM high the controller holds LISTEN with EN_BIAS, EN_DIV and CLR high, as the trim procedure needs. You must launch SBB on the falling edge of CLK, so that the controller sees it half a period later. RFOUT carries the carrier only in SAMPLE. It rests low, with no edge, whenever EN_DIV is low, for any length of rest, so that the power amplifier after it never sees a lone edge.
+Reset puts the controller in ERROR without counting an entry, so it arms only once SBB has been low or a valid bit boundary has come. With TRIM high the controller holds LISTEN with EN_BIAS, EN_DIV and CLR high, as the trim procedure needs, and raises SUSTAIN 16 clocks after the edge that registers SBB high, until the edge that registers it low. A one of 16 clocks or fewer under TRIM therefore runs at the start current throughout. Every output, SUSTAIN included, is low or at its reset level after reset. You must launch SBB on the falling edge of CLK, so that the controller sees it half a period later. RFOUT carries the carrier only in SAMPLE, until TQ rises. It rests low, with no edge, whenever EN_DIV is low or TQ is high, for any length of rest, so that the power amplifier after it never sees a lone edge. The stop comes at whatever phase of the carrier TQ or EN_DIV arrives, so the last pulse of a burst can be cut short (see Known limits).
 
 ## Pins
 
@@ -24,18 +24,19 @@ Reset puts the controller in ERROR without counting an entry, so it arms only on
 | VDD, VSS | supply | 1.7 to 1.9 V analog supply and ground |
 | IREF | input | 10 uA reference current, sunk by the macro |
 | SBB | input | Data bit, high for a one |
-| EN_BIAS | input | Bias enable from the controller; the tails run only while EN_BIAS and SBB are high |
-| EN_DIV | input | Enables the NAND buffer and so the divider |
+| EN_BIAS | input | Bias enable from the controller. The tails run only while EN_BIAS and SBB are high and TQ is low |
+| SUSTAIN | input | Tail current select from the controller, low for the start current and high for the sustain current (0.82 of it) |
+| EN_DIV | input | Enables the NAND buffer and so the divider, while TQ is low |
 | CLR | input | Clears the quench timer, active high |
 | GUARD | input | Adds 6 LSB toward firing during the reference trim |
 | FTRIM[9:0] | input | Frequency code; the carrier falls as the code rises |
 | RTRIM[4:0] | input | Comparator reference code, higher is harder to fire |
 | TANKP, TANKN | analog | Tank nodes for the off-chip 2 x 11 nH inductor to VDD |
-| RFOUT | output | Carrier for the power amplifier's input (100 fF) |
+| RFOUT | output | Carrier for the power amplifier's input (100 fF), low whenever EN_DIV is low or TQ is high |
 | DET | output | Oscillation detected |
-| TQ | output | Quench, high from the end of the timer's charge to the end of its cycle |
+| TQ | output | Quench, high from the end of the timer's charge to the end of its cycle. Inside the macro it also cuts the tails and stops the clock |
 
-The controller has the ports CLK, RSTN (active low), SBB, DET, TQ and TRIM in, and EN_BIAS, EN_DIV, CLR and STATE[1:0] out. It runs on the digital supply.
+The controller has the ports CLK, RSTN (active low), SBB, DET, TQ and TRIM in, and EN_BIAS, EN_DIV, CLR, SUSTAIN and STATE[1:0] out. It runs on the digital supply.
 
 ## Operating conditions
 
@@ -53,7 +54,7 @@ The controller has the ports CLK, RSTN (active low), SBB, DET, TQ and TRIM in, a
 
 You trim each part once, at 35 C and 1.8 V.
 
-1. Set TRIM high on the controller (EN_BIAS, EN_DIV and CLR high) with SBB high, and search FTRIM for 403.5 MHz at RFOUT. The benches bisect the tank's small-signal resonance and then correct the code by up to three transients of the running carrier.
+1. Set TRIM high on the controller (EN_BIAS, EN_DIV and CLR high) with SBB high, and search FTRIM for 403.5 MHz at RFOUT once SUSTAIN has risen, 16 clocks later, because the carrier is sent at the sustain current and moves with the tail current. The benches bisect the tank's small-signal resonance and then correct the code by up to three transients of the running carrier.
 2. Set SBB low and GUARD high, and take the lowest RTRIM code at which DET stays low on the quiet tank. Because the comparator can come up fired, reach every candidate code from code 31, which always releases DET.
 3. Set GUARD low and confirm that a start raises DET.
 
@@ -163,18 +164,18 @@ The transistor start is one draw of the tank's noise (seed 1), while the model s
 
 ## Controller
 
-The controller has 113 cells of sky130_fd_sc_hd on a core of 2,233 um2 after the kit's stock OpenROAD flow (`make flow`, flow/run.sh). The flow times the slow view (ss, 1.60 V, -40 C) and the fast view (ff, 1.95 V, -40 C) at 32 MHz with a 5% derate on every cell and net. Both lie outside 1.7 to 1.9 V and 20 to 50 C, and at 1.60 V the cold slow view is slower than the hot one. sBB is timed from the falling clock edge with 5 ns for the digital core's register and route, RSTN's release and TRIM are timed, and DET and TQ are false paths into their synchronizers only. EN_BIAS, EN_DIV and CLR must settle within 5 ns of the rising edge, so that the three change together at the macro.
+The controller has 134 cells of sky130_fd_sc_hd on a core of 2,758 um2 after the kit's stock OpenROAD flow (`make flow`, flow/run.sh). The flow times the slow view (ss, 1.60 V, -40 C) and the fast view (ff, 1.95 V, -40 C) at 32 MHz with a 5% derate on every cell and net. Both lie outside 1.7 to 1.9 V and 20 to 50 C, and at 1.60 V the cold slow view is slower than the hot one. sBB is timed from the falling clock edge with 5 ns for the digital core's register and route, RSTN's release and TRIM are timed, and DET and TQ are false paths into their synchronizers only. EN_BIAS, EN_DIV, CLR and SUSTAIN must settle within 5 ns of the rising edge, so that the four change together at the macro.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, both views, ns | 2.931 |
-| Worst hold slack, both views, ns | 0.091 |
+| Worst setup slack, both views, ns | 2.921 |
+| Worst hold slack, both views, ns | 0.124 |
 | Routing, antenna and DRC violations | 0 |
-| Power at 32 MHz, fast view, flow's default activity, uW | 63.8 |
-| Cells, without fill and tap cells | 113 |
-| Core area, um2 | 2,233 |
+| Power at 32 MHz, fast view, flow's default activity, uW | 87.4 |
+| Cells, without fill and tap cells | 134 |
+| Core area, um2 | 2,758 |
 
-These are the flow bench's figures in the CI run of commit c7ab8f8 (`signoff run signoff/oneqt.toml`, bench flow). The flow's own LVS step fails as installed on sky130hd and is not run, so the routed controller is checked for routing, antenna and DRC violations and for slack only.
+These are the flow bench's figures in `signoff run signoff/oneqt.toml` of commit 1cddf5c, whose RTL is that of every later commit. The flow's own LVS step fails as installed on sky130hd and is not run, so the routed controller is checked for routing, antenna and DRC violations and for slack only.
 
 ## Power by block
 

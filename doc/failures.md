@@ -208,7 +208,13 @@ Under TRIM the start count still held its saturated value on the clock after sBB
 The testbench's tail time ran from the tail's request to EN_BIAS falling, and its sent-bit time used EN_DIV. TQ now cuts both inside the macro two to three clocks earlier, so both figures read high. The bench now takes TQ into both, and a one counts as sent at half the sustain amplitude.
 
 ### Power stretch target out of reach with this oscillator
-The sustain current cannot fall below about 0.8 of the start current (above), and the start current cannot fall, since the start-up margin is held at 1.4 at every corner and crossing. The tail's negative conductance is about a quarter of the pair's gm, because equal C1 and C2 give the most and omega(C1 + C2) is about three times gm, so a wider pair in weaker inversion gives only about 14% more negative conductance for the same current once C1 and C2 shrink to make room for its drain capacitance (hand estimate, not simulated). The always-on blocks take 0.149 mW at tt, of which the comparator draws 46 of 79 uA on the schematic, and its sense current is what holds its release margin. With those, 0.6 mW would need the tail energy of a one to fall by more than a third below that of the split tails.
+Three attempts have been recorded against the stretch target of 0.6 mW at tt.
+
+1. Tails split into a start and a sustain current, the sustain current from the entry into SAMPLE, and TQ cutting the tails and the clock inside the macro. The average fell from 0.975 to 0.809 mW (extracted core, `signoff run signoff/oneqt.toml` of commit 1cddf5c), with 0.150 mW at rest and a burst of 1.32 nJ a one.
+2. A lower sustain current. At 0.75 of the former tail (0.68 of the present start current) DET fell at ff_hot, and at 0.70 it fell at tt (above, design-time runs), so the sustain current cannot fall further.
+3. A pair in weaker inversion. At the same tail current, a pair of twice the width (W=320) gave a negative conductance of 1.767 mS against 1.610 mS, 9.8% more, and W=240 gave 1.706 mS (startup bench on the schematic at tt, design-time runs). At the measured slope of about 0.6 between negative conductance and tail current, that is worth about 16% of the tail current, which would put the average near 0.72 mW. Its drain capacitance moved the trimmed code down by 34 codes, which C1 and C2 would have to give back. It was not adopted.
+
+The negative conductance is about a quarter of the pair's gm, because equal C1 and C2 give the most and omega(C1 + C2) is about three times gm. The start current is held by the start-up margin of 1.4 at every corner, and the always-on blocks take 0.150 mW, of which the comparator draws 46 of 79 uA at tt on the schematic for its release margin. 0.6 mW would need the tail energy of a one to fall by more than a third below that of the split tails.
 
 ## CI time
 
