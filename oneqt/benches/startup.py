@@ -12,6 +12,9 @@ RUNNING_HZ = 2 * common.TARGET_HZ
 TANK_HENRY = 11e-9
 TANK_OHMS = 500.0
 LISTEN = {"EN_BIAS": 1, "SBB": 1, "SUSTAIN": 0, "EN_DIV": 0, "CLR": 1, "GUARD": 0}
+CURRENT_FROM = 80e-9
+CURRENT_STOP = 120e-9
+QUIET_SWING = 1e-3
 
 
 def core_conductance(setting, code, tails):
@@ -31,17 +34,23 @@ print total
 
 
 def supply_current(setting, code, tails, sustain):
-    """Supply current at the operating point of the quiet core, in LISTEN or with SUSTAIN high as in SAMPLE."""
+    """Supply current of the quiet core, in LISTEN or with SUSTAIN high as in SAMPLE.
+
+    It is taken from a short transient, because a failed operating point can leave the latches
+    in between. The tank has no noise and no kick, and 120 ns is too short for it to start."""
     name = f"current_{'sustain' if sustain else 'start'}_{'on' if tails else 'off'}"
     body = rig.macro(setting.vdd, setting.temp, code, common.NOMINAL_REFERENCE,
-                     dict(LISTEN, SBB=int(tails), SUSTAIN=int(sustain))) + """
+                     dict(LISTEN, SBB=int(tails), SUSTAIN=int(sustain))) + f"""
 .control
-op
-let drawn = -i(vsupply)
-print drawn
+save i(vsupply) v(tankp) v(tankn)
+tran 0.5n {CURRENT_STOP:g}
+meas tran drawn avg i(vsupply) from={CURRENT_FROM:g} to={CURRENT_STOP:g}
+meas tran swing pp v(tankp) from={CURRENT_FROM:g} to={CURRENT_STOP:g}
 .endc"""
-    drawn, = figures(run(setting, name, body), "drawn")
-    return drawn
+    drawn, swing = figures(run(setting, name, body), "drawn", "swing")
+    if swing > QUIET_SWING:
+        raise measure.MeasureError(f"{name}: the tank swung {swing * 1e3:.1f} mV, so it was not quiet")
+    return -drawn
 
 
 def sustain_ratio(start, sustain, off):

@@ -111,9 +111,9 @@ Two longer sweeps run outside CI and write their records, failures too:
 
 Both records are written by scripts/sweep_record.py from the run, which also lists every figure that missed its row.
 
-doc/crossings.md still records the earlier list of three crossings, and `make crossings` has not been run on the 14 corners yet. The crossings run at commit 5b5a1dc, on the extracted core, meets every row at ff with 1.7 V and 50 C and at ff with high passives, with the start-up margin at 1.36 at ff with 1.7 V (below the 1.4 that the plan sets at ss_cold). At ss with low passives the NAND buffer does not drive the divider, so RFOUT never toggles (divider_bursts 0, no feedthrough figure). That crossing stands in signoff/pending.
+doc/crossings.md is the record of `make crossings` at commit 0e6d535 on the extracted core. Every locked and own row holds at all 14 crossings except divider_runts, which finds one cut-short RFOUT pulse at three of them (signoff/pending). There the start-up margin is 1.450 or more, the sustain current 0.819 to 0.820 of the start current, the timer cycle 0.481 to 0.616 us, the feedthrough -30.26 dBc or lower, the fewest cycles in a burst 33 and the DET release 15.54 mV or more above the quiet envelope.
 
-The mismatch run, on the extracted core with the schematic timer and comparator, gives no missed and no false detection in any of 200 samples of detect, with the trimmed and the untrimmed reference codes alike (trimmed codes 10 to 19). Its timer samples were made with the former, smaller timer mirrors: the quench fraction stayed within 0.306 to 0.386, but the cycle spread by 0.041 us (one sigma) about 0.542 us, and 3 of the 200 samples fell outside 0.45 to 0.65 us (samples 130, 186 and 51, where sample N has seed N). `make mismatch-timer` (doc/mismatch_timer.md, at commit 0f2a1e1) reran the timer's 200 samples with mirrors of nine times the area: the quench fraction now stays within 0.306 to 0.337, but the cycle still spreads by 0.040 us and sample 51 gives 0.706 us, which stands in signoff/pending. Over the 199 trim_steps samples that finished, the largest step is 189.8 to 206.8 kHz and the smallest 36.8 to 50.8 kHz, so the bank stays monotonic within 300 kHz. Sample 64 gave no figure: its operating point at one code was still in gmin stepping after 967 of the 1024 codes when the 30-minute limit ran out, which stands in signoff/pending. The run started at commit 5a354f8, and its record names 5b5a1dc, which differs only in the Makefile's list of crossing benches.
+doc/mismatch.md (`make mismatch` at commit 494504c) and doc/mismatch_timer.md (commit 94ac849) record the design before the tails were split and the guard was raised to 6 LSB, and were not run again. The 30 fixed-seed samples of the detect bench in every CI run cover the present design.
 
 ## Benches
 
