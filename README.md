@@ -51,9 +51,9 @@ The divider's output inverters are skewed for the wiring of the extracted core, 
 
 ## Layout
 
-The core is 152 x 446 um (67,751 um2, signoff's figure) and is drawn by one short Magic Tcl script a cell in layout/, with the kit's device generators and explicit wires. layout/core.tcl stacks nandbuf (with the divider at its right), trimbank, envdet, osc and bias on one vertical axis, mirror-symmetric about it, with TANKP on the left. Two metal5 straps carry TANKP and TANKN from the oscillator to the NAND buffer. The pair is interdigitated with dummies (A B B A, eight devices of four fingers a side), C1 is mirrored about the axis and C2 sits on it. The bank is an array of identical unit cells, each with its own switch finger beside its MIMs, framed by dummy MIMs. `make layout` builds build/gds/oneqt_core.gds, which is never committed. doc/layout.png shows the metals and MIMs of that GDS (drawn by scripts/layout_png.py with KLayout).
+The core is 155 x 436 um (67,751 um2, signoff's figure) and is drawn by one short Magic Tcl script a cell in layout/, with the kit's device generators and explicit wires. layout/core.tcl stacks nandbuf (with the divider at its right), trimbank, envdet, osc and bias on one vertical axis, mirror-symmetric about it, with TANKP on the left. Two metal5 straps carry TANKP and TANKN from the oscillator to the NAND buffer. The pair is interdigitated with dummies (A B B A, eight devices of four fingers a side), C1 is mirrored about the axis and C2 sits on it. The bank is an array of identical unit cells, each with its own switch finger beside its MIMs, framed by dummy MIMs. Each tail is one row of 22 sink fingers, whose 4 start fingers share two drain strips among the 18 sustain fingers with a common centre, mirrored about the axis. TQ runs on metal4 from its pin at the bottom edge up the left side to the NAND buffer. `make layout` builds build/gds/oneqt_core.gds, which is never committed. doc/layout.png shows the metals and MIMs of that GDS (drawn by scripts/layout_png.py with KLayout).
 
-The core passes the kit's KLayout DRC deck and Magic's full rules with no error, and Netgen matches its extraction to blocks/core.spice (393 devices, 22 ports), in `signoff run signoff/oneqt_core.toml` of the CI run, which also holds the extracted core to the largest trim step (197.8, 224.7 and 175.7 kHz), with SIGNOFF PASS.
+The core passes the kit's KLayout DRC deck and Magic's full rules with no error, and Netgen matches its extraction to blocks/core.spice (431 devices, 24 ports), in `signoff run signoff/oneqt_core.toml` of the CI run, which also holds the extracted core to the largest trim step, with SIGNOFF PASS.
 
 ## Pins
 

@@ -202,11 +202,11 @@ The curves below are drawn by scripts/datasheet_plots.py (`make datasheet-plots`
 | ![start](start.png) | One start at tt from the sBB edge: the tank, the envelope and DET of the model bench's transistor start, with the model's amplitude, envelope and DET, extracted core and model |
 | ![timer](timer.png) | The timer's cycle at each corner: DET, the timing capacitor and TQ, timer bench |
 | ![chain](chain_tt.png) | The whole chain at tt over the pattern 1101 0010: sBB, the tank, DET, TQ and RFOUT, chain bench, extracted core |
-| ![layout](layout.png) | Metals and MIM plates of the drawn core (152 x 446 um) |
+| ![layout](layout.png) | Metals and MIM plates of the drawn core (155 x 436 um) |
 
 ## Layout
 
-The core is 152 x 446 um (67,751 um2) and is drawn by one Magic Tcl script a cell in layout/, with the kit's device generators. nandbuf (with the divider), trimbank, envdet, osc and bias are stacked on one vertical axis, mirror-symmetric about it, with TANKP on the left and metal5 straps carrying the tank nodes to the NAND buffer. Place the off-chip tank's bond pads on that axis and keep digital routes off the tank straps. The core passes the kit's DRC and Netgen LVS in `signoff run signoff/oneqt_core.toml`.
+The core is 155 x 436 um (67,751 um2) and is drawn by one Magic Tcl script a cell in layout/, with the kit's device generators. nandbuf (with the divider), trimbank, envdet, osc and bias are stacked on one vertical axis, mirror-symmetric about it, with TANKP on the left and metal5 straps carrying the tank nodes to the NAND buffer. Place the off-chip tank's bond pads on that axis and keep digital routes off the tank straps. The core passes the kit's DRC and Netgen LVS in `signoff run signoff/oneqt_core.toml`.
 
 ## Known limits
 
