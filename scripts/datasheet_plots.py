@@ -32,7 +32,7 @@ LARGEST_BYTES = 100_000
 LAYOUT_WIDTH = 480
 MODEL_COLUMNS = ["t_ns", "sbb", "det", "amplitude_v", "venv_v", "vcap_v"]
 SAMPLE = re.compile(r"_sample_\d+$")
-CARRIER_LINE = re.compile(r"carrier: code (\d+) at ([-+\d.]+) V ([-+\d.]+) C gives ([\d.]+) MHz")
+CARRIER_LINE = re.compile(r"carrier: code (\d+) at ([-+\d.]+) V ([-+\d.]+) C at the (sustain|start) current gives ([\d.]+) MHz")
 FIGURES = ["carrier_code", "carrier_trimmed", "start", "timer", "chain", "layout"]
 CORNER_COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:purple"}
 
@@ -171,10 +171,11 @@ def trimmed_carriers(folder):
         match = CARRIER_LINE.match(line)
         if not match:
             raise PlotError(f"{log}: unreadable line {line!r}")
-        if int(match[1]) != int(code):
+        # Keep the carrier at the sustain current, where RFOUT is sent
+        if int(match[1]) != int(code) or match[4] != "sustain":
             continue
         where = (float(match[2]), float(match[3]))
-        value = float(match[4])
+        value = float(match[5])
         if where in found and found[where] != value:
             raise PlotError(f"{log} gives two carriers for code {int(code)} at {where[0]:g} V {where[1]:g} C")
         found[where] = value

@@ -81,10 +81,10 @@ def test_missing_crossing_or_garbled_line_fails(tmp_path):
     runs = copy_case(tmp_path, "carrier")
     log = runs / "carrier" / "tt" / "command.log"
     text = log.read_text()
-    log.write_text(text.replace("carrier: code 200 at 1.9 V 50 C gives 403.6000 MHz, 250 mV per side\n", ""))
+    log.write_text(text.replace("carrier: code 200 at 1.9 V 50 C at the sustain current gives 403.6000 MHz, 250 mV per side\n", ""))
     with pytest.raises(plots.PlotError, match="1.9 V 50 C"):
         plots.trimmed_carriers(log.parent)
-    log.write_text(text.replace("at 1.7 V 20 C gives 403.2000", "at 1.7 V 20 C gives nan"))
+    log.write_text(text.replace("at 1.7 V 20 C at the sustain current gives 403.2000", "at 1.7 V 20 C at the sustain current gives nan"))
     with pytest.raises(plots.PlotError, match="unreadable line"):
         plots.trimmed_carriers(log.parent)
 

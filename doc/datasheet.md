@@ -67,39 +67,43 @@ Each row is held at the three corners of the sign-off: tt (1.8 V, 35 C), ss_cold
 <!-- Specification table: written by scripts/datasheet_table.py, do not edit by hand -->
 | Row | Limit | Unit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|---|
-| Lowest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 402 or more | MHz | 403.426 | 403.445 | 403.479 | 403.354 | 403.368 | 403.334 |
-| Highest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 405 or less | MHz | 403.682 | 403.652 | 403.706 | 403.542 | 403.762 | 403.658 |
-| Largest carrier step between adjacent frequency codes, from the small-signal tank resonance | 300 or less | kHz | 258.372 | 198.257 | 296.62 | 225.907 | 279.047 | 175.888 |
-| Smallest carrier step between adjacent frequency codes (a negative step is a reversal) | 0 or more | kHz | 85.2923 | 47.211 | 73.9743 | 53.1525 | 76.9583 | 30.2076 |
-| Growth rate of the oscillator's common mode at full tail current (negative is stable) | 0 or less | 1/us | -3208.91 | -1342.79 | -3059.99 | -1253.1 | -3179.46 | -1428.14 |
-| sBB rising edge to oscillation detect | 300 or less | ns | 90.64 | 88.84 | 82.52 | 76.37 | 100.22 | 91.58 |
+| Lowest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 402 or more | MHz | 403.346 | 403.477 | 403.334 | 403.432 | 403.394 | 403.345 |
+| Highest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 405 or less | MHz | 403.605 | 403.682 | 403.57 | 403.625 | 403.772 | 403.659 |
+| Largest carrier step between adjacent frequency codes, from the small-signal tank resonance | 300 or less | kHz | 256.636 | 196.825 | 294.247 | 224.208 | 276.772 | 174.529 |
+| Smallest carrier step between adjacent frequency codes (a negative step is a reversal) | 0 or more | kHz | 84.7126 | 46.8871 | 73.4604 | 52.7929 | 76.3725 | 29.9782 |
+| Growth rate of the oscillator's common mode at full tail current (negative is stable) | 0 or less | 1/us | -3048.39 | -1293.81 | -2904.16 | -1221.47 | -3074.56 | -1387.47 |
+| sBB rising edge to oscillation detect | 300 or less | ns | 77.63 | 77.2 | 74.15 | 66.1 | 81.58 | 76.31 |
 | Missed starts after reference trim, fixed-seed mismatch run | 0 or less | count | 0 | 0 |  |  |  |  |
 | False detections on a quiet tank after reference trim, fixed-seed mismatch run | 0 or less | count | 0 | 0 |  |  |  |  |
 | Share of mismatch samples that miss a start with the untrimmed reference code (stretch) | no limit |  | 0 | 0 |  |  |  |  |
 | Share of mismatch samples that fire on a quiet tank with the untrimmed reference code (stretch) | no limit |  | 0 | 0 |  |  |  |  |
-| Oscillator-frequency component at the divider output, relative to the carrier | -20 or less | dBc | -27.42 | -34.52 | -24.92 | -30.44 | -28.08 | -34.77 |
-| Detection to the end of quench | 0.45 or more and 0.65 or less | us | 0.547803 | 0.547803 | 0.613579 | 0.613579 | 0.481328 | 0.481327 |
-| Quench time as a share of the timer cycle | 0.25 or more and 0.42 or less |  | 0.31021 | 0.31021 | 0.309344 | 0.309344 | 0.311931 | 0.311928 |
+| Oscillator-frequency component at the divider output, relative to the carrier | -20 or less | dBc | -27.39 | -34.48 | -24.91 | -30.42 | -28.04 | -34.75 |
+| Detection to the end of quench | 0.45 or more and 0.65 or less | us | 0.547761 | 0.54789 | 0.613583 | 0.613704 | 0.481349 | 0.481476 |
+| Quench time as a share of the timer cycle | 0.25 or more and 0.42 or less |  | 0.310129 | 0.309978 | 0.309325 | 0.309148 | 0.311945 | 0.311811 |
 | Bits of the repeated pattern sent wrongly by the whole chain, typical corner | 0 or less | count | 0 | 0 |  |  |  |  |
 | Bits of the repeated pattern sent wrongly by the whole chain | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
-| Average supply power, repeated 8-bit pattern with four ones | 1 or less | mW | 0.9448 | 0.9754 |  |  |  |  |
-| Average supply power, stretch target (stretch) | 0.6 or less | mW | 0.9448 | 0.9754 |  |  |  |  |
-| Model against transistors on detection latency | 15 or less | % |  | 9.1 |  | 9.21 |  | 4.6 |
+| Average supply power, repeated 8-bit pattern with four ones | 1 or less | mW | 0.7967 | 0.812 |  |  |  |  |
+| Average supply power, stretch target (stretch) | 0.6 or less | mW | 0.7967 | 0.812 |  |  |  |  |
+| Model against transistors on detection latency | 15 or less | % |  | 7.58 |  | 5.41 |  | 5.96 |
 | Error-state entries in 10,000 pseudo-random bits, model (stretch) | 0 or less | count |  | 0 |  | 0 |  | 0 |
 | State-sequence mismatches against the state equations | 0 or less | count |  | 0 |  |  |  |  |
 | Outputs unknown after reset, Icarus | 0 or less | count |  | 0 |  |  |  |  |
-| Worst setup slack of the routed controller, slow and fast corners | 0 or more | ns |  | 2.931 |  |  |  |  |
-| Worst hold slack of the routed controller, slow and fast corners | 0 or more | ns |  | 0.091 |  |  |  |  |
+| Worst setup slack of the routed controller, slow and fast corners | 0 or more | ns |  | 2.921 |  |  |  |  |
+| Worst hold slack of the routed controller, slow and fast corners | 0 or more | ns |  | 0.124 |  |  |  |  |
 | Routing and design-rule violations of the routed controller | 0 or less | count |  | 0 |  |  |  |  |
-| Negative conductance of the pair over the whole tank loss at 807 MHz, trimmed code, in LISTEN | 1.4 or more |  |  |  | 1.4984 | 1.5953 |  |  |
-| Start-up margin as above at every corner; the fast and hot corner is the lowest (stretch) | 1.4 or more |  | 1.3907 | 1.4548 | 1.4984 | 1.5953 | 1.3298 | 1.3876 |
+| Negative conductance of the pair over the whole tank loss at 807 MHz, trimmed code, in LISTEN | 1.4 or more |  |  |  | 1.596 | 1.6972 |  |  |
+| Start-up margin as above at every corner; the fast and hot corner is the lowest | 1.4 or more |  | 1.4755 | 1.5515 | 1.596 | 1.6972 | 1.413 | 1.4768 |
+| Tail current at the sustain current (SAMPLE) over the start current (LISTEN); 0.70 of the start current let DET fall at the fast and hot corner | 0.76 or more and 0.88 or less |  | 0.8196 | 0.8195 | 0.8197 | 0.8197 | 0.8193 | 0.8193 |
 | Rests with EN_DIV low (after power-up, after a quench, at four stopping phases) in which RFOUT is not low or has an edge | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
-| Fewest full-swing RFOUT cycles in a 100 ns burst with EN_DIV high | 33 or more | cycles | 41 | 36 | 37 | 33 | 44 | 39 |
-| Oscillator component at RFOUT relative to the carrier, running core at the small-signal trimmed code, with 6 dB spare to the specification's limit | -26 or less | dBc | -27.42 | -34.52 | -24.92 | -30.44 | -28.08 | -34.77 |
-| Detection to the end of quench, with a fifth of the specification's window to spare | 0.47 or more and 0.63 or less | us | 0.547803 | 0.547803 | 0.613579 | 0.613579 | 0.481328 | 0.481327 |
-| DET release level above the idle core's quiet envelope after reference trim, slow VENV ramp at the corner's supply and temperature | 8 or more | mV | 14.3 | 14.3 | 10.62 | 10.62 | 22.38 | 22.38 |
-| DET release level above the quiet envelope at the trimmed reference code, falling VENV at 1.7 V and 20 C, fixed-seed mismatch run | 8 or more | mV | 9.3 to 18.21 | 10.29 to 18.65 |  |  |  |  |
-| Intervals of the chain run with EN_DIV low in which RFOUT is not low or has an edge | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
+| RFOUT pulses narrower than a quarter carrier period or short of full swing, from each EN_DIV rise to 10 ns after its fall | 0 or less | count | 0 | 1 | 0 | 1 | 0 | 1 |
+| Fewest full-swing RFOUT cycles in a 100 ns burst with EN_DIV high | 33 or more | cycles | 40 | 36 | 37 | 33 | 44 | 39 |
+| Oscillator component at RFOUT relative to the carrier, running core at the small-signal trimmed code, with 6 dB spare to the specification's limit | -26 or less | dBc | -27.39 | -34.48 | -24.91 | -30.42 | -28.04 | -34.75 |
+| Detection to the end of quench, with a fifth of the specification's window to spare | 0.47 or more and 0.63 or less | us | 0.547761 | 0.54789 | 0.613583 | 0.613704 | 0.481349 | 0.481476 |
+| DET release level above the idle core's quiet envelope after reference trim, slow VENV ramp at the corner's supply and temperature | 8 or more | mV | 19.58 | 19.58 | 15.54 | 15.54 | 28.06 | 28.06 |
+| DET release level above the quiet envelope at the trimmed reference code, falling VENV at 1.7 V and 20 C, fixed-seed mismatch run | 8 or more | mV | 12.77 to 26.14 | 12.2 to 24.45 |  |  |  |  |
+| Intervals of the chain run with the clock stopped (EN_DIV low or TQ high) in which RFOUT is not low or has an edge | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
+| RFOUT pulses narrower than a quarter carrier period or short of full swing in the chain run, TQ's stop of the clock included | 0 or less | count | 1 | 2 | 0 | 1 | 2 | 0 |
+| DET falls between a burst's detection and its TQ, with the tails at the sustain current | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
 | Clocks of the model's 10,000-bit record at which the controller's state or outputs differ from the state equations | 0 or less | count |  | 0 |  | 0 |  | 0 |
 | Unknown controller outputs in the model's 10,000-bit record | 0 or less | count |  | 0 |  | 0 |  | 0 |
 <!-- End of the specification table -->
