@@ -48,7 +48,7 @@ First review
    * - 7
      - The lowest non-firing reference code sits 0 to 1 LSB above the quiet level, so drift fires a quiet tank in about 3 of 30 parts, and a DET from the tail's step would pass as a fast detection.
      - serious
-     - GUARD adds 5 LSB during the reference trim. Quiet runs at the four supply and temperature points, a 40 ns sBB pulse that must not fire, and a DET counts only above half the detect amplitude.
+     - GUARD adds 5 LSB during the reference trim (6 LSB since case 12 of the review of the start and sustain current). Quiet runs at the four supply and temperature points, a 40 ns sBB pulse that must not fire, and a DET counts only above half the detect amplitude.
      - detect bench (30 mismatch samples), ``false_fires`` 0 and ``missed`` 0 in every sample (reference codes 12 to 17). latency bench quiet check.
    * - 8
      - SAMPLE can be entered with no timer cycle to end it (re-arming timer, a narrow DET, TRIM).
@@ -96,7 +96,7 @@ Second review
    * - 1
      - If the guard covers only the quiet-level drift and not the hysteresis, DET stays high after the first quench and every later one times out into ERROR.
      - serious
-     - The guard is 5 LSB against 2 LSB of hysteresis (1 LSB since case 4 of the review of the margins) and a measured drift within 0.21 LSB over 1.7 to 1.9 V and 20 to 50 C at tt (schematic), which leaves about 2 LSB for mismatch.
+     - The guard is 5 LSB (6 LSB since case 12 of the review of the start and sustain current) against 2 LSB of hysteresis (1 LSB since case 4 of the review of the margins) and a measured drift within 0.21 LSB over 1.7 to 1.9 V and 20 to 50 C at tt (schematic), which leaves about 2 LSB for mismatch.
      - detect bench, in each of 30 mismatch samples, starts the oscillator at all four supply and temperature points with the trimmed code, quenches it 250 ns after the sBB edge and counts a miss if DET has not fallen 350 ns later. ``missed`` 0 in all 30 samples.
    * - 2
      - The reference trim cannot be run on a chip, because no pin shows DET on a quiet tank.
@@ -307,12 +307,12 @@ The plan's sections on the start and sustain current and on its power budget wer
      - TRIM held LISTEN at the start current while RFOUT is sent at the sustain current, and the carrier moves with the pair's transconductance, so the carrier would be trimmed where it is not sent.
      - serious
      - Under TRIM the controller raises SUSTAIN 16 clocks after sBBr rises. The carrier bench starts each transient at the start current and measures it at the sustain current, and prints the carrier at the start current beside it.
-     - carrier bench, ``carrier_start_mhz`` beside ``trimmed_mhz``; controller bench, directed TRIM cases.
+     - carrier bench, ``carrier_start_mhz`` beside ``trimmed_mhz``: 403.671 against 403.564, 403.533 against 403.517 and 403.715 against 403.478 MHz (CI run of f456abf); controller bench, directed TRIM cases.
    * - 2
      - By the plan's own law (negative conductance as the tail current to the power 0.8), a sustain current of 0.7 of the start current leaves a sustain margin of about 1.06, so a one that drops to it on an early DET grows too slowly and is lost, and the settled amplitude can release DET.
      - serious
      - Sustain at 0.82 of the start current (18 of 22 sink fingers a side). The select is the controller's SUSTAIN, loaded from the entry into SAMPLE, which comes 62 to 94 ns after DET through DET's synchronizer, so the current steps down no sooner after DET than the 30 to 50 ns that the plan asks of a latch set by DET. The plan's latch, which would save about 0.014 nJ a one, is not built.
-     - startup bench, own row ``sustain_ratio`` (0.76 to 0.88); chain bench, own row ``chain_det_held`` (no DET fall between detection and TQ) and ``bit_errors`` at every CI corner; divider_rest, ``divider_bursts``.
+     - startup bench, own row ``sustain_ratio`` (0.76 to 0.88), 0.820, 0.820 and 0.819; chain bench, own row ``chain_det_held`` (no DET fall between detection and TQ), 0 at every corner, and ``bit_errors`` 0; divider_rest, ``divider_bursts`` 36, 33 and 39 (CI run of f456abf). ``make crossings``: ``sustain_ratio`` 0.819 to 0.820 at all 14 crossings.
    * - 3
      - With the tails cut at TQ inside the macro while EN_DIV waits 62 to 94 ns for the controller, the tank decays with the NAND buffer at its trip point and RFOUT sends runts.
      - serious
@@ -332,7 +332,7 @@ The plan's sections on the start and sustain current and on its power budget wer
      - The divider's rest devices stop RFOUT at whatever phase the enable falls, so the last pulse of a burst can be cut short. The chain on the schematic at tt sent one 432 ps pulse just after TQ (design-time run). EN_DIV falling in QUENCH did the same before TQ gated the clock.
      - serious
      - Not mended. Two stops that wait for a whole pulse were tried (doc/failures.md). The second held on the schematic but missed its phase at ss_cold on the extracted core.
-     - chain bench ``rfout_runts`` and divider_rest ``rfout_runts``, own rows ``chain_rfout_runts`` and ``divider_runts``, listed in signoff/pending where they miss.
+     - chain bench ``rfout_runts`` (2, 1 and 0) and divider_rest ``rfout_runts`` (1 at each corner) in the CI run of f456abf, own rows ``chain_rfout_runts`` and ``divider_runts``, listed in signoff/pending.
    * - 7
      - At 0.75 of the former tail current DET fell at ff_hot, and at 0.70 it fell at tt, because the amplitude falls faster than the current near the oscillation's threshold (design-time runs on the extracted core of the earlier design).
      - serious
@@ -342,12 +342,12 @@ The plan's sections on the start and sustain current and on its power budget wer
      - The start-up margin fell to 1.39 at ff_hot and 1.36 at ff, 1.7 V, 50 C with low passives.
      - serious
      - The start current is 10% above the former tail current, and the start-up margin is held at 1.4 or more at every corner.
-     - startup bench, row ``startup_margin_corners``, now binding; ``make crossings`` (doc/crossings.md).
+     - startup bench, row ``startup_margin_corners``, now binding: 1.552, 1.697 and 1.477 (CI run of f456abf); ``make crossings``, 1.450 or more at all 14 crossings (doc/crossings.md).
    * - 9
      - The chain's power split took the tails' current as the same whenever they ran, and gave the divider path -0.02 mW at tt once the tails ran at two currents.
      - minor
      - The power is split by state (``oneqt.measure.power_by_state``, tested on a known split).
-     - chain bench figures; tests/test_measure.py.
+     - chain bench: rest 0.150 mW, LISTEN 3.089 mW, SAMPLE 3.092 mW, their parts 0.213 and 0.449 mW of 0.812 mW at tt (CI run of f456abf); tests/test_measure.py.
    * - 10
      - Under TRIM a one-clock gap in sBB raised SUSTAIN for one clock when sBB returned.
      - minor
@@ -357,6 +357,23 @@ The plan's sections on the start and sustain current and on its power budget wer
      - A planted circuit fault must cover the new path.
      - serious
      - ``start_gate_on_ens`` wires the start leg's switches to the tail gate line ENS instead of STS in the extracted core, so the start current never steps down.
-     - [[fault]] ``start_gate_on_ens``, caught by ``sustain_ratio``.
+     - [[fault]] ``start_gate_on_ens``, caught by ``sustain_ratio`` (1.0 at tt in a design-time run of the patched copy, and caught in the CI run of f456abf).
 
 Cases 15 to 20 of the plan's review (the FSK mode and the drawn macro) belong to parts that are not built. The drawn macro's locked row stands in signoff/pending.
+
+One more case came up while the split tails were tried under mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The split tails added devices to the bias block, which changed every fixed-seed mismatch draw, and one of the detect bench's 30 samples then released DET only 7.94 mV above the quiet envelope, under the own row of 8 mV (signoff run of 1cddf5c). The comparator bench without mismatch gave the same 14.30 and 10.62 mV as before at tt and ss_cold.
+     - serious
+     - The guard is 6 LSB, one more, so the trimmed reference code and with it the release level sit one LSB higher. The detection latency rises by about 2 ns.
+     - detect bench, own row ``detect_release_margin``, 12.2 to 24.5 mV over the 30 samples; comparator bench, 19.6, 15.5 and 28.1 mV (CI run of f456abf); ``make crossings``, 15.54 mV or more.

@@ -17,37 +17,40 @@ The core (bias, osc, trimbank, nandbuf, divider and envdet) is drawn in Magic an
 
 ## Results
 
-Each figure names its run, and doc/datasheet.md gives every row at every corner. The extracted column comes from `signoff run signoff/oneqt.toml` of the CI run of commit c7ab8f8 on a clean clone: the core as drawn and extracted (capacitance only, parallel fingers merged), with the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff's own table labels these rows "on the schematic" for that reason. The schematic column comes from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic`, started at commit c40a902, whose circuits are those of the CI run, with every block from its SPICE netlist and no wiring. The model rows are the model's, fitted to block runs of the extracted core. Supply and temperature are those of each corner: tt is 1.8 V and 35 C, ss_cold is the ss process at 1.7 V and 20 C with high resistors and capacitors, and ff_hot is the ff process at 1.9 V and 50 C with low ones.
+Each figure names its run, and doc/datasheet.md gives every row at every corner. The extracted column comes from `signoff run signoff/oneqt.toml` of the CI run of commit f456abf on a clean clone: the core as drawn and extracted (capacitance only, parallel fingers merged), with the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff's own table labels these rows "on the schematic" for that reason. The schematic column comes from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic`, started at commit f456abf, with every block from its SPICE netlist and no wiring. The model rows are the model's, fitted to block runs of the extracted core. Supply and temperature are those of each corner: tt is 1.8 V and 35 C, ss_cold is the ss process at 1.7 V and 20 C with high resistors and capacitors, and ff_hot is the ff process at 1.9 V and 50 C with low ones.
 
 | Row (the specification's limit) | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest and highest carrier over 1.7 to 1.9 V and 20 to 50 C after trim, MHz (402 to 405) | 403.43 to 403.68 | 403.44 to 403.65 | 403.48 to 403.71 | 403.35 to 403.54 | 403.37 to 403.76 | 403.33 to 403.66 | met |
-| Largest carrier step between codes, kHz (300 or less) | 258.4 | 198.3 | 296.6 | 225.9 | 279.0 | 175.9 | met |
-| Smallest carrier step between codes, kHz (above 0, monotonic) | 85.3 | 47.2 | 74.0 | 53.2 | 77.0 | 30.2 | met |
-| Common-mode growth at full tail current, per us (0 or less) | -3209 | -1343 | -3060 | -1253 | -3179 | -1428 | met |
-| Start-up margin at the trimmed code (own row, 1.4 or more at ss_cold) | 1.39 | 1.45 | 1.50 | 1.60 | 1.33 | 1.39 | met at ss_cold, below 1.4 at ff_hot (stretch row) |
-| sBB edge to DET, ns (300 or less) | 90.6 | 88.8 | 82.5 | 76.4 | 100.2 | 91.6 | met |
+| Lowest and highest carrier over 1.7 to 1.9 V and 20 to 50 C after trim, at the sustain current, MHz (402 to 405) | 403.35 to 403.61 | 403.48 to 403.68 | 403.33 to 403.57 | 403.43 to 403.62 | 403.39 to 403.77 | 403.35 to 403.66 | met |
+| Largest carrier step between codes, kHz (300 or less) | 256.6 | 196.8 | 294.2 | 224.2 | 276.8 | 174.5 | met |
+| Smallest carrier step between codes, kHz (above 0, monotonic) | 84.7 | 46.9 | 73.5 | 52.8 | 76.4 | 30.0 | met |
+| Common-mode growth at the start current, per us (0 or less) | -3048 | -1294 | -2904 | -1221 | -3075 | -1387 | met |
+| Start-up margin at the trimmed code in LISTEN (own row, 1.4 or more at every corner) | 1.476 | 1.552 | 1.596 | 1.697 | 1.413 | 1.477 | met |
+| Sustain current over start current (own row, 0.76 to 0.88) | 0.820 | 0.820 | 0.820 | 0.820 | 0.819 | 0.819 | met |
+| sBB edge to DET, ns (300 or less) | 77.6 | 77.2 | 74.2 | 66.1 | 81.6 | 76.3 | met |
 | Missed and false detections after reference trim, 30 mismatch samples at tt (0 and 0) | 0 and 0 (untrimmed: 0 and 0) | 0 and 0 (untrimmed: 0 and 0) | | | | | met |
-| Oscillator component at RFOUT, dBc (-20 or lower) | -27.4 | -34.5 | -24.9 | -30.4 | -28.1 | -34.8 | met |
-| The same at the small-signal trimmed code (own row, -26 or lower on the extracted core) | -27.4 | -34.5 | -24.9 | -30.4 | -28.1 | -34.8 | met on the extracted core |
+| Oscillator component at RFOUT, dBc (-20 or lower) | -27.4 | -34.5 | -24.9 | -30.4 | -28.0 | -34.8 | met |
+| The same at the small-signal trimmed code (own row, -26 or lower on the extracted core) | -27.4 | -34.5 | -24.9 | -30.4 | -28.0 | -34.8 | met on the extracted core |
 | Timer cycle, us (0.45 to 0.65, own row 0.47 to 0.63) | 0.548 | 0.548 | 0.614 | 0.614 | 0.481 | 0.481 | met |
 | Quench fraction (0.25 to 0.42) | 0.310 | 0.310 | 0.309 | 0.309 | 0.312 | 0.312 | met |
 | Bits of 1101 0010 sent wrongly by the whole chain (0) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Average supply power over the pattern, mW (1.0 or less at tt, stretch 0.6) | 0.945 | 0.975 | | | | | met at tt, stretch missed |
-| Rests with EN_DIV low in which RFOUT is not low or has an edge, divider_rest and chain (own rows, 0) | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
-| Fewest full-swing RFOUT cycles in a 100 ns burst (own row, 33 or more) | 41 | 36 | 37 | 33 | 44 | 39 | met |
-| DET release above the quiet envelope after reference trim, mV (own row, 8 or more) | 14.3 | 14.3 | 10.6 | 10.6 | 22.4 | 22.4 | met |
-| The same for each of 30 mismatch samples at tt, 1.7 V and 20 C, mV (own row, 8 or more) | 9.3 to 18.2 | 10.3 to 18.7 | | | | | met |
-| Model against transistors on latency, % (15 or less) | | 9.10 | | 9.21 | | 4.60 | met (model) |
+| Average supply power over the pattern, mW (1.0 or less at tt, stretch 0.6) | 0.797 | 0.812 | | | | | met at tt, stretch missed |
+| DET falls between detection and TQ in the chain (own row, 0) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Rests with the clock stopped in which RFOUT is not low or has an edge, divider_rest and chain (own rows, 0) | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
+| RFOUT pulses cut short at a stop, divider_rest and chain (own rows, 0) | 0 and 1 | 1 and 2 | 0 and 0 | 1 and 1 | 0 and 2 | 1 and 0 | missed, in signoff/pending |
+| Fewest full-swing RFOUT cycles in a 100 ns burst (own row, 33 or more) | 40 | 36 | 37 | 33 | 44 | 39 | met |
+| DET release above the quiet envelope after reference trim, mV (own row, 8 or more) | 19.6 | 19.6 | 15.5 | 15.5 | 28.1 | 28.1 | met |
+| The same for each of 30 mismatch samples at tt, 1.7 V and 20 C, mV (own row, 8 or more) | 12.8 to 26.1 | 12.2 to 24.5 | | | | | met |
+| Model against transistors on latency, % (15 or less) | | 7.58 | | 5.41 | | 5.96 | met (model) |
 | ERROR entries in 10,000 PRBS-15 bits (stretch, 0) | | 0 | | 0 | | 0 | met (model) |
 | Bits of the record sent wrongly, and clocks at which the controller leaves the state equations (own row for the clocks, 0) | | 0 and 0 | | 0 and 0 | | 0 and 0 | met (model) |
 | Controller bench failures and unknown outputs after reset (0 and 0) | | 0 and 0 | | | | | met (RTL) |
-| Controller's worst setup and hold slack at the slow and fast views, ns, and routing violations (0 or more, 0) | | 2.931, 0.091 and 0 | | | | | met (routed) |
-| Largest carrier step on the core alone, kHz (300 or less), signoff/oneqt_core.toml in the CI runs of f165e16, Magic's netlist | | 197.7 | | 224.7 | | 175.9 | met |
+| Controller's worst setup and hold slack at the slow and fast views, ns, and routing violations (0 or more, 0) | | 2.921, 0.124 and 0 | | | | | met (routed) |
+| Largest carrier step on the core alone, kHz (300 or less), signoff/oneqt_core.toml, Magic's netlist | | 196.3 | | 223.0 | | 174.5 | met |
 
-The divider's output inverters are skewed for the wiring of the extracted core, so the schematic, which has no wiring, shows a larger duty error and more feedthrough (-24.9 dBc at ss_cold) than the part. The own feedthrough row is judged on the extracted core. The timer and comparator rows agree to the last digit because they depend only on DC currents from the core, which the capacitance-only extraction leaves unchanged. The trimmed frequency codes of the carrier bench on the extracted core are 193 (tt), 56 (ss_cold) and 381 (ff_hot), inside the bank's 0 to 1023, and the small-signal codes that latency, chain and model use are 231, 90 and 432. The reference codes trim to 12 to 17 over the 30 mismatch samples. At detection the tank swings 210, 261 and 180 mV per side. In the chain, TQ is seen low by the controller (three clocks after it falls) at least 260, 207 and 324 ns before the next bit boundary, no ERROR state is entered, and RFOUT rests low in all five rests. The chain's average power is 0.975 mW at tt, within 2.5% of the specification's limit, with 0.726 mW in the tails, 0.149 mW in the always-on blocks and 0.101 mW in the divider path. At ss_cold and ff_hot, where the specification sets no power limit, it is 0.941 and 1.048 mW. The start-up margin is the negative conductance of the pair over the whole tank loss at 807 MHz, with the on-chip loss taken from the core with its tails off, and is lowest at ff_hot, not at ss_cold as the plan assumed. The model detects 69.1, 62.1 and 80.1 ns after the sBB edge against 76.0, 68.4 and 84.0 ns for a transistor start whose noise begins 30 ns before the edge. The routed controller has 113 cells on 2,233 um2 and takes 63.8 uW at 32 MHz at the fast view. The datasheet shows the main curves and the power of each block.
+The divider's output inverters are skewed for the wiring of the extracted core, so the schematic, which has no wiring, shows a larger duty error and more feedthrough (-24.9 dBc at ss_cold) than the part. The own feedthrough row is judged on the extracted core. The timer and comparator rows agree to the last digit because they depend only on DC currents from the core, which the capacitance-only extraction leaves unchanged. On the extracted core the carrier bench trims to codes 189 (tt), 53 (ss_cold) and 376 (ff_hot), inside the bank's 0 to 1023, and the small-signal codes that latency, chain and model use are 217, 79 and 413. At the start current the carrier lies 0.11, 0.02 and 0.24 MHz above the trimmed one. The reference codes trim to 13 to 17 over the 30 mismatch samples. At detection the tank swings 254, 301 and 215 mV per side, and at the sustain current it settles at 210, 239 and 188 mV (the model's fit). In the chain, TQ is seen low by the controller (three clocks after it falls) at least 271, 212 and 339 ns before the next bit boundary, no ERROR state is entered, and RFOUT rests low in all five rests.
 
-`make crossings` runs every block's shortest bench at 14 further combinations of process, passives, supply and temperature (sweeps/crossings.toml), and doc/crossings.md is its record for commit c7ab8f8. Every locked row and every own row but the start-up margin is met there, with the timer cycle at 0.481 to 0.615 us, the feedthrough at -30.28 dBc or lower, 33 or more divider cycles in a burst and the DET release 10.63 mV or more above the quiet envelope. `make mismatch` runs detect, timer and trim_steps for 200 fixed-seed mismatch samples at tt, and doc/mismatch.md is its record for commit 494504c, whose circuits are those of c7ab8f8. Every sample meets every row: no missed or false detection, a timer cycle of 0.499 to 0.594 us (sigma 0.0205 us, so the mean plus and minus three sigma lies within 0.486 to 0.609 us), carrier steps of 40.8 to 204.5 kHz, and a DET release 8.28 to 20.57 mV above the quiet envelope. That last figure holds its own row of 8 mV by little at its lowest sample (62).
+The chain's average power is 0.812 mW at tt, against 0.975 mW with a single tail current (CI run of c7ab8f8). Of it, 0.150 mW is the rest power, and each burst takes 1.32 nJ above it. The tails draw 1.629 mA at the start current and 1.335 mA at the sustain current, and TQ cuts them inside the macro, so the tails run 445 ns a one at tt in the model's record against 539 ns before. At ss_cold and ff_hot, where the specification sets no power limit, the average is 0.787 and 0.875 mW. The start-up margin is lowest at ff_hot, and 1.450 at the worst crossing. The model detects 60.1, 59.1 and 65.6 ns after the sBB edge against 65.0, 62.5 and 69.8 ns for a transistor start whose noise begins 30 ns before the edge. The routed controller has 134 cells on 2,758 um2 and takes 87.4 uW at 32 MHz at the fast view. The datasheet shows the main curves and the power by state.
 
 ## Layout
 

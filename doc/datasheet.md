@@ -62,7 +62,7 @@ You trim each part once, at 35 C and 1.8 V.
 
 ## Specification
 
-Each row is held at the three corners of the sign-off: tt (1.8 V, 35 C), ss_cold (ss, 1.7 V, 20 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 50 C, low resistors and capacitors). The extracted columns come from `signoff run signoff/oneqt.toml` in the CI run of commit c7ab8f8 on a clean clone, with the core simulated from its layout's extraction (capacitance only, parallel fingers merged) and the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff labels such rows "on the schematic" because of those cells. The schematic columns come from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic`, started at commit c40a902, every block from its SPICE netlist. Its circuits are those of the CI run. Each row was run at its own corners only, so the schematic columns are empty where a row is not judged. The divider's output inverters are skewed for the extracted core's wiring, so the schematic, which has no wiring, shows more feedthrough than the part. The model rows are the model's, with its parameters fitted to block runs of the extracted core. The controller's rows have no corner and stand in the tt column: the controller bench is RTL in Icarus, and the flow's slack is the routed controller's at its slow and fast views. A range gives the least and greatest value over the mismatch samples at that corner. The table is written by scripts/datasheet_table.py from the two runs' values.csv files.
+Each row is held at the three corners of the sign-off: tt (1.8 V, 35 C), ss_cold (ss, 1.7 V, 20 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 50 C, low resistors and capacitors). The extracted columns come from `signoff run signoff/oneqt.toml` in the CI run of commit f456abf on a clean clone, with the core simulated from its layout's extraction (capacitance only, parallel fingers merged) and the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff labels such rows "on the schematic" because of those cells. The schematic columns come from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic`, started at commit f456abf, every block from its SPICE netlist. Each row was run at its own corners only, so the schematic columns are empty where a row is not judged. The divider's output inverters are skewed for the extracted core's wiring, so the schematic, which has no wiring, shows more feedthrough than the part. The model rows are the model's, with its parameters fitted to block runs of the extracted core. The controller's rows have no corner and stand in the tt column: the controller bench is RTL in Icarus, and the flow's slack is the routed controller's at its slow and fast views. A range gives the least and greatest value over the mismatch samples at that corner. The table is written by scripts/datasheet_table.py from the two runs' values.csv files.
 
 <!-- Specification table: written by scripts/datasheet_table.py, do not edit by hand -->
 | Row | Limit | Unit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
@@ -127,41 +127,43 @@ The transistor start that the model is compared with is made apart from the bloc
 
 ### Model figures
 
-The model bench of the CI run named in doc/figures.md fitted these parameters to block runs of the extracted core at each corner, at the small-signal frequency code and the trimmed reference code (231 and 14 at tt, 90 and 14 at ss_cold, 432 and 15 at ff_hot).
+The model bench of the CI run of commit f456abf fitted these parameters to block runs of the extracted core at each corner, at the small-signal frequency code and the trimmed reference code (217 and 15 at tt, 79 and 15 at ss_cold, 413 and 16 at ff_hot).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tail_on_delay_ns | 0 | 2.78 | 0 |
-| tail_off_delay_ns | 3.82 | 3.51 | 4.47 |
-| growth_per_us | 145.8 | 193.6 | 121.4 |
-| amplitude_steady_v | 0.245 | 0.274 | 0.224 |
-| decay_per_us | 265.1 | 258.4 | 278.9 |
-| noise_amplitude_v | 34.7e-6 | 33.9e-6 | 35.4e-6 |
+| tail_on_delay_ns | 1.24 | 4.97 | 0.00 |
+| tail_off_delay_ns | 5.21 | 4.90 | 5.30 |
+| growth_per_us | 182.1 | 233.5 | 154.7 |
+| amplitude_steady_v | 0.282 | 0.310 | 0.261 |
+| amplitude_sustain_v | 0.210 | 0.239 | 0.188 |
+| sustain_delay_ns | 6.90 | 7.50 | 6.39 |
+| decay_per_us | 276.9 | 274.0 | 278.4 |
+| noise_amplitude_v | 34.7e-6 | 33.9e-6 | 35.5e-6 |
 | envelope_quiet_v | 0.9594 | 0.8503 | 1.0686 |
-| envelope_gain_per_v | 4.58 | 4.64 | 4.54 |
-| envelope_knee_v | 0.200 | 0.196 | 0.202 |
-| envelope_rise_ns | 5.18 | 5.20 | 4.80 |
-| envelope_fall_ns | 6.52 | 7.22 | 5.86 |
-| comparator_rise_v | 0.9874 | 0.8798 | 1.1019 |
-| comparator_fall_v | 0.9741 | 0.8612 | 1.0915 |
-| comparator_delay_ns | 6.9 | 12.1 | 4.4 |
+| envelope_gain_per_v | 4.605 | 4.658 | 4.553 |
+| envelope_knee_v | 0.198 | 0.195 | 0.201 |
+| envelope_rise_ns | 5.12 | 5.17 | 5.21 |
+| envelope_fall_ns | 6.70 | 7.50 | 5.86 |
+| comparator_rise_v | 0.9934 | 0.8855 | 1.1081 |
+| comparator_fall_v | 0.9794 | 0.8662 | 1.0972 |
+| comparator_delay_ns | 7.79 | 13.61 | 4.80 |
 | timer_charge_v_per_us | 3.45 | 2.88 | 4.17 |
-| timer_high_v | 1.328 | 1.241 | 1.408 |
-| timer_discharge_v_per_us | 6.64 | 5.54 | 8.00 |
-| timer_low_v | 0.146 | 0.142 | 0.150 |
-| carrier_mhz | 396.8 | 396.4 | 396.1 |
+| timer_high_v | 1.327 | 1.241 | 1.409 |
+| timer_discharge_v_per_us | 6.63 | 5.54 | 7.99 |
+| timer_low_v | 0.140 | 0.137 | 0.143 |
+| carrier_mhz | 398.1 | 397.7 | 397.6 |
 
-A fitted start ahead of the sBB edge is taken as the edge itself (tail_on_delay_ns of 0), because the tank grows faster in the first 20 ns or so after the edge than later. carrier_mhz is the running carrier at the small-signal code, which is below 403.5 MHz because the carrier trim corrects the code by transients and this bench does not. The model uses it only to count the 50 carrier cycles that a one needs.
+A fitted start ahead of the sBB edge is taken as the edge itself (tail_on_delay_ns of 0 at ff_hot), because the tank grows faster in the first 20 ns or so after the edge than later. carrier_mhz is the running carrier at the small-signal code, which is below 403.5 MHz because the carrier trim corrects the code by transients and this bench does not. The model uses it only to count the 50 carrier cycles that a one needs.
 
-| Figure (model bench, CI run) | tt | ss_cold | ff_hot |
+| Figure (model bench, CI run of f456abf) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sBB edge to DET, transistor start on the extracted core, ns | 76.01 | 68.40 | 83.97 |
-| sBB edge to DET, model, ns | 69.10 | 62.10 | 80.10 |
-| Model against transistors, % (the specification's limit is 15) | 9.10 | 9.21 | 4.60 |
+| sBB edge to DET, transistor start on the extracted core, ns | 65.03 | 62.48 | 69.75 |
+| sBB edge to DET, model, ns | 60.10 | 59.10 | 65.60 |
+| Model against transistors, % (the specification's limit is 15) | 7.58 | 5.41 | 5.96 |
 | ERROR entries in 10,000 PRBS-15 bits (stretch limit 0) | 0 | 0 | 0 |
 | Bits sent wrongly in the record | 0 | 0 | 0 |
-| Average tail on-time a one, ns | 539.1 | 570.3 | 492.2 |
-| Average share of the timer cycle with TQ high | 0.316 | 0.316 | 0.318 |
+| Average tail on-time a one, to TQ, ns | 444.5 | 489.5 | 403.0 |
+| Average share of the timer cycle with TQ high | 0.318 | 0.317 | 0.320 |
 | Clocks at which the controller differs from the state equations | 0 | 0 | 0 |
 
 The transistor start is one draw of the tank's noise (seed 1), while the model starts from the noise's rms envelope. No other draw was run. The model came out early at all three corners.
@@ -181,23 +183,28 @@ The controller has 134 cells of sky130_fd_sc_hd on a core of 2,758 um2 after the
 
 These are the flow bench's figures in `signoff run signoff/oneqt.toml` of commit 1cddf5c, whose RTL is that of every later commit. The flow's own LVS step fails as installed on sky130hd and is not run, so the routed controller is checked for routing, antenna and DRC violations and for slack only.
 
-## Power by block
+## Power by state and by block
 
-The chain bench splits the supply power over its pattern (1101 0010, four ones in eight bits) by what runs: the always-on part at the current of the rests, the tails by their excess over it whenever the controller has them on, and the NAND buffer, divider and 100 fF load by their excess over the tails while EN_DIV is high. The split comes from the CI run of commit c7ab8f8 on the extracted core, and the controller's figure from the flow bench of the same run.
+The chain bench splits the supply power over its pattern (1101 0010, four ones in eight bits) by state. The rest is every stretch with the tails off and the clock stopped. LISTEN runs the tails at the start current while SBB is high, and SAMPLE runs them at the sustain current with the NAND buffer, the divider and the 100 fF load until TQ. Each state's part is its excess over the rest power for its share of the pattern, so the rest power and the two parts add up to the average. The figures come from the CI run of commit f456abf on the extracted core, and the controller's from the flow bench of the same run.
 
-| Part | tt | ss_cold | ff_hot |
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bias, envelope detector, comparator, timer and IREF, always on, mW | 0.149 | 0.106 | 0.231 |
-| Oscillator tails, mW | 0.726 | 0.751 | 0.685 |
-| NAND buffer, divider and load, mW | 0.101 | 0.083 | 0.132 |
-| Total on VDD, mW (the specification's limit is 1.0 at tt) | 0.975 | 0.941 | 1.048 |
-| Controller on the digital supply, flow's report at the fast view, mW | 0.064 | | |
+| Rest power (bias, envelope detector, comparator, timer and IREF), mW | 0.150 | 0.108 | 0.233 |
+| Supply power in LISTEN with the tails at the start current, mW | 3.089 | 2.974 | 3.227 |
+| Supply power in SAMPLE at the sustain current with the divider running, mW | 3.092 | 2.847 | 3.491 |
+| Part of the average spent in LISTEN, mW | 0.213 | 0.197 | 0.240 |
+| Part of the average spent in SAMPLE, mW | 0.449 | 0.483 | 0.402 |
+| Energy of one burst above the rest power, nJ | 1.323 | 1.359 | 1.284 |
+| Average on VDD, mW (the specification's limit is 1.0 at tt) | 0.812 | 0.787 | 0.875 |
+| Controller on the digital supply, flow's report at the fast view, mW | 0.087 | | |
 
-The oscillator's tails take three quarters of the power. The comparator's sense path runs at three times its first current, for its release margin, and the NAND gate is twice its first width, for a clock at every crossing, which together cost about 0.07 mW at tt. The model's record gives an average tail on-time of 539 ns a one at tt, so a shorter timer cycle or a start-up boost that the controller removes in SAMPLE is the way toward the stretch target of 0.6 mW.
+The tails draw 1.629 mA at the start current and 1.335 mA at the sustain current at tt (startup bench, same run), 1.694 and 1.389 mA at ss_cold and 1.565 and 1.282 mA at ff_hot. In SAMPLE the sustain current saves about 0.53 mW against the start current, which the NAND buffer, the divider and the load take back in part.
+
+The rest power goes to four blocks. In an idle transient of the schematic blocks at tt (a design-time run with each block on its own supply), IREF draws 10.0 uA, the envelope detector 10.2 uA, the comparator 45.8 uA and the timer 12.7 uA, and the core's other blocks under 0.1 uA. The comparator's sense and replica currents are set by gate-source voltages against VDD, so its share moves with the process (26.3 uA at ss_cold and 84.1 uA at ff_hot in the same run).
 
 ## Curves
 
-The curves below are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the run folders of the CI run of commit c7ab8f8, and the layout from the GDS that `make layout` builds from the same sources. doc/figures.md lists each picture with its bench, corners and netlist.
+The curves below are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the run folders of the CI run of commit f456abf, and the layout from the GDS that `make layout` builds from the same sources. doc/figures.md lists each picture with its bench, corners and netlist.
 
 | Curve | Shows |
 |---|---|
@@ -214,6 +221,7 @@ The core is 155 x 436 um (67,751 um2) and is drawn by one Magic Tcl script a cel
 
 ## Known limits
 
-- The start-up margin is 1.4 or more at ss_cold but lower at ff_hot (1.388 in the CI run) and at the fast, 1.7 V, 50 C crossings (1.364 with low passives, `make crossings`, doc/crossings.md).
-- Average power is 0.975 mW at tt, within 2.5% of the specification's limit of 1.0 mW, and above the stretch target of 0.6 mW. At ff_hot, where the specification sets no limit, it is 1.048 mW.
+- The stop of the clock, at TQ or when EN_DIV falls, comes at whatever phase of the carrier it arrives, so the last RFOUT pulse of a burst can be cut short. The chain bench counts 2, 1 and 0 such pulses at tt, ss_cold and ff_hot, and divider_rest one at each corner (CI run of f456abf). The power amplifier after RFOUT must tolerate one short last pulse.
+- Average power is 0.812 mW at tt, within the specification's 1.0 mW with 19% to spare, and above the stretch target of 0.6 mW. At ff_hot, where the specification sets no limit, it is 0.875 mW.
 - divider_bursts holds exactly 33 full-swing cycles at ss_cold and at the ss, 1.7 V, 50 C crossing with high passives, with nothing to spare over the own row.
+- The comparator's rest current follows the process, from 26 uA at ss_cold to 84 uA at ff_hot on the schematic.
