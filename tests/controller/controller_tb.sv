@@ -243,6 +243,17 @@ module controller_tb;
     sustain_falls.delete();
   endtask
 
+  // Raise sBB and wait for SAMPLE, at most to two clocks before the bit ends
+  task automatic raise_until_sample(output int waited);
+    @(negedge clk);
+    sbb = 1'b1;
+    waited = 1;
+    while (state != SAMPLE && waited < BitClocks - 2) begin
+      @(negedge clk);
+      waited++;
+    end
+  endtask
+
   task automatic send(input logic value);
     @(negedge clk);
     sbb = value;
@@ -520,13 +531,7 @@ module controller_tb;
     // One cut short while in SAMPLE
     $display("sBB falls in SAMPLE");
     clear_trace();
-    @(negedge clk);
-    sbb = 1'b1;
-    waited = 1;
-    while (state != SAMPLE && waited < BitClocks - 2) begin
-      @(negedge clk);
-      waited++;
-    end
+    raise_until_sample(waited);
     @(negedge clk);
     sbb = 1'b0;
     cut = $realtime;
@@ -634,13 +639,7 @@ module controller_tb;
     // The count starts on the first clock that sees TRIM, so SUSTAIN returns on the 16th.
     $display("trim raised in a one");
     clear_trace();
-    @(negedge clk);
-    sbb = 1'b1;
-    waited = 1;
-    while (state != SAMPLE && waited < BitClocks - 2) begin
-      @(negedge clk);
-      waited++;
-    end
+    raise_until_sample(waited);
     check("SUSTAIN high in SAMPLE", state == SAMPLE && sustain);
     trim = 1'b1;
     entered = $realtime;

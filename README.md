@@ -163,4 +163,4 @@ The benches that start the oscillator drive the tank with a seeded white current
 
 ## Open items
 
-signoff/pending lists every figure that is not met yet, with its best figure. Every part of the specification is built, and every locked and own row is met at the CI corners on the extracted core. Four own rows hold the margins that the crossings need, and each is met at the CI corners and at all 14 crossings: the timer cycle within 0.47 to 0.63 us, the feedthrough at -26 dBc or lower at the trimmed code, 33 or more divider cycles in a burst and a DET release 8 mV or more above the quiet envelope, which detect also checks on each mismatch sample. Not met yet are the stretch figures: the average power (0.975 mW at tt against 0.6) and the start-up margin at every corner (1.388 at ff_hot and 1.364 at the ff, 1.7 V, 50 C crossing with low passives, against 1.4). Four faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run) and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
+signoff/pending lists every figure that is not met yet, with its best figure. Every row of the specification is built on the drawn core, and every locked row is met at the CI corners on the extracted core. The drawn macro (the comparator and the timer laid out, the top cell and its LEF, with the locked row macro_detect_latency) is not built yet. Two own rows miss: the stop of the clock can cut the last RFOUT pulse of a burst short (divider_runts and chain_rfout_runts). The stretch target of 0.6 mW is missed at 0.812 mW at tt after three recorded attempts (doc/failures.md). Own rows that hold the margins the crossings need are met at the CI corners and at all 14 crossings: the start-up margin of 1.4 at every corner, the sustain current at 0.76 to 0.88 of the start current, the timer cycle within 0.47 to 0.63 us, the feedthrough at -26 dBc or lower at the trimmed code, 33 or more divider cycles in a burst and a DET release 8 mV or more above the quiet envelope, which detect also checks on each mismatch sample. Five faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run), start_gate_on_ens in the bias block's start leg, and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.

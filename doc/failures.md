@@ -210,7 +210,7 @@ The testbench's tail time ran from the tail's request to EN_BIAS falling, and it
 ### Power stretch target out of reach with this oscillator
 Three attempts have been recorded against the stretch target of 0.6 mW at tt.
 
-1. Tails split into a start and a sustain current, the sustain current from the entry into SAMPLE, and TQ cutting the tails and the clock inside the macro. The average fell from 0.975 to 0.809 mW (extracted core, `signoff run signoff/oneqt.toml` of commit 1cddf5c), with 0.150 mW at rest and a burst of 1.32 nJ a one.
+1. Tails split into a start and a sustain current, the sustain current from the entry into SAMPLE, and TQ cutting the tails and the clock inside the macro. The average fell from 0.975 to 0.809 mW (extracted core, `signoff run signoff/oneqt.toml` of commit 1cddf5c), and is 0.812 mW with the 6 LSB guard (CI run of f456abf), with 0.150 mW at rest and a burst of 1.32 nJ a one.
 2. A lower sustain current. At 0.75 of the former tail (0.68 of the present start current) DET fell at ff_hot, and at 0.70 it fell at tt (above, design-time runs), so the sustain current cannot fall further.
 3. A pair in weaker inversion. At the same tail current, a pair of twice the width (W=320) gave a negative conductance of 1.767 mS against 1.610 mS, 9.8% more, and W=240 gave 1.706 mS (startup bench on the schematic at tt, design-time runs). At the measured slope of about 0.6 between negative conductance and tail current, that is worth about 16% of the tail current, which would put the average near 0.72 mW. Its drain capacitance moved the trimmed code down by 34 codes, which C1 and C2 would have to give back. It was not adopted.
 
