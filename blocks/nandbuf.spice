@@ -3,8 +3,8 @@
 
 * EN_DIV AND NOT TQ
 * TQ stops the clock on the same edge that cuts the tails in the bias block, while the tank still
-* swings fully, so the divider sends no runt into the power amplifier as the tank decays. ENC also
-* drives the divider's rest devices.
+* swings fully, so the gate never runs on a dying swing. ENC also drives the divider's rest devices,
+* which can cut the last RFOUT pulse short because the stop comes at any phase of the carrier.
 XMTP TQB TQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMTN TQB TQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGP1 ECB EN_DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
