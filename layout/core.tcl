@@ -281,7 +281,9 @@ place Xdivider divider [expr {[lindex $bbox(Xnand) 2] + $divider_gap}] [expr {$n
 set row_top [expr {max([top_of Xnand], [top_of Xdivider])}]
 set bus_low [expr {$row_top + 1.5}]
 set bus_high [expr {$bus_low + 1.0}]
-set top [expr {$bus_high + 2.0}]
+set runb_low [expr {$bus_high + 1.0}]
+set runb_high [expr {$runb_low + 1.0}]
+set top [expr {$runb_high + 2.0}]
 
 # Join the tails and VG straight across the gap
 foreach name {TAILP TAILN VG} {
@@ -365,12 +367,15 @@ lassign [pin Xdivider CKB left] divider_layer dx1 dy1 dx2 dy2
 if {$layer ne $divider_layer} {error "core: CKB is on $layer in nandbuf and $divider_layer in divider"}
 rect $layer $nx2 [expr {max($ny1, $dy1)}] $dx1 [expr {min($ny2, $dy2)}]
 
-# Join ENC over the row to the divider's enable, and take EN_DIV and RFOUT to the top edge
-lassign [riser Xnand ENC $bus_high] nand_layer nx1 nx2
-lassign [riser Xdivider EN_DIV $bus_high] divider_layer dx1 dx2
-rect metal2 $nx1 $bus_low $dx2 $bus_high
-foreach layer [list $nand_layer $divider_layer] x1 [list $nx1 $dx1] x2 [list $nx2 $dx2] {
-    if {$layer eq "metal3"} {via2 $x1 $bus_low $x2 $bus_high}
+# Join ENC and RUNB over the row between the buffer and the divider, and take EN_DIV and RFOUT
+# to the top edge
+foreach net {ENC RUNB} low [list $bus_low $runb_low] high [list $bus_high $runb_high] {
+    lassign [riser Xnand $net $high] nand_layer nx1 nx2
+    lassign [riser Xdivider $net $high] divider_layer dx1 dx2
+    rect metal2 $nx1 $low $dx2 $high
+    foreach layer [list $nand_layer $divider_layer] x1 [list $nx1 $dx1] x2 [list $nx2 $dx2] {
+        if {$layer eq "metal3"} {via2 $x1 $low $x2 $high}
+    }
 }
 lassign [riser Xnand EN_DIV $top] layer x1 x2
 port_label EN_DIV $layer $x1 [expr {$top - 1.0}] $x2 $top 5

@@ -17,8 +17,8 @@ set vss_y 16.3
 set ymim 23.2
 
 # Assign the channel tracks, shared by nets left and right of the centre
-set track [dict create ENC 7.7 INP 8.45 VBIAS 8.45 INN 8.45 NOUT 9.2 DOUT 9.2 \
-    A 9.95 DLOAD 9.95 CKB 10.7 TQB 8.45 EN_DIV 9.2 ECB 9.95 TQ 10.7]
+set track [dict create RUN 7.7 INP 8.45 VBIAS 8.45 INN 8.45 NOUT 9.2 DOUT 9.2 \
+    A 9.95 DLOAD 9.95 CKB 10.7 TQB 8.45 EN_DIV 9.2 ECB 9.95 TQ 10.7 RUNB 9.2 ENC 10.7]
 
 # List the transistors: name, type, width, offset from the centre line, left net, gate, right net
 # The TANKN side repeats the TANKP side in mirror image, with the dummy load
@@ -27,27 +27,29 @@ set devices {
     XMTP   p 0.84 -33.2  TQB    TQ      VDD
     XMGP2  p 0.84 -30.8  VDD    TQB     ECB
     XMGP1  p 0.84 -28.4  ECB    EN_DIV  VDD
+    XMCP   p 0.84 -20.6  VDD    ECB     ENC
     XMBP   p 2    -17.2  VDD    A       CKB
     XMAP   p 1    -13.6  A      NOUT    VDD
-    XMP2   p 2    -11.2  VDD    ENC     NOUT
+    XMP2   p 2    -11.2  VDD    RUN     NOUT
     XMP1   p 2    -8.8   NOUT   INP     VDD
     XMRP1  p 2    -1.2   VBIAS  VBIAS   VDD
-    XMRP2  p 2    1.2    VDD    ENC     VBIAS
+    XMRP2  p 2    1.2    VDD    RUN     VBIAS
     XMDP1  p 2    8.8    VDD    INN     DOUT
-    XMDP2  p 2    11.2   DOUT   ENC     VDD
+    XMDP2  p 2    11.2   DOUT   RUN     VDD
     XMDLP  p 1    13.6   VDD    DOUT    DLOAD
     XMTN   n 0.42 -33.8  TQB    TQ      VSS
     XMGN2  n 0.84 -31.4  VSS    TQB     GX
     XMGN1  n 0.84 -29.0  GX     EN_DIV  ECB
-    XMEN   n 2    -26.0  VSS    ECB     ENC
+    XMEN   n 2    -26.0  VSS    RUNB    RUN
+    XMCN   n 0.42 -21.2  VSS    ECB     ENC
     XMBN   n 1    -17.8  VSS    A       CKB
     XMAN   n 1    -14.2  A      NOUT    VSS
-    XMN2   n 2    -11.8  VSS    ENC     NX
+    XMN2   n 2    -11.8  VSS    RUN     NX
     XMN1   n 2    -9.4   NX     INP     NOUT
     XMRN1  n 2    -0.6   VBIAS  VBIAS   RX
-    XMRN2  n 2    1.8    RX     ENC     VSS
+    XMRN2  n 2    1.8    RX     RUN     VSS
     XMDN1  n 2    9.4    DOUT   INN     DX
-    XMDN2  n 2    11.8   DX     ENC     VSS
+    XMDN2  n 2    11.8   DX     RUN     VSS
     XMDLN  n 1    14.2   VSS    DOUT    DLOAD
 }
 
@@ -107,8 +109,8 @@ foreach {name type w x left_net gate right_net} $devices {
     }
 }
 
-# Place the enable driver's PMOS, two fingers with ENC between them
-# Its gate contacts alternate ends, so the lower one is brought up to ECB on metal2.
+# Place the enable driver's PMOS, two fingers with RUN between them
+# Its gate contacts alternate ends, so the lower one is brought up to RUNB on metal2.
 set driver_x [expr {$c - 24.2}]
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 XMEP w 2 l 0.15 nf 2
 put XMEP $driver_x $yp
@@ -122,23 +124,23 @@ foreach dx {-0.48 0.48} col {-1.8 1.2} {
     via via1 $x $vdd_y
 }
 via via1 $driver_x $yp
-vwire $driver_x $yp [dict get $track ENC] metal2 0.13
+vwire $driver_x $yp [dict get $track RUN] metal2 0.13
 set x_top [expr {$driver_x + 0.24}]
-vwire $x_top [expr {$yp + 1.32}] [dict get $track ECB]
-via via1 $x_top [dict get $track ECB]
+vwire $x_top [expr {$yp + 1.32}] [dict get $track RUNB]
+via via1 $x_top [dict get $track RUNB]
 set x_link [expr {$driver_x - 1.2}]
 rect metal1 [expr {$x_link - 0.19}] [expr {$yp - 1.435}] [expr {$driver_x - 0.095}] [expr {$yp - 1.205}]
 via via1 $x_link [expr {$yp - 1.6}]
-vwire $x_link [expr {$yp - 1.6}] [dict get $track ECB] metal2 0.13
+vwire $x_link [expr {$yp - 1.6}] [dict get $track RUNB] metal2 0.13
 
 # Merge the pfet wells of each group
-foreach {x1 x2} {-34.5 -22.7 -18.3 -7.7 -2.3 2.3 7.7 14.7} {
+foreach {x1 x2} {-34.5 -7.7 -2.3 2.3 7.7 14.7} {
     rect nwell [expr {$c + $x1}] [expr {$yp - 2.2}] [expr {$c + $x2}] [expr {$yp + 2.2}]
 }
 
 # Run the tracks
-foreach {net x1 x2} {TQ -36.25 -33.2 TQB -35.0 -30.8 EN_DIV -29.6 -28.4 ECB -29.6 -23.96
-        ENC -24.8 17.5 INP -9.4 -8.8 VBIAS -5.7 5.7 INN 8.8 9.4
+foreach {net x1 x2} {TQ -36.25 -33.2 TQB -35.0 -30.8 EN_DIV -29.6 -28.4 ECB -29.6 -20.6
+        RUNB -26.0 -23.96 ENC -20.0 -19.4 RUN -24.8 11.8 INP -9.4 -8.8 VBIAS -5.7 5.7 INN 8.8 9.4
         NOUT -14.2 -8.2 DOUT 8.2 14.2 A -17.8 -14.8 DLOAD 14.8 15.4} {
     set ty [dict get $track $net]
     rect metal2 [expr {$c + $x1 - 0.25}] [expr {$ty - 0.15}] [expr {$c + $x2 + 0.25}] [expr {$ty + 0.15}]
@@ -204,11 +206,14 @@ via via3 [expr {$c - 1.5}] 18.3
 vwire [expr {$c - 1.5}] [dict get $track VBIAS] 18.3 metal3 0.2
 via via2 [expr {$c - 1.5}] [dict get $track VBIAS]
 
-# Take ENC and EN_DIV up to the top edge
+# Take ENC, RUNB and EN_DIV up to the top edge
 set top 26.91
-set en_x [expr {$c + 17.5}]
+set en_x [expr {$c - 19.7}]
 via via2 $en_x [dict get $track ENC]
 vwire $en_x [dict get $track ENC] $top metal3 0.2
+set runb_x [expr {$c - 24.6}]
+via via2 $runb_x [dict get $track RUNB]
+vwire $runb_x [dict get $track RUNB] $top metal3 0.2
 set div_x [expr {$c - 29.6}]
 via via2 $div_x [dict get $track EN_DIV]
 vwire $div_x [dict get $track EN_DIV] $top metal3 0.2
@@ -219,6 +224,7 @@ pin TANKN metal4 [expr {$c + 6.0}] 21.0 [expr {$c + 14.0}] 25.4
 
 # Label the other ports
 pin ENC metal3 [expr {$en_x - 0.5}] [expr {$top - 1.0}] [expr {$en_x + 0.5}] $top
+pin RUNB metal3 [expr {$runb_x - 0.5}] [expr {$top - 1.0}] [expr {$runb_x + 0.5}] $top
 pin EN_DIV metal3 [expr {$div_x - 0.5}] [expr {$top - 1.0}] [expr {$div_x + 0.5}] $top
 pin TQ metal2 0 [expr {[dict get $track TQ] - 0.5}] 1.0 [expr {[dict get $track TQ] + 0.5}]
 pin CKB metal2 [expr {$width - 1.0}] [expr {[dict get $track CKB] - 0.5}] $width [expr {[dict get $track CKB] + 0.5}]
