@@ -317,7 +317,7 @@ The plan's sections on the start and sustain current and on its power budget wer
      - With the tails cut at TQ inside the macro while EN_DIV waits 62 to 94 ns for the controller, the tank decays with the NAND buffer at its trip point and RFOUT sends runts.
      - serious
      - TQ stops the clock in the NAND buffer (EN_DIV AND NOT TQ) on the same edge that cuts the tails in the bias block, whose 6 ns gate ramp keeps the tank at full swing while the clock stops.
-     - chain bench, own rows ``chain_rfout_rest`` and ``chain_rfout_runts``; divider_rest, ``divider_runts``. The stop can still cut the last pulse short (case 6).
+     - chain bench, own rows ``chain_rfout_rest`` and ``chain_rfout_runts``; divider_rest, ``divider_runts``. The stop waits for a whole last pulse (case 6).
    * - 4
      - In TRIM the controller holds CLR high, so a select cleared by CLR would stay at the start current.
      - serious
@@ -331,8 +331,8 @@ The plan's sections on the start and sustain current and on its power budget wer
    * - 6
      - The divider's rest devices stop RFOUT at whatever phase the enable falls, so the last pulse of a burst can be cut short. The chain on the schematic at tt sent one 432 ps pulse just after TQ (design-time run). EN_DIV falling in QUENCH did the same before TQ gated the clock.
      - serious
-     - Not mended. Two stops that wait for a whole pulse were tried (doc/failures.md). The second held on the schematic but missed its phase at ss_cold on the extracted core.
-     - chain bench ``rfout_runts`` (2, 1 and 0) and divider_rest ``rfout_runts`` (1 at each corner) in the CI run of f456abf, own rows ``chain_rfout_runts`` and ``divider_runts``, listed in signoff/pending.
+     - A stop latch in the divider, set only while RFOUT is high, holds X low from then on, and the divider answers the request ENC with RUNB once RFOUT is low again, on which the NAND buffer stops the clock. Nothing has to finish inside one clock phase. A timeout of 9 to 17 ns ends a wait that the clock cannot finish, as after power-up. Two earlier stops failed (doc/failures.md).
+     - chain bench ``rfout_runts`` 0, 0 and 0 and divider_rest ``rfout_runts`` 0 at each corner (signoff run of 8e06fd9), own rows ``chain_rfout_runts`` and ``divider_runts``; ``make crossings`` at e22a6b6, 0 at all 14 crossings; twelve stops an eighth of a carrier period apart at ss_cold on the extracted core, each with a whole last pulse (design-time run).
    * - 7
      - At 0.75 of the former tail current DET fell at ff_hot, and at 0.70 it fell at tt, because the amplitude falls faster than the current near the oscillation's threshold (design-time runs on the extracted core of the earlier design).
      - serious
@@ -377,3 +377,25 @@ One more case came up while the split tails were tried under mismatch.
      - serious
      - The guard is 6 LSB, one more, so the trimmed reference code and with it the release level sit one LSB higher. The detection latency rises by about 2 ns.
      - detect bench, own row ``detect_release_margin``, 12.2 to 24.5 mV over the 30 samples; comparator bench, 19.6, 15.5 and 28.1 mV (CI run of f456abf); ``make crossings``, 15.54 mV or more.
+
+Two more cases came with the divider's stop latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The stop latch adds a path on which a wiring slip could bring the cut-short pulse back, and no planted fault covered it.
+     - serious
+     - ``driver_on_request`` leaves the NAND buffer's enable driver on the request ECB, as before the divider answered with RUNB, so the clock stops at once while the divider still waits.
+     - [[fault]] ``driver_on_request``, caught by ``divider_rest`` (RFOUT high 16 ns into two rests at tt in a design-time run of the patched copy; two faulty rests at each CI corner in the signoff run of 8e06fd9). Two other slips, DONE taken from the latch alone and the timeout's MIM left unwired, left whole pulses on a patched copy at tt and are not planted (doc/failures.md).
+   * - 14
+     - The stop logic loads RFOUT and lengthens its riser in the divider.
+     - minor
+     - Accepted: the feedthrough is -32.89, -29.27 and -32.94 dBc, 1.1 to 1.9 dB above the earlier divider, and -29.26 dBc or lower at every crossing, against the own row of -26.
+     - feedthrough bench (signoff run of 8e06fd9); ``make crossings`` at e22a6b6.

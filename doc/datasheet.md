@@ -15,7 +15,7 @@ The controller (rtl/controller.sv) registers SBB on each rising clock edge, pass
 | QUENCH | 2 | 0 | 0 | 1 once TQ is low | 0 | LISTEN once TQ is low and the bit has ended or SBB is low, ERROR if the bit ends with TQ and SBB high |
 | ERROR | 3 | 0 | 0 | 1 | 0 | LISTEN when SBB is low, or at a bit boundary once a rising SBB has been seen since reset |
 
-Reset puts the controller in ERROR without counting an entry, so it arms only once SBB has been low or a valid bit boundary has come. With TRIM high the controller holds LISTEN with EN_BIAS, EN_DIV and CLR high, as the trim procedure needs, and raises SUSTAIN 16 clocks after the edge that registers SBB high, until the edge that registers it low. A one of 16 clocks or fewer under TRIM therefore runs at the start current throughout. Every output, SUSTAIN included, is low or at its reset level after reset. You must launch SBB on the falling edge of CLK, so that the controller sees it half a period later. RFOUT carries the carrier only in SAMPLE, until TQ rises. It rests low, with no edge, whenever EN_DIV is low or TQ is high, for any length of rest, so that the power amplifier after it never sees a lone edge. The stop comes at whatever phase of the carrier TQ or EN_DIV arrives, so the last pulse of a burst can be cut short (see Known limits).
+Reset puts the controller in ERROR without counting an entry, so it arms only once SBB has been low or a valid bit boundary has come. With TRIM high the controller holds LISTEN with EN_BIAS, EN_DIV and CLR high, as the trim procedure needs, and raises SUSTAIN 16 clocks after the edge that registers SBB high, until the edge that registers it low. A one of 16 clocks or fewer under TRIM therefore runs at the start current throughout. Every output, SUSTAIN included, is low or at its reset level after reset. You must launch SBB on the falling edge of CLK, so that the controller sees it half a period later. RFOUT carries the carrier only in SAMPLE, until TQ rises. It rests low, with no edge, whenever EN_DIV is low or TQ is high, for any length of rest, so that the power amplifier after it never sees a lone edge. TQ or EN_DIV may arrive at any phase of the carrier: the divider then lets the pulse that it is sending, or the next one, end whole before it stops its clock, so the last pulse of a burst is as wide as the others and RFOUT is low within 4 ns (3.7 ns at most over twelve stopping phases at ss_cold at code 340, design-time run on the extracted core). If the clock cannot finish that pulse, as after power-up, a timeout of 9 to 17 ns ends the wait.
 
 ## Pins
 
@@ -32,7 +32,7 @@ Reset puts the controller in ERROR without counting an entry, so it arms only on
 | FTRIM[9:0] | input | Frequency code; the carrier falls as the code rises |
 | RTRIM[4:0] | input | Comparator reference code, higher is harder to fire |
 | TANKP, TANKN | analog | Tank nodes for the off-chip 2 x 11 nH inductor to VDD |
-| RFOUT | output | Carrier for the power amplifier's input (100 fF), low whenever EN_DIV is low or TQ is high |
+| RFOUT | output | Carrier for the power amplifier's input (100 fF), low whenever EN_DIV is low or TQ is high, with a whole last pulse at each stop |
 | DET | output | Oscillation detected |
 | TQ | output | Quench, high from the end of the timer's charge to the end of its cycle. Inside the macro it also cuts the tails and stops the clock |
 
@@ -62,29 +62,29 @@ You trim each part once, at 35 C and 1.8 V.
 
 ## Specification
 
-Each row is held at the three corners of the sign-off: tt (1.8 V, 35 C), ss_cold (ss, 1.7 V, 20 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 50 C, low resistors and capacitors). The extracted columns come from `signoff run signoff/oneqt.toml` in the CI run of commit f456abf on a clean clone, with the core simulated from its layout's extraction (capacitance only, parallel fingers merged) and the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff labels such rows "on the schematic" because of those cells. The schematic columns come from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic`, started at commit f456abf, every block from its SPICE netlist. Each row was run at its own corners only, so the schematic columns are empty where a row is not judged. The divider's output inverters are skewed for the extracted core's wiring, so the schematic, which has no wiring, shows more feedthrough than the part. The model rows are the model's, with its parameters fitted to block runs of the extracted core. The controller's rows have no corner and stand in the tt column: the controller bench is RTL in Icarus, and the flow's slack is the routed controller's at its slow and fast views. A range gives the least and greatest value over the mismatch samples at that corner. The table is written by scripts/datasheet_table.py from the two runs' values.csv files.
+Each row is held at the three corners of the sign-off: tt (1.8 V, 35 C), ss_cold (ss, 1.7 V, 20 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 50 C, low resistors and capacitors). The extracted columns come from `signoff run signoff/oneqt.toml` of commit 8e06fd9, with the core simulated from its layout's extraction (capacitance only, parallel fingers merged) and the comparator, the timer and the kit cells of the testbenches from their SPICE netlists. signoff labels such rows "on the schematic" because of those cells. The schematic columns come from `signoff sim signoff/oneqt.toml` of every bench but model, controller and flow with `--schematic`, started at commit 8e06fd9, every block from its SPICE netlist. Each row was run at its own corners only, so the schematic columns are empty where a row is not judged. The divider's output inverters are skewed for the extracted core's wiring, so the schematic, which has no wiring, shows more feedthrough than the part. The model rows are the model's, with its parameters fitted to block runs of the extracted core. The controller's rows have no corner and stand in the tt column: the controller bench is RTL in Icarus, and the flow's slack is the routed controller's at its slow and fast views. A range gives the least and greatest value over the mismatch samples at that corner. The table is written by scripts/datasheet_table.py from the two runs' values.csv files.
 
 <!-- Specification table: written by scripts/datasheet_table.py, do not edit by hand -->
 | Row | Limit | Unit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|---|
-| Lowest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 402 or more | MHz | 403.346 | 403.477 | 403.334 | 403.432 | 403.394 | 403.345 |
-| Highest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 405 or less | MHz | 403.605 | 403.682 | 403.57 | 403.625 | 403.772 | 403.659 |
-| Largest carrier step between adjacent frequency codes, from the small-signal tank resonance | 300 or less | kHz | 256.636 | 196.825 | 294.247 | 224.208 | 276.772 | 174.529 |
-| Smallest carrier step between adjacent frequency codes (a negative step is a reversal) | 0 or more | kHz | 84.7126 | 46.8871 | 73.4604 | 52.7929 | 76.3725 | 29.9782 |
-| Growth rate of the oscillator's common mode at full tail current (negative is stable) | 0 or less | 1/us | -3048.39 | -1293.81 | -2904.16 | -1221.47 | -3074.56 | -1387.47 |
-| sBB rising edge to oscillation detect | 300 or less | ns | 77.63 | 77.2 | 74.15 | 66.1 | 81.58 | 76.31 |
+| Lowest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 402 or more | MHz | 403.347 | 403.478 | 403.334 | 403.433 | 403.394 | 403.346 |
+| Highest carrier over 1.7 to 1.9 V and 20 to 50 C, after trim at 35 C and 1.8 V | 405 or less | MHz | 403.605 | 403.683 | 403.57 | 403.625 | 403.772 | 403.659 |
+| Largest carrier step between adjacent frequency codes, from the small-signal tank resonance | 300 or less | kHz | 256.636 | 196.827 | 294.247 | 224.211 | 276.78 | 174.532 |
+| Smallest carrier step between adjacent frequency codes (a negative step is a reversal) | 0 or more | kHz | 84.7126 | 46.8876 | 73.4604 | 52.7931 | 76.3788 | 29.9786 |
+| Growth rate of the oscillator's common mode at full tail current (negative is stable) | 0 or less | 1/us | -3048.22 | -1293.55 | -2903.95 | -1221.47 | -3074.55 | -1387.45 |
+| sBB rising edge to oscillation detect | 300 or less | ns | 77.67 | 77.18 | 74.15 | 66.1 | 81.63 | 76.22 |
 | Missed starts after reference trim, fixed-seed mismatch run | 0 or less | count | 0 | 0 |  |  |  |  |
 | False detections on a quiet tank after reference trim, fixed-seed mismatch run | 0 or less | count | 0 | 0 |  |  |  |  |
 | Share of mismatch samples that miss a start with the untrimmed reference code (stretch) | no limit |  | 0 | 0 |  |  |  |  |
 | Share of mismatch samples that fire on a quiet tank with the untrimmed reference code (stretch) | no limit |  | 0 | 0 |  |  |  |  |
-| Oscillator-frequency component at the divider output, relative to the carrier | -20 or less | dBc | -27.39 | -34.48 | -24.91 | -30.42 | -28.04 | -34.75 |
+| Oscillator-frequency component at the divider output, relative to the carrier | -20 or less | dBc | -27.32 | -32.89 | -24.85 | -29.27 | -27.92 | -32.94 |
 | Detection to the end of quench | 0.45 or more and 0.65 or less | us | 0.547761 | 0.54789 | 0.613583 | 0.613704 | 0.481349 | 0.481476 |
 | Quench time as a share of the timer cycle | 0.25 or more and 0.42 or less |  | 0.310129 | 0.309978 | 0.309325 | 0.309148 | 0.311945 | 0.311811 |
 | Bits of the repeated pattern sent wrongly by the whole chain, typical corner | 0 or less | count | 0 | 0 |  |  |  |  |
 | Bits of the repeated pattern sent wrongly by the whole chain | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
-| Average supply power, repeated 8-bit pattern with four ones | 1 or less | mW | 0.7967 | 0.812 |  |  |  |  |
-| Average supply power, stretch target (stretch) | 0.6 or less | mW | 0.7967 | 0.812 |  |  |  |  |
-| Model against transistors on detection latency | 15 or less | % |  | 7.58 |  | 5.41 |  | 5.96 |
+| Average supply power, repeated 8-bit pattern with four ones | 1 or less | mW | 0.7978 | 0.8149 |  |  |  |  |
+| Average supply power, stretch target (stretch) | 0.6 or less | mW | 0.7978 | 0.8149 |  |  |  |  |
+| Model against transistors on detection latency | 15 or less | % |  | 7.57 |  | 5.39 |  | 5.91 |
 | Error-state entries in 10,000 pseudo-random bits, model (stretch) | 0 or less | count |  | 0 |  | 0 |  | 0 |
 | State-sequence mismatches against the state equations | 0 or less | count |  | 0 |  |  |  |  |
 | Outputs unknown after reset, Icarus | 0 or less | count |  | 0 |  |  |  |  |
@@ -95,14 +95,14 @@ Each row is held at the three corners of the sign-off: tt (1.8 V, 35 C), ss_cold
 | Start-up margin as above at every corner; the fast and hot corner is the lowest | 1.4 or more |  | 1.4755 | 1.5515 | 1.596 | 1.6972 | 1.413 | 1.4768 |
 | Tail current at the sustain current (SAMPLE) over the start current (LISTEN); 0.70 of the start current let DET fall at the fast and hot corner | 0.76 or more and 0.88 or less |  | 0.8196 | 0.8195 | 0.8197 | 0.8197 | 0.8193 | 0.8193 |
 | Rests with EN_DIV low (after power-up, after a quench, at four stopping phases) in which RFOUT is not low or has an edge | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
-| RFOUT pulses narrower than a quarter carrier period or short of full swing, from each EN_DIV rise to 10 ns after its fall | 0 or less | count | 0 | 1 | 0 | 1 | 0 | 1 |
-| Fewest full-swing RFOUT cycles in a 100 ns burst with EN_DIV high | 33 or more | cycles | 40 | 36 | 37 | 33 | 44 | 39 |
-| Oscillator component at RFOUT relative to the carrier, running core at the small-signal trimmed code, with 6 dB spare to the specification's limit | -26 or less | dBc | -27.39 | -34.48 | -24.91 | -30.42 | -28.04 | -34.75 |
+| RFOUT pulses narrower than a quarter carrier period or short of full swing, from each EN_DIV rise to 10 ns after its fall | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
+| Fewest full-swing RFOUT cycles in a 100 ns burst with EN_DIV high | 33 or more | cycles | 40 | 36 | 37 | 33 | 44 | 38 |
+| Oscillator component at RFOUT relative to the carrier, running core at the small-signal trimmed code, with 6 dB spare to the specification's limit | -26 or less | dBc | -27.32 | -32.89 | -24.85 | -29.27 | -27.92 | -32.94 |
 | Detection to the end of quench, with a fifth of the specification's window to spare | 0.47 or more and 0.63 or less | us | 0.547761 | 0.54789 | 0.613583 | 0.613704 | 0.481349 | 0.481476 |
 | DET release level above the idle core's quiet envelope after reference trim, slow VENV ramp at the corner's supply and temperature | 8 or more | mV | 19.58 | 19.58 | 15.54 | 15.54 | 28.06 | 28.06 |
-| DET release level above the quiet envelope at the trimmed reference code, falling VENV at 1.7 V and 20 C, fixed-seed mismatch run | 8 or more | mV | 12.77 to 26.14 | 12.2 to 24.45 |  |  |  |  |
+| DET release level above the quiet envelope at the trimmed reference code, falling VENV at 1.7 V and 20 C, fixed-seed mismatch run | 8 or more | mV | 10.81 to 25.14 | 15.28 to 25.44 |  |  |  |  |
 | Intervals of the chain run with the clock stopped (EN_DIV low or TQ high) in which RFOUT is not low or has an edge | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
-| RFOUT pulses narrower than a quarter carrier period or short of full swing in the chain run, TQ's stop of the clock included | 0 or less | count | 1 | 2 | 0 | 1 | 2 | 0 |
+| RFOUT pulses narrower than a quarter carrier period or short of full swing in the chain run, TQ's stop of the clock included | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
 | DET falls between a burst's detection and its TQ, with the tails at the sustain current | 0 or less | count | 0 | 0 | 0 | 0 | 0 | 0 |
 | Clocks of the model's 10,000-bit record at which the controller's state or outputs differ from the state equations | 0 or less | count |  | 0 |  | 0 |  | 0 |
 | Unknown controller outputs in the model's 10,000-bit record | 0 or less | count |  | 0 |  | 0 |  | 0 |
@@ -127,17 +127,17 @@ The transistor start that the model is compared with is made apart from the bloc
 
 ### Model figures
 
-The model bench of the CI run of commit f456abf fitted these parameters to block runs of the extracted core at each corner, at the small-signal frequency code and the trimmed reference code (217 and 15 at tt, 79 and 15 at ss_cold, 413 and 16 at ff_hot).
+The model bench of `signoff run signoff/oneqt.toml` of commit 8e06fd9 fitted these parameters to block runs of the extracted core at each corner, at the small-signal frequency code and the trimmed reference code (217 and 15 at tt, 79 and 15 at ss_cold, 413 and 16 at ff_hot).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | tail_on_delay_ns | 1.24 | 4.97 | 0.00 |
-| tail_off_delay_ns | 5.21 | 4.90 | 5.30 |
+| tail_off_delay_ns | 5.22 | 4.90 | 5.30 |
 | growth_per_us | 182.1 | 233.5 | 154.7 |
 | amplitude_steady_v | 0.282 | 0.310 | 0.261 |
 | amplitude_sustain_v | 0.210 | 0.239 | 0.188 |
-| sustain_delay_ns | 6.90 | 7.50 | 6.39 |
-| decay_per_us | 276.9 | 274.0 | 278.4 |
+| sustain_delay_ns | 6.90 | 7.49 | 6.39 |
+| decay_per_us | 276.9 | 274.1 | 278.7 |
 | noise_amplitude_v | 34.7e-6 | 33.9e-6 | 35.5e-6 |
 | envelope_quiet_v | 0.9594 | 0.8503 | 1.0686 |
 | envelope_gain_per_v | 4.605 | 4.658 | 4.553 |
@@ -155,11 +155,11 @@ The model bench of the CI run of commit f456abf fitted these parameters to block
 
 A fitted start ahead of the sBB edge is taken as the edge itself (tail_on_delay_ns of 0 at ff_hot), because the tank grows faster in the first 20 ns or so after the edge than later. carrier_mhz is the running carrier at the small-signal code, which is below 403.5 MHz because the carrier trim corrects the code by transients and this bench does not. The model uses it only to count the 50 carrier cycles that a one needs.
 
-| Figure (model bench, CI run of f456abf) | tt | ss_cold | ff_hot |
+| Figure (model bench, signoff run of 8e06fd9) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sBB edge to DET, transistor start on the extracted core, ns | 65.03 | 62.48 | 69.75 |
+| sBB edge to DET, transistor start on the extracted core, ns | 65.03 | 62.47 | 69.72 |
 | sBB edge to DET, model, ns | 60.10 | 59.10 | 65.60 |
-| Model against transistors, % (the specification's limit is 15) | 7.58 | 5.41 | 5.96 |
+| Model against transistors, % (the specification's limit is 15) | 7.57 | 5.39 | 5.91 |
 | ERROR entries in 10,000 PRBS-15 bits (stretch limit 0) | 0 | 0 | 0 |
 | Bits sent wrongly in the record | 0 | 0 | 0 |
 | Average tail on-time a one, to TQ, ns | 444.5 | 489.5 | 403.0 |
@@ -185,17 +185,17 @@ These are the flow bench's figures in `signoff run signoff/oneqt.toml` of commit
 
 ## Power by state and by block
 
-The chain bench splits the supply power over its pattern (1101 0010, four ones in eight bits) by state. The rest is every stretch with the tails off and the clock stopped. LISTEN runs the tails at the start current while SBB is high, and SAMPLE runs them at the sustain current with the NAND buffer, the divider and the 100 fF load until TQ. Each state's part is its excess over the rest power for its share of the pattern, so the rest power and the two parts add up to the average. The figures come from the CI run of commit f456abf on the extracted core, and the controller's from the flow bench of the same run.
+The chain bench splits the supply power over its pattern (1101 0010, four ones in eight bits) by state. The rest is every stretch with the tails off and the clock stopped. LISTEN runs the tails at the start current while SBB is high, and SAMPLE runs them at the sustain current with the NAND buffer, the divider and the 100 fF load until TQ. Each state's part is its excess over the rest power for its share of the pattern, so the rest power and the two parts add up to the average. The figures come from `signoff run signoff/oneqt.toml` of commit 8e06fd9 on the extracted core, and the controller's from the flow bench of the same run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rest power (bias, envelope detector, comparator, timer and IREF), mW | 0.150 | 0.108 | 0.233 |
+| Rest power (bias, envelope detector, comparator, timer and IREF), mW | 0.152 | 0.108 | 0.235 |
 | Supply power in LISTEN with the tails at the start current, mW | 3.089 | 2.974 | 3.227 |
-| Supply power in SAMPLE at the sustain current with the divider running, mW | 3.092 | 2.847 | 3.491 |
+| Supply power in SAMPLE at the sustain current with the divider running, mW | 3.106 | 2.859 | 3.506 |
 | Part of the average spent in LISTEN, mW | 0.213 | 0.197 | 0.240 |
-| Part of the average spent in SAMPLE, mW | 0.449 | 0.483 | 0.402 |
-| Energy of one burst above the rest power, nJ | 1.323 | 1.359 | 1.284 |
-| Average on VDD, mW (the specification's limit is 1.0 at tt) | 0.812 | 0.787 | 0.875 |
+| Part of the average spent in SAMPLE, mW | 0.451 | 0.485 | 0.403 |
+| Energy of one burst above the rest power, nJ | 1.327 | 1.363 | 1.287 |
+| Average on VDD, mW (the specification's limit is 1.0 at tt) | 0.815 | 0.790 | 0.878 |
 | Controller on the digital supply, flow's report at the fast view, mW | 0.087 | | |
 
 The tails draw 1.629 mA at the start current and 1.335 mA at the sustain current at tt (startup bench, same run), 1.694 and 1.389 mA at ss_cold and 1.565 and 1.282 mA at ff_hot. In SAMPLE the sustain current saves about 0.53 mW against the start current, which the NAND buffer, the divider and the load take back in part.
@@ -204,7 +204,7 @@ The rest power goes to four blocks. In an idle transient of the schematic blocks
 
 ## Curves
 
-The curves below are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the run folders of the CI run of commit f456abf, and the layout from the GDS that `make layout` builds from the same sources. doc/figures.md lists each picture with its bench, corners and netlist.
+The curves below are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the run folders of `signoff run signoff/oneqt.toml` of commit 8e06fd9, and the layout from the GDS that `make layout` builds from the same sources. doc/figures.md lists each picture with its bench, corners and netlist.
 
 | Curve | Shows |
 |---|---|
@@ -213,15 +213,14 @@ The curves below are drawn by scripts/datasheet_plots.py (`make datasheet-plots`
 | ![start](start.png) | One start at tt from the sBB edge: the tank, the envelope and DET of the model bench's transistor start, with the model's amplitude, envelope and DET, extracted core and model |
 | ![timer](timer.png) | The timer's cycle at each corner: DET, the timing capacitor and TQ, timer bench |
 | ![chain](chain_tt.png) | The whole chain at tt over the pattern 1101 0010: sBB, the tank, DET, TQ and RFOUT, chain bench, extracted core |
-| ![layout](layout.png) | Metals and MIM plates of the drawn core (155 x 436 um) |
+| ![layout](layout.png) | Metals and MIM plates of the drawn core (155 x 454 um) |
 
 ## Layout
 
-The core is 155 x 436 um (67,751 um2) and is drawn by one Magic Tcl script a cell in layout/, with the kit's device generators. nandbuf (with the divider), trimbank, envdet, osc and bias are stacked on one vertical axis, mirror-symmetric about it, with TANKP on the left and metal5 straps carrying the tank nodes to the NAND buffer. Place the off-chip tank's bond pads on that axis and keep digital routes off the tank straps. The core passes the kit's DRC and Netgen LVS in `signoff run signoff/oneqt_core.toml`.
+The core is 155 x 454 um (70,512 um2) and is drawn by one Magic Tcl script a cell in layout/, with the kit's device generators. nandbuf (with the divider, whose stop logic is a second row of devices above its flip-flop), trimbank, envdet, osc and bias are stacked on one vertical axis, mirror-symmetric about it, with TANKP on the left and metal5 straps carrying the tank nodes to the NAND buffer. Place the off-chip tank's bond pads on that axis and keep digital routes off the tank straps. The core passes the kit's DRC and Netgen LVS in `signoff run signoff/oneqt_core.toml`.
 
 ## Known limits
 
-- The stop of the clock, at TQ or when EN_DIV falls, comes at whatever phase of the carrier it arrives, so the last RFOUT pulse of a burst can be cut short. The chain bench counts 2, 1 and 0 such pulses at tt, ss_cold and ff_hot, and divider_rest one at each corner (CI run of f456abf). The power amplifier after RFOUT must tolerate one short last pulse.
-- Average power is 0.812 mW at tt, within the specification's 1.0 mW with 19% to spare, and above the stretch target of 0.6 mW. At ff_hot, where the specification sets no limit, it is 0.875 mW.
+- Average power is 0.815 mW at tt, within the specification's 1.0 mW with 18% to spare, and above the stretch target of 0.6 mW. At ff_hot, where the specification sets no limit, it is 0.878 mW (`signoff run signoff/oneqt.toml` of commit 8e06fd9).
 - divider_bursts holds exactly 33 full-swing cycles at ss_cold and at the ss, 1.7 V, 50 C crossing with high passives, with nothing to spare over the own row.
 - The comparator's rest current follows the process, from 26 uA at ss_cold to 84 uA at ff_hot on the schematic.

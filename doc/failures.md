@@ -196,9 +196,9 @@ With TQ stopping the clock, the chain on the schematic at tt sent one RFOUT puls
 1. The divider kept its enable high after EN_DIV AND NOT TQ fell until RFOUT was low, with a 3 ns delayed copy of the enable to end the wait and to rest after power-up, and the NAND buffer took that enable too. At ss_cold the output buffer's delay left too little of the clock phase after Q's fall, so the divider ran on for 3.9 to 5.4 ns and the divider_rest bench found RFOUT high 5 ns into a rest. At tt the enable fell once just as CKB rose, Q began to rise, and the rest devices cut it to a 160 ps pulse of 1.08 V (schematic, design-time runs).
 2. The wait then ended only when Q and X were both low, which holds only in the clock phase right after Q has fallen. On the schematic the divider stopped within 1.8 ns at all four stopping phases of divider_rest at the three CI corners, with no runt. On the extracted core at ss_cold it missed that phase at all four stops (four rests with RFOUT high 5 ns after EN_DIV fell, design-time run). The OAI's output HB has only two series 0.42 um PMOS to pull it up against the enable driver's two 2 um gates and about 6 fF of wiring, so it reached about 1.05 V in the 0.7 ns phase, against 1.6 V on the schematic, and the stop waited for the delayed enable. In design-time edits of the extracted netlist, 0.84 um PMOS or 30% less wiring on HB cleared every fault, but the wider devices load Q and X further, and the drawn stop logic had already cost the feedthrough 1.6 and 2.1 dB at tt and ss_cold (-32.87 and -28.3 dBc).
 
-3. A stop latch that needs no race with the clock. The NAND buffer now gives the request ENC (EN_DIV AND NOT TQ) to the divider, and its clock gate and replica run on the divider's answer RUNB. The divider sets a latch L only while RFOUT is high, when Q is high or has just fallen and X is already held low, and from then on holds X low; the next CKB rise ends the pulse as it would have, Q stays low, and L with RFOUT low again ends the run. The decision is taken once and held, so nothing has to finish inside one clock phase, and a late rest lands on a pulse that has already ended. A timeout of 9 to 17 ns (L=8 sink on a 6 um MIM, block deck on the schematic at the CI corners) ends a run that the clock cannot finish, as after power-up. On the extracted core at ss_cold, twelve stops an eighth of a carrier period apart ended 1.1 to 3.7 ns after EN_DIV fell, each with a whole last pulse of 1.38 to 1.39 ns and none cut short (design-time run at code 340), and divider_rest gave no runt and no idle fault at tt, ss_cold and ff_hot, with 36, 33 and 38 cycles in its shortest burst (signoff sim on the extracted core, design-time runs). The feedthrough at ss_cold is -29.27 dBc (same run), against -30.4 dBc before.
+3. A stop latch that needs no race with the clock. The NAND buffer now gives the request ENC (EN_DIV AND NOT TQ) to the divider, and its clock gate and replica run on the divider's answer RUNB. The divider sets a latch L only while RFOUT is high, when Q is high or has just fallen and X is already held low, and from then on holds X low; the next CKB rise ends the pulse as it would have, Q stays low, and L with RFOUT low again ends the run. The decision is taken once and held, so nothing has to finish inside one clock phase, and a late rest lands on a pulse that has already ended. A timeout of 9 to 17 ns (L=8 sink on a 6 um MIM, block deck on the schematic at the CI corners) ends a run that the clock cannot finish, as after power-up. On the extracted core at ss_cold, twelve stops an eighth of a carrier period apart ended 1.1 to 3.7 ns after EN_DIV fell, each with a whole last pulse of 1.38 to 1.39 ns and none cut short (design-time run at code 340), and divider_rest gave no runt and no idle fault at tt, ss_cold and ff_hot, with 36, 33 and 38 cycles in its shortest burst (signoff sim on the extracted core, design-time runs). The feedthrough is -32.89, -29.27 and -32.94 dBc at tt, ss_cold and ff_hot (`signoff run signoff/oneqt.toml` of commit 8e06fd9), 1.1 to 1.9 dB above the earlier divider, which the stop logic's gates on RFOUT and its longer riser may explain; that was not checked further.
 
-A planted slip, the enable driver left on the request ECB as before (tests/faults/driver_on_request.patch), stops the clock at once while the divider still waits, and divider_rest at tt then finds RFOUT high 16 ns into two rests (design-time run of the patched copy), so the row ``divider_rest`` catches it. Two other slips were tried on a patched copy and were not caught by any row at tt: DONE taken from L alone, and the timeout's MIM left unwired (about 3 ns of timeout from the sink's own gate capacitance). In both the rest arrived after the last pulse had ended, so they left whole pulses; neither is a fault of the design as drawn.
+A planted slip, the enable driver left on the request ECB as before (tests/faults/driver_on_request.patch), stops the clock at once while the divider still waits, and divider_rest at tt then finds RFOUT high 16 ns into two rests (design-time run of the patched copy), and the row ``divider_rest`` catches it with two faulty rests at each CI corner (`signoff run signoff/oneqt.toml` of commit 8e06fd9). Two other slips were tried on a patched copy and were not caught by any row at tt: DONE taken from L alone, and the timeout's MIM left unwired (about 3 ns of timeout from the sink's own gate capacitance). In both the rest arrived after the last pulse had ended, so they left whole pulses; neither is a fault of the design as drawn.
 
 ### Power split gave the divider path a negative share
 The chain split the power into an always-on part, the tails and the divider path, taking the tails' current as the same whenever they ran. With the sustain current in SAMPLE the tails draw less while the divider runs, and the divider path came out at -0.02 mW at tt (schematic). The chain now gives the mean power of the rest, of LISTEN with the tails at the start current and of SAMPLE until TQ, and each state's part of the average (`oneqt.measure.power_by_state`, tested on a known split).
