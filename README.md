@@ -137,27 +137,27 @@ doc/mismatch.md (`make mismatch` at commit 494504c) and doc/mismatch_timer.md (c
 | controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one, SUSTAIN in SAMPLE and under TRIM with ones of 10 to 17 clocks and a one-clock gap) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
 | flow | command | The controller through the stock OpenROAD flow on sky130hd, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate at 32 MHz, then the flow's reports |
 
-The CI run of commit 6887803, on a clean clone with an empty HOME and nothing else running on this 8-core `chip` machine, took 15.3 minutes of wall time and 97.1 CPU minutes (user and system time of every process, from `/usr/bin/time` around .ci/run). signoff/oneqt.toml took 12.5 minutes and ended SIGNOFF OPEN on the two pending runt rows alone, and signoff/oneqt_core.toml took 2.0 minutes and ended SIGNOFF PASS. The same CI of f456abf took 25.4 minutes with a schematic run of the benches on the same machine. Earlier runs of an older design on this kind of machine took 13.1 to 13.2 minutes (commit f165e16) and, on a fresh machine, 36.4 minutes (commit dfdb3db), so the same run can take two to three times longer on some machines than on others. The aim of 100 minutes on 2 cores was not measured, and the CPU minutes put it at about 49 minutes at the least. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples.
+The CI run of commit e3da50e, on a clean clone with an empty HOME and nothing else running on this 8-core `chip` machine, took 24.9 minutes of wall time and 119.0 CPU minutes (user and system time of every process, from `/usr/bin/time` around .ci/run), within the aim of 30 minutes. signoff/oneqt.toml took 17.1 minutes and ended SIGNOFF PASS, and signoff/oneqt_core.toml took 6.9 minutes and ended SIGNOFF PASS. The CI of commit 6887803, before the divider's stop latch, took 15.3 minutes and 97.1 CPU minutes on the machine of an earlier session; every bench of the present run took about a fifth longer, and the core's own trim_steps twice as long, which the few added devices do not explain, so most of the difference is the machine's. Earlier runs of an older design on this kind of machine took 13.1 to 13.2 minutes (commit f165e16) and, on a fresh machine, 36.4 minutes (commit dfdb3db), so the same run can take two to three times longer on some machines than on others. The aim of 100 minutes on 2 cores was not measured, and the CPU minutes put it at about 60 minutes at the least. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples.
 
-| Bench | Runs | Run minutes in the CI run of 6887803 |
+| Bench | Runs | Run minutes in the CI run of e3da50e |
 |---|---|---|
-| chain | 3 | 36.5 |
-| detect | 30 | 25.0 |
-| carrier | 3 | 18.1 |
-| model | 3 | 8.8 |
-| feedthrough | 3 | 4.0 |
-| comparator | 3 | 3.9 |
-| latency | 3 | 3.8 |
-| divider_rest | 3 | 3.4 |
-| trim_steps | 3 | 2.2 |
+| chain | 3 | 41.4 |
+| detect | 30 | 30.6 |
+| carrier | 3 | 22.3 |
+| model | 3 | 9.0 |
+| latency | 3 | 5.0 |
+| feedthrough | 3 | 4.3 |
+| comparator | 3 | 4.1 |
+| divider_rest | 3 | 3.7 |
+| trim_steps | 3 | 2.5 |
 | flow | 1 | 1.2 |
 | startup | 3 | 1.1 |
 | timer | 3 | 0.9 |
-| osc_modes | 3 | 0.3 |
+| osc_modes | 3 | 0.4 |
 | controller | 1 | 0.2 |
-| trim_steps on the core alone, from Magic's netlist | 3 | 5.2 |
+| trim_steps on the core alone, from Magic's netlist | 3 | 10.1 |
 
-The flow took 1.6 CPU minutes (85 s user and 12 s system) and 1.8 minutes of wall time in `make flow` with `/usr/bin/time` on this machine, a design-time run at commit ef75601 with other runs beside it. The model bench runs one single-threaded process at a time a corner, so its run minutes (2.9 a corner in the CI run of 6887803) bound its CPU minutes.
+The flow took 1.6 CPU minutes (85 s user and 12 s system) and 1.8 minutes of wall time in `make flow` with `/usr/bin/time` on this machine, a design-time run at commit ef75601 with other runs beside it. The model bench runs one single-threaded process at a time a corner, so its run minutes (3.0 a corner in the CI run of e3da50e) bound its CPU minutes.
 
 The benches that start the oscillator drive the tank with a seeded white current whose density comes from a .noise of the quiet tank (about 4.2 pA/rtHz). It runs only for a short window after each sBB edge (150 ns, 80 ns in detect), so that the simulator can take long steps elsewhere. Frequency transients use a fixed 10 ps maximum step. ngspice has no periodic noise analysis, so this noise is an estimate from .noise.
 
