@@ -88,7 +88,7 @@ chain: all
 
 # Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md
 CROSSING_BENCHES := osc_modes startup trim_steps divider_rest feedthrough timer latency comparator
-CROSSING_CORNERS := ss_low_20c_1v7,ss_low_20c_1v9,ss_low_50c_1v7,ss_low_50c_1v9,ss_high_20c_1v9,ss_high_50c_1v7,ss_high_50c_1v9,ff_low_20c_1v7,ff_low_20c_1v9,ff_low_50c_1v7,ff_high_20c_1v7,ff_high_20c_1v9,ff_high_50c_1v7,ff_high_50c_1v9
+CROSSING_CORNERS := ss_low_20c_1v7,ss_low_20c_1v9,ss_low_50c_1v7,ss_low_50c_1v9,ss_high_20c_1v9,ss_high_50c_1v7,ss_high_50c_1v9,ff_low_20c_1v7,ff_low_20c_1v9,ff_low_50c_1v7,ff_high_20c_1v7,ff_high_20c_1v9,ff_high_50c_1v7,ff_high_50c_1v9,sf_low_20c_1v7,sf_low_20c_1v9,sf_low_50c_1v7,sf_low_50c_1v9,sf_high_20c_1v7,sf_high_20c_1v9,sf_high_50c_1v7,sf_high_50c_1v9,fs_low_20c_1v7,fs_low_20c_1v9,fs_low_50c_1v7,fs_low_50c_1v9,fs_high_20c_1v7,fs_high_20c_1v9,fs_high_50c_1v7,fs_high_50c_1v9
 JOBS ?= $(shell nproc)
 
 crossings: all
