@@ -399,3 +399,38 @@ Two more cases came with the divider's stop latch.
      - minor
      - Accepted: the feedthrough is -32.89, -29.27 and -32.94 dBc, 1.1 to 1.9 dB above the earlier divider, and -29.26 dBc or lower at every crossing, against the own row of -26.
      - feedthrough bench (signoff run of 8e06fd9); ``make crossings`` at e22a6b6.
+
+Review of the sustain current's power budget
+--------------------------------------------
+
+The plan's second review of the sustain current (its cases 21 to 24) came after the split tails had landed. Each case was checked against the landed design by reading the RTL, the blocks and the runs named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - At 0.7 of the start current the sustain margin is only about 1.06, so a one that drops to it on an early DET is lost, and the settled amplitude can release DET.
+     - serious
+     - Met differently from the plan: the sustain current is 0.82 of the start current, and the select is the controller's SUSTAIN from the entry into SAMPLE, 62 to 94 ns after DET through its synchronizer, rather than a latch set by DET and cleared by CLR (case 2 of the review of the start and sustain current).
+     - startup bench, ``sustain_ratio`` 0.820, 0.820 and 0.819 and 0.819 to 0.820 at the 14 ss and ff crossings; chain bench, ``chain_det_held`` 0 at every CI corner (signoff run of 8e06fd9, ``make crossings`` at e22a6b6). DET held until TQ is not run at the crossings, because the chain is not part of them (signoff/pending).
+   * - 22
+     - With the tails cut at TQ while EN_DIV waits for the controller, the tank decays, the NAND buffer sits at its trip point and RFOUT sends runts.
+     - serious
+     - TQ stops the clock on the same edge that cuts the tails (EN_DIV AND NOT TQ), and the divider's stop latch lets the last pulse end whole before the clock stops.
+     - chain and divider_rest, own rows ``chain_rfout_runts`` and ``divider_runts``, 0 at every CI corner and at the 14 ss and ff crossings. Both count a pulse narrower than a quarter carrier period, or short of full swing, because a whole pulse lasts only half a period and a limit of half a period would count every pulse whose duty is a little under 50%.
+   * - 23
+     - In TRIM a select cleared by CLR stays at the start current, so the carrier is trimmed where it is not sent.
+     - serious
+     - Under TRIM the controller raises SUSTAIN 16 clocks after the edge that registers SBB high.
+     - controller bench, directed TRIM cases checked on every clock; carrier bench, ``carrier_start_mhz`` beside ``trimmed_mhz`` (403.671 against 403.565, 403.534 against 403.518 and 403.716 against 403.479 MHz, signoff run of 8e06fd9).
+   * - 24
+     - The power table used 0.7 of the start current and a flat 80 ns of synchronizer, and was older than the measured power.
+     - minor
+     - The chain prints the energy of one burst, the rest power and the power by state at every CI corner. The plan's redone table reached 0.60 mW only just; the part measures 0.815 mW at tt, and the stretch row stands in signoff/pending after three recorded attempts.
+     - chain bench, ``burst_energy_nj`` 1.327, 1.363 and 1.287, ``rest_power_mw`` 0.152, 0.108 and 0.235, ``power_mw`` 0.815, 0.790 and 0.878 (signoff run of 8e06fd9).
