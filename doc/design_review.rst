@@ -418,7 +418,7 @@ The plan's second review of the sustain current (its cases 21 to 24) came after 
      - At 0.7 of the start current the sustain margin is only about 1.06, so a one that drops to it on an early DET is lost, and the settled amplitude can release DET.
      - serious
      - Met differently from the plan: the sustain current is 0.82 of the start current, and the select is the controller's SUSTAIN from the entry into SAMPLE, 62 to 94 ns after DET through its synchronizer, rather than a latch set by DET and cleared by CLR (case 2 of the review of the start and sustain current).
-     - startup bench, ``sustain_ratio`` 0.820, 0.820 and 0.819 and 0.819 to 0.820 at the 14 ss and ff crossings; chain bench, ``chain_det_held`` 0 at every CI corner (signoff run of 8e06fd9, ``make crossings`` at e22a6b6). DET held until TQ is not run at the crossings, because the chain is not part of them (signoff/pending).
+     - startup bench, ``sustain_ratio`` 0.820, 0.820 and 0.819 and 0.819 to 0.820 at the 14 ss and ff crossings; chain bench, ``chain_det_held`` 0 at every CI corner (signoff run of 8e06fd9, ``make crossings`` at e22a6b6). The latency bench also steps the tails to the sustain current 62.5 ns after DET, the controller's earliest entry into SAMPLE, and counts DET falls before TQ (own row ``sustained_det_held``), so that ``make crossings`` covers the case; it has not run at the crossings yet (signoff/pending).
    * - 22
      - With the tails cut at TQ while EN_DIV waits for the controller, the tank decays, the NAND buffer sits at its trip point and RFOUT sends runts.
      - serious

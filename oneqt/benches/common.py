@@ -176,3 +176,25 @@ wrdata {name}.txt v(sbb) v(det) v(tankp)-v(tankn) v(xdut.venv)
     falls = measure.crossings(t, det, supply / 2, "fall")
     falls = falls[falls > fired]
     return fired - begin, amplitude, (float(falls[0]) - begin if falls.size else None)
+
+
+def held_until_quench(setting, ftrim, rtrim, supply, temp, edge, sample_at, stop=700e-9, name=None):
+    """DET falls between detection and TQ when the tails step to the sustain current sample_at after DET.
+
+    The step comes where the controller would enter SAMPLE, with EN_DIV rising with SUSTAIN, and CLR stays low
+    so that the timer's TQ ends the burst. Returns the count of DET falls and the time from the edge to TQ."""
+    name = name or f"held_{rtrim}_{supply:g}v_{temp:g}c"
+    noise = tank_noise(setting, ftrim, [edge], supply, temp)
+    sample = [(0, 0), (edge + sample_at, 1)]
+    controls = dict(ALL_ON, SBB=rig.pwl([(0, 0), (edge, 1)], supply), SUSTAIN=rig.pwl(sample, supply),
+                    EN_DIV=rig.pwl(sample, supply), CLR=rig.pwl([(0, 1), (edge, 0)], supply))
+    body = rig.macro(supply, temp, ftrim, rtrim, controls, noise) + f"""
+.control
+save v(det) v(tq)
+tran 50p {edge + stop:g}
+wrdata {name}.txt v(det) v(tq)
+.endc"""
+    run(setting, name, body)
+    t, det, tq = table(setting.folder / f"{name}.txt", 2)
+    quench = measure.first_rise(t, tq, supply / 2, after=edge)
+    return measure.early_releases(t, det, tq, supply), quench - edge

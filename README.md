@@ -126,7 +126,7 @@ doc/mismatch.md (`make mismatch` at commit 494504c) and doc/mismatch_timer.md (c
 | startup | command | Negative conductance of the pair over the whole tank loss at 807 MHz in LISTEN, with the tails on and off, at the trimmed code and at code 1023, and the tail currents at the start and the sustain current with their ratio |
 | trim_steps | deck | .ac of the tank for all 1024 codes at the sustain current, carrier steps and carry steps |
 | carrier | command | Frequency trim (bisection on .ac, then up to three transients at a 10 ps step, each started at the start current and measured at the sustain current) at 1.8 V and 35 C, then the carrier at 1.7 and 1.9 V, 20 and 50 C, and at 1.8 V and 35 C with the tails held at the start current |
-| latency | command | Reference trim, quiet check with a 40 ns sBB pulse, one start from noise |
+| latency | command | Reference trim, quiet check with a 40 ns sBB pulse, one start from noise, then the same start with the tails stepped to the sustain current 62.5 ns after DET and DET watched until TQ |
 | detect | command | For each of 30 mismatch samples, in one ngspice process: reference trim, then at each of the four supply and temperature points a quiet hold with a 40 ns sBB probe followed by a start that is quenched 200 ns after the edge (trimmed code), and the same with the untrimmed code (starts at the two diagonal points), then at 1.7 V and 20 C, where it is lowest, the DET release level above the quiet envelope on a VENV ramp at the trimmed code |
 | feedthrough | command | Small-signal frequency trim, then the running core at that code and at the sustain current, coherent DFT of RFOUT over whole carrier cycles and RFOUT's duty cycle |
 | comparator | command | Frequency and reference trim at 1.8 V and 35 C, the idle core's quiet envelope at the corner, then a slow VENV ramp up and down, with the fire and release levels above the quiet envelope |
