@@ -108,7 +108,7 @@ Two longer sweeps run outside CI and write their records, failures too:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | Each block's shortest bench (osc_modes, startup, trim_steps, divider_rest, feedthrough, timer, latency, comparator) at ss and at ff, each with low and with high passives, at 20 and 50 C and at 1.7 and 1.9 V (14 corners, sweeps/crossings.toml) | doc/crossings.md |
+| `make crossings` | Each block's shortest bench (osc_modes, startup, trim_steps, divider_rest, feedthrough, timer, latency, comparator) at ss, ff, sf and fs, each with low and with high passives, at 20 and 50 C and at 1.7 and 1.9 V (30 corners, sweeps/crossings.toml) | doc/crossings.md |
 | `make mismatch` | 200 fixed-seed mismatch samples at tt of detect, timer and trim_steps | doc/mismatch.md |
 | `make mismatch-timer` | The same 200 samples of the timer alone | doc/mismatch_timer.md |
 
@@ -137,7 +137,7 @@ doc/mismatch.md (`make mismatch` at commit 494504c) and doc/mismatch_timer.md (c
 | controller | command | Icarus, the model in the loop: directed cases (reset with sBB low and in mid-bit, detected ones, missed detection, a one cut short in SAMPLE, TRIM and its release in a one, SUSTAIN in SAMPLE and under TRIM with ones of 10 to 17 clocks and a one-clock gap) and 2,000-bit records with two parameter sets at the architecture's typical and worst budgets, every clock checked against the state equations, and the reset test |
 | flow | command | The controller through the stock OpenROAD flow on sky130hd, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate at 32 MHz, then the flow's reports |
 
-The CI run of commit e3da50e, on a clean clone with an empty HOME and nothing else running on this 8-core `chip` machine, took 24.9 minutes of wall time and 119.0 CPU minutes (user and system time of every process, from `/usr/bin/time` around .ci/run), within the aim of 30 minutes. signoff/oneqt.toml took 17.1 minutes and ended SIGNOFF PASS, and signoff/oneqt_core.toml took 6.9 minutes and ended SIGNOFF PASS. The CI of commit 6887803, before the divider's stop latch, took 15.3 minutes and 97.1 CPU minutes on the machine of an earlier session; every bench of the present run took about a fifth longer, and the core's own trim_steps twice as long, which the few added devices do not explain, so most of the difference is the machine's. Earlier runs of an older design on this kind of machine took 13.1 to 13.2 minutes (commit f165e16) and, on a fresh machine, 36.4 minutes (commit dfdb3db), so the same run can take two to three times longer on some machines than on others. The aim of 100 minutes on 2 cores was not measured, and the CPU minutes put it at about 60 minutes at the least. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples.
+The CI run of commit e3da50e, on a clean clone with an empty HOME and nothing else running on this 8-core `chip` machine, took 24.9 minutes of wall time and 119.0 CPU minutes (user and system time of every process, from `/usr/bin/time` around .ci/run), within the aim of 30 minutes. signoff/oneqt.toml took 17.1 minutes and ended SIGNOFF PASS, and signoff/oneqt_core.toml took 6.9 minutes and ended SIGNOFF PASS. The CI of commit 6887803, before the divider's stop latch, took 15.3 minutes and 97.1 CPU minutes on the machine of an earlier session; every bench of the present run took about a fifth longer, and the core's own trim_steps twice as long, which the few added devices do not explain, so most of the difference is the machine's. Earlier runs of an older design on this kind of machine took 13.1 to 13.2 minutes (commit f165e16) and, on a fresh machine, 36.4 minutes (commit dfdb3db), so the same run can take two to three times longer on some machines than on others. The aim of 100 minutes on 2 cores was not measured, and the CPU minutes put it at about 60 minutes at the least. The run minutes of each bench that CI printed are the wall time of each run, summed over its corners and samples. signoff does not start the benches in the configuration's order, which lists the longest first: in the CI run of e3da50e the three chain runs started 8 minutes into signoff/oneqt.toml, after carrier, trim_steps, osc_modes, latency, detect, feedthrough and timer, and a run with one core started osc_modes, timer and startup in that order whatever the order given.
 
 | Bench | Runs | Run minutes in the CI run of e3da50e |
 |---|---|---|
@@ -163,4 +163,4 @@ The benches that start the oscillator drive the tank with a seeded white current
 
 ## Open items
 
-signoff/pending lists every figure that is not met yet, with its best figure. Every row of the specification is built on the drawn core, and every locked row is met at the CI corners on the extracted core. The drawn macro (the comparator and the timer laid out, the top cell and its LEF, with the locked row macro_detect_latency) is not built yet. The stretch target of 0.6 mW is missed at 0.815 mW at tt after three recorded attempts (doc/failures.md). Every own row is met at the CI corners; the crossings do not yet run the skewed process corners sf and fs. Own rows that hold the margins the crossings need are met at the CI corners and at all 14 crossings: the start-up margin of 1.4 at every corner, the sustain current at 0.76 to 0.88 of the start current, the timer cycle within 0.47 to 0.63 us, the feedthrough at -26 dBc or lower at the trimmed code, 33 or more divider cycles in a burst and a DET release 8 mV or more above the quiet envelope, which detect also checks on each mismatch sample. Six faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run), start_gate_on_ens in the bias block's start leg, driver_on_request in the NAND buffer's enable driver, and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
+signoff/pending lists every figure that is not met yet, with its best figure. Every row of the specification is built on the drawn core, and every locked row is met at the CI corners on the extracted core. The drawn macro (the comparator and the timer laid out, the top cell and its LEF, with the locked row macro_detect_latency) is not built yet. The stretch target of 0.6 mW is missed at 0.815 mW at tt after three recorded attempts (doc/failures.md). Every own row is met at the CI corners. `make crossings` now also runs the skewed process corners sf and fs, but its record (doc/crossings.md) is still the run of the 14 ss and ff crossings. A design-time run of startup, timer and comparator at the 16 sf and fs crossings (commit 71fcf28) misses three own rows there: the start-up margin (1.382 at worst), the timer cycle (0.462 to 0.638 us against 0.47 to 0.63 us) and the DET release (3.82 mV at worst against 8 mV). They stand in signoff/pending with their causes, as does the 200-sample mismatch run of the present design and DET held at the sustain current at the crossings. Own rows that hold the margins the crossings need are met at the CI corners and at the 14 ss and ff crossings: the start-up margin of 1.4 at every corner, the sustain current at 0.76 to 0.88 of the start current, the timer cycle within 0.47 to 0.63 us, the feedthrough at -26 dBc or lower at the trimmed code, 33 or more divider cycles in a burst and a DET release 8 mV or more above the quiet envelope, which detect also checks on each mismatch sample. Six faults are planted and caught: sbb_reset_low in the controller, timer_sink_wide and timer_ratios_exchanged in the timer (the second moves the model's timer slopes through its block run), start_gate_on_ens in the bias block's start leg, driver_on_request in the NAND buffer's enable driver, and c1_tankn_small in the oscillator's layout. doc/design_review.rst keeps the reviews and doc/failures.md the design failures met so far.
